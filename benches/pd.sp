@@ -1,0 +1,37 @@
+pd: supply current in power-down with clk running, stopped high and stopped low
+.include cells/sampler.spice
+.include benches/fixture.spice
+
+vsupply vdd 0 {vdd}
+xbench vdd 0 inp_source inn_source clk_source pd_source inp inn outp outn clk pd harness
+
+* 24 cycles, then stopped high from 12.1 us to 20.1 us, then low
+vclk clk_source clk_stop pulse(0 {vdd} 0.25u 1n 1n 249n 500n 24)
+vstop clk_stop 0 pwl(0 0 12.1u 0 12.101u {vdd} 20.1u {vdd} 20.101u 0)
+* asserted in track with clk running, after clk stops high, and after clk stops low
+vpd pd_source 0 pwl(0 {vdd} 1.6u {vdd} 1.601u 0 3.3u 0 3.301u {vdd} 10.3u {vdd} 10.301u 0
++ 12.5u 0 12.501u {vdd} 19.5u {vdd} 19.501u 0 20.5u 0 20.501u {vdd})
+
+* measurement windows, 5 us each from 2 us after pd rises
+vcase case 0 pwl(0 0 5.3u 0 5.301u 1 10.3u 1 10.301u 0 14.5u 0 14.501u 2 19.5u 2 19.501u 0
++ 22.5u 0 22.501u 3 27.5u 3 27.501u 0)
+rcase case 0 1meg
+
+vinp inp_source 0 0.4
+vinn inn_source 0 0.2
+
+.control
+set num_threads=1
+option reltol=1e-4
+save v(vdd) i(vsupply) v(case) v(xbench.xdut.p2) v(xbench.xdut.gt) v(xbench.xdut.ge)
+tran 0.5n 27.6u 0 5n
+set wr_singlescale
+set wr_vecnames
+let vdd = v(vdd)
+let idd = -i(vsupply)
+let p2 = v(xbench.xdut.p2)
+let gate_track = v(xbench.xdut.gt)
+let gate_early = v(xbench.xdut.ge)
+wrdata wave.txt vdd idd case p2 gate_track gate_early
+.endc
+.end

@@ -1,0 +1,34 @@
+wakeup: power-down released mid-track, mid-hold and just before a track phase
+.include cells/sampler.spice
+.include benches/fixture.spice
+
+vsupply vdd 0 {vdd}
+xbench vdd 0 inp_source inn_source clk_source pd_source inp inn outp outn clk pd harness
+
+vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
+* releases at 0.6 us, 8.875 us and 16.995 us, each followed by 13 cycles
+vpd pd_source 0 pwl(0 {vdd} 0.6u {vdd} 0.601u 0 7.6u 0 7.601u {vdd}
++ 8.875u {vdd} 8.876u 0 15.6u 0 15.601u {vdd} 16.995u {vdd} 16.996u 0)
+
+* near full scale, 0.38 v differential
+vinp inp_source 0 0.49
+vinn inn_source 0 0.11
+
+.control
+set num_threads=1
+option reltol=1e-4
+save v(vdd) i(vsupply) v(clk) v(pd) v(xbench.xdut.p2) v(xbench.xdut.gt) v(inp) v(inn) v(outp) v(outn)
+tran 0.5n 23.6u 0 2n
+set wr_singlescale
+set wr_vecnames
+let vdd = v(vdd)
+let idd = -i(vsupply)
+let clk = v(clk)
+let pd = v(pd)
+let p2 = v(xbench.xdut.p2)
+let gate_track = v(xbench.xdut.gt)
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+wrdata wave.txt vdd idd clk pd p2 gate_track vin vout
+.endc
+.end

@@ -1,0 +1,25 @@
+#!/usr/bin/env bash
+set -euo pipefail
+out=build/precision
+mkdir -p "$out"
+
+sed -e 's/reltol=1e-5 abstol=1e-13 vntol=1e-7/reltol=5e-6 abstol=5e-14 vntol=5e-8/' \
+    -e 's/^tran 0.5n \([0-9.]*u\) 0 1n$/tran 0.25n \1 0 0.5n/' benches/sfdr.sp > "$out/sfdr_fine.sp"
+if cmp -s benches/sfdr.sp "$out/sfdr_fine.sp" || [ "$(diff benches/sfdr.sp "$out/sfdr_fine.sp" | grep -c '^>')" -ne 2 ]; then
+	echo "sfdr_precision: the tolerance or tran line of benches/sfdr.sp was not found" >&2
+	exit 1
+fi
+sed 's#deck = "benches/sfdr.sp"#deck = "build/precision/sfdr_fine.sp"#' signoff/sampler.toml > "$out/sfdr_fine.toml"
+
+signoff sim signoff/sampler.toml sfdr --corner tt > "$out/committed.txt" &
+signoff sim "$out/sfdr_fine.toml" sfdr --corner tt > "$out/halved.txt" &
+wait
+
+figure() { grep -o 'sfdr_db=[-0-9.e]*' "$1" | head -n 1 | cut -d= -f2; }
+committed=$(figure "$out/committed.txt")
+halved=$(figure "$out/halved.txt")
+if [ -z "$committed" ] || [ -z "$halved" ]; then
+	echo "sfdr_precision: a run gave no sfdr_db, see $out" >&2
+	exit 1
+fi
+python3 -c "import sys; a, b = map(float, sys.argv[1:]); print(f'committed {a:.2f} dB, halved {b:.2f} dB, difference {abs(a - b):.2f} dB'); sys.exit(abs(a - b) >= 0.5)" "$committed" "$halved"

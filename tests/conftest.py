@@ -1,0 +1,93 @@
+import importlib
+
+import numpy as np
+import pytest
+
+VDD = 1.8
+PERIOD_NS = 500
+
+
+def at(period, offset_ns):
+    return (period * PERIOD_NS + offset_ns) * 1e-9
+
+
+def columns(points, extra_times=()):
+    # breakpoints are rounded to 1 fs, so that times built in different ways
+    # merge instead of printing as equal neighbours
+    times = [np.array([t for t, _ in series]) for series in points.values()]
+    time = np.unique(np.round(np.concatenate(times + [np.asarray(extra_times, dtype=float)]), 15))
+    result = {"time": time}
+    for name, series in points.items():
+        t, v = np.array(series).T
+        result[name] = np.interp(time, np.round(t, 15), v)
+    return result
+
+
+def sampler_points(vin_levels, vout_levels):
+    # vin is valid only around 90 ns and vout only around 397 ns of each period,
+    # elsewhere both carry the opposite sign so that a read at the wrong edge is
+    # caught
+    p2, vin, vout = [], [], []
+    for n, (level_in, level_out) in enumerate(zip(vin_levels, vout_levels)):
+        p2 += [(at(n, 0), 0), (at(n, 99.5), 0), (at(n, 100.5), VDD), (at(n, 399.5), VDD), (at(n, 400.5), 0)]
+        vin += [(at(n, 0), -level_in), (at(n, 30), -level_in), (at(n, 40), level_in),
+                (at(n, 95), level_in), (at(n, 99.5), -level_in)]
+        vout += [(at(n, 0), -level_out), (at(n, 340), -level_out), (at(n, 350), level_out),
+                 (at(n, 398), level_out), (at(n, 399.5), -level_out)]
+    end = at(len(vin_levels), 0)
+    p2.append((end, 0))
+    vin.append((end, vin[-1][1]))
+    vout.append((end, vout[-1][1]))
+    return {"vdd": [(0, VDD), (end, VDD)], "p2": p2, "vin": vin, "vout": vout}
+
+
+def sampler(vin_levels, vout_levels, **extra):
+    points = sampler_points(vin_levels, vout_levels)
+    points.update(extra)
+    return columns(points)
+
+
+def step_points(changes, end):
+    # (time, value) pairs of a signal that switches with 20 ns ramps
+    points = [(0, changes[0][1])]
+    for time, value in changes[1:]:
+        points += [(time - 10e-9, points[-1][1]), (time + 10e-9, value)]
+    return points + [(end, points[-1][1])]
+
+
+@pytest.fixture
+def write_wave(tmp_path):
+    def write(data, name="wave.txt"):
+        names = list(data)
+        with open(tmp_path / name, "w") as stream:
+            stream.write(" ".join(names) + "\n")
+            np.savetxt(stream, np.column_stack([data[key] for key in names]), fmt="%.15e")
+        return tmp_path
+    return write
+
+
+@pytest.fixture
+def measure(capsys):
+    def run(command, directory, *options):
+        importlib.import_module(f"measure.{command}").main(["--dir", str(directory), *options])
+        figures = {}
+        for line in capsys.readouterr().out.splitlines():
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+        return figures
+    return run
+
+
+@pytest.fixture
+def refuse(capsys):
+    def run(command, directory, *options):
+        main = importlib.import_module(f"measure.{command}").main
+        with pytest.raises(SystemExit) as exit_info:
+            main(["--dir", str(directory), *options])
+        assert exit_info.value.code not in (0, None)
+        captured = capsys.readouterr()
+        assert captured.out == ""
+        message = str(exit_info.value.code)
+        assert "\n" not in message
+        return message
+    return run

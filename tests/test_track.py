@@ -1,0 +1,44 @@
+import numpy as np
+import pytest
+
+from conftest import sampler
+
+GAIN = 0.667
+OFFSET = 2e-3
+LEVELS = list(np.linspace(-0.6, 0.6, 9))
+
+
+def held(levels):
+    return [GAIN * level + OFFSET for level in levels]
+
+
+def test_gain_and_offset(write_wave, measure):
+    # the first two samples are start-up garbage and must be skipped
+    vin = [0.5, 0.5] + LEVELS
+    vout = [0.1, 0.1] + held(LEVELS)
+    figures = measure("track", write_wave(sampler(vin, vout)))
+    assert figures["gain"] == pytest.approx(GAIN, abs=1e-4)
+    assert figures["offset_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["fit_residual_mv"] < 1e-3
+
+
+def test_skip_option(write_wave, measure):
+    vin = [0.5, 0.5] + LEVELS
+    vout = [0.1, 0.1] + held(LEVELS)
+    figures = measure("track", write_wave(sampler(vin, vout)), "--skip", "0")
+    assert abs(figures["gain"] - GAIN) > 0.05
+
+
+def test_residual_of_one_outlier(write_wave, measure):
+    # an error e on the middle sample leaves the slope alone and moves the
+    # intercept by e/n, so its own residual is e(1 - 1/n)
+    vout = held(LEVELS)
+    vout[4] += 1e-3
+    figures = measure("track", write_wave(sampler([0, 0] + LEVELS, [0, 0] + vout)))
+    assert figures["gain"] == pytest.approx(GAIN, abs=1e-4)
+    assert figures["offset_mv"] == pytest.approx(2.0 + 1 / 9, abs=1e-3)
+    assert figures["fit_residual_mv"] == pytest.approx(8 / 9, abs=1e-3)
+
+
+def test_constant_input_fails(write_wave, refuse):
+    refuse("track", write_wave(sampler([0.2] * 6, [0.1] * 6)))
