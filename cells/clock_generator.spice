@@ -1,10 +1,12 @@
 .subckt cg_inv vdd vss a y
+* minimum nfet, each gate drives a few femtofarads
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfets are 0.2 long throughout: at 0.15 they leak about 8 na/um at ff_hot
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 .subckt cg_nand2 vdd vss a b y
+* stacked nfets twice the inverter's width
 xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -12,6 +14,7 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .ends
 
 .subckt cg_nand3 vdd vss a b c y
+* stacked nfets three times the inverter's width
 xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -22,6 +25,7 @@ xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 
 * input a has the pfet next to vdd
 .subckt cg_nor2 vdd vss a b y
+* stacked pfets twice the inverter's width
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -31,6 +35,7 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 * each edge sees one slow pull-down through a long nfet, because the long
 * pfet varies about tenfold over the corners and the long nfet only twofold
 .subckt cg_delay vdd vss in out
+* l 3.3 gives 4.3 ns at tt, 2.9 ns at ff_hot and 7.4 ns at ss_cold
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 slow mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,6 +47,7 @@ xb2 vdd vss slow_b out cg_inv
 .ends
 
 .subckt cg_delay_long vdd vss in out
+* l 4.3 puts the rise of p2 8 ns behind the fall of gt at ss_cold
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 slow mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -11,8 +11,8 @@ if cmp -s benches/sfdr.sp "$out/sfdr_fine.sp" || [ "$(diff benches/sfdr.sp "$out
 fi
 sed 's#deck = "benches/sfdr.sp"#deck = "build/precision/sfdr_fine.sp"#' signoff/sampler.toml > "$out/sfdr_fine.toml"
 
-signoff sim signoff/sampler.toml sfdr --corner tt > "$out/committed.txt" &
-signoff sim "$out/sfdr_fine.toml" sfdr --corner tt > "$out/halved.txt" &
+signoff sim signoff/sampler.toml sfdr --corner tt --samples 0 -j 1 --out "$out/committed" > "$out/committed.txt" &
+signoff sim "$out/sfdr_fine.toml" sfdr --corner tt --samples 0 -j 1 --out "$out/halved" > "$out/halved.txt" &
 wait
 
 figure() { grep -o 'sfdr_db=[-0-9.e]*' "$1" | head -n 1 | cut -d= -f2; }

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two cases found while building the first circuit were reviewed in the same way and are added at the end. Figures are from ``signoff sim`` runs on the schematic unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and result
+   * - R1
+     - The boost equation assumed the switch gates precharged to ``vdd``. At ss_cold with Cb = 4 CL the boost is 1.6 vdd and the input switch on-resistance doubles at the top of the input range.
+     - Risks sfdr and settling at ss_cold
+     - Cb from the full charge balance, with the switch gates, the M2 and M3 drains and the gate of M1 counted. Three 30 um units (about 5.5 pF) a booster.
+     - Booster bench, row ``boost_ratio`` (at least 1.8, both boosters, real switch gates as load). Ratio 1.911 at tt, 1.923 at ss_cold, 1.897 at ff_hot.
+   * - R2
+     - The booster edges at the end of track were unordered. At ff_hot M3 turns on while M2 is still on, ``vb`` drains, and the falling plate forward-biases the well junction of M1.
+     - Risks active power and recovery, latch-up hazard
+     - Two nested phases a booster. The drive phase rises first and falls last, and the plate phase lies inside it by one delay stage of the clock generator (2.3 to 7.4 ns over the corners).
+     - Booster bench, row ``rail_drop`` (lowest ``vb`` at least ``vdd`` - 0.3 V). Drop 0.066 V at tt, 0.105 V at ss_cold, 0.074 V at ff_hot.
+   * - R3
+     - The charge switch M1 works near threshold at ss_cold and could leave ``vb`` short of ``vdd`` at the start of the next track phase.
+     - Risks sfdr at ss_cold
+     - M1 is 40 um at L 0.5 um, sized at ss_cold. The wider 100 um first cut loaded the output and lowered the boost ratio, and 40 um restores ``vb`` to within 10 mV in 43 ns at ss_cold.
+     - Booster bench, row ``rail_recovery`` (error at most 10 mV at the end of hold). 0.0018 mV at tt, 0.011 mV at ss_cold, 0.0024 mV at ff_hot.
+   * - R4
+     - Clocked flip-flops in power-down exceed the 100 nA row at ff_hot with ``clk`` running.
+     - Blocks pd_current
+     - One input gate NOR(``clk``, ``pd``) and a release latch reset by ``pd``. Every PMOS of the clock generator and of the booster inverters is 0.2 or 0.25 um long to hold its leakage down.
+     - pd bench, row ``pd_current``. 0.094 nA at tt, 0.079 nA at ss_cold, 0.595 nA at ff_hot, without the wake-up logic. Its cell netlists join the bench when it is built, and the item stays in the pending list until then.
+   * - R5
+     - Power-down was ignored while ``clk`` was stopped high, so the switches stayed on and ``gt`` decayed to a half-on level.
+     - Minor for the rows
+     - ``pd`` resets the release latch, which forces every phase low at any point of the cycle.
+     - pd bench, row ``pd_gates_low`` (``gt``, ``ge`` and ``p2`` below 0.1 V with ``clk`` running, stopped high and stopped low). Highest gate 4.7e-7 V at tt.
+   * - R6
+     - A supply ramp with ``clk`` high and ``pd`` low leaves Cb uncharged, and the first falling edge takes ``vb`` below ground.
+     - Minor for the rows, latch-up hazard
+     - ``pd`` must be high while the supply ramps (README port table).
+     - power_on bench, rows ``power_on_wakeup`` and ``power_on_rail``. Fourth-sample error 3.0e-5 mV and lowest ``vb`` near 0 V at tt. The ``ready`` output comes with the wake-up logic and is listed as pending.
+   * - R7
+     - A 64-point transient might not resolve spurs near -80 dB at tt, so the figure would be set by the simulator.
+     - Risks model_agreement and sfdr_stretch
+     - The sfdr deck runs with reltol 1e-5, abstol 1e-13 A, vntol 1e-7 V and a largest step of 1 ns.
+     - ``make precision`` runs the deck at tt as committed and with both tolerances and the largest step halved. See the record below.
+   * - R8
+     - Three corners and 18 mismatch runs of 34 us might not fit the 30-minute CI aim.
+     - Risks the CI aim
+     - The wake-up logic netlists go only into the pd, wakeup and power_on benches, and faults aim at short benches.
+     - One sfdr run at tt and the whole ``.ci/run`` are timed. See the record below.
+   * - P1
+     - ``pd`` raised in the middle of a track phase. The first clock generator forced the delayed phases low at once, so the plate and drive of a booster could fall together and break the nested order of R2.
+     - Latch-up hazard, as R2
+     - The release latch gates the track request ahead of the delay chain, so every phase unwinds through its delays in the nested order.
+     - Booster bench, window ``pd_track``, row ``pd_in_track``. Drop 0.066 V at tt, 0.073 V at ff_hot.
+   * - P2
+     - ``clk`` stopped high with ``pd`` low. The boosted rail droops at 83.5 V/s at ff_hot through the leakage of M3, so ``gt`` falls below the level that keeps the input switches fully on after about 2.8 ms.
+     - Minor, outside normal operation
+     - ``clk`` may stay high with ``pd`` low for at most 1 ms (README port table). A boost capacitor large enough for an unbounded stop would cost area for no use.
+     - Booster bench, window ``clk_stop`` (``clk`` held high for 1 ms, then ``pd`` asserted), row ``clk_stopped_high``. Drop 0.066 V at tt, 0.150 V at ff_hot.
+
+Records
+-------
+
+R7 and R8 were run on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``make precision`` at tt
+     - PENDING_PRECISION
+   * - one ``signoff sim`` sfdr run at tt, one core
+     - PENDING_SFDR_TIME
+   * - whole ``.ci/run`` on a clean clone, 8 cores
+     - PENDING_CI_TIME
