@@ -25,3 +25,7 @@ The pd and wakeup decks wrote vectors named `gt` and `ge`, which are comparison 
 ## Settling error printed far below its unit
 
 The step bench's error after a 250 ns track phase is tens of nanovolts, so `signoff` took `settle_error_mv` for a figure that had lost its unit prefix. The figure is right, and the bench lists it under `as_printed`. The booster's `hold_error_mv` is listed for the same reason.
+
+## Wake-up error printed far below its unit
+
+The first whole `signoff run` failed the wakeup row at ss_cold, where the fourth-sample error of 8.5e-5 mV was taken for a figure that had lost its unit prefix. The sampler holds no state from one sample to the next once `vb` is restored, so an error of tens of nanovolts is the expected result. The wakeup and power_on benches list `wake_error_mv` under `as_printed`.
