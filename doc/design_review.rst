@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two cases found while building the first circuit were reviewed in the same way and are added at the end. Figures are from ``signoff sim`` runs on the schematic unless the entry says otherwise.
+The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two cases from a second review of the plan, also by reading, held for the plan and are added at the end as P1 and P2; each was then simulated on the first circuit. Figures are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-24 on the schematic, worst over the three corners unless the entry names a corner.
 
 .. list-table::
    :header-rows: 1
