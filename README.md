@@ -21,6 +21,10 @@ The booster follows the supply and clock booster of S. U. Ay, "A sub-1 Volt 10-b
 
 The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - inn` with a gain of Ch / (Ch + Cdac + Cpar), about 0.66 with the 2 pF DAC load.
 
+## Results
+
+RESULTS_TABLE
+
 ## Ports
 
 | Port | Direction | Description |
@@ -83,10 +87,6 @@ Each testbench drives `inp`, `inn`, `clk` and `pd` through 100 ohm with 1 ns edg
 | pd | supply current and highest switch gate in power-down, with `clk` running, stopped high and stopped low |
 | booster | boost ratio, lowest `vb` in normal operation, with `pd` raised in track and after `clk` held high for 1 ms, and `vb` error at the end of hold |
 | power_on | supply ramp with `pd` high, then release: fourth-sample error and lowest `vb` |
-
-### Results
-
-RESULTS_TABLE
 
 ## Build and test
 
