@@ -36,12 +36,12 @@ The plan was reviewed before any circuit was built, by reading only, in three in
      - Power-down was ignored while ``clk`` was stopped high, so the switches stayed on and ``gt`` decayed to a half-on level.
      - Minor for the rows
      - ``pd`` resets the release latch, which forces every phase low at any point of the cycle.
-     - pd bench, row ``pd_gates_low`` (``gt``, ``ge`` and ``p2`` below 0.1 V with ``clk`` running, stopped high and stopped low). Highest gate 4.7e-7 V at tt.
+     - pd bench, row ``pd_gates_low`` (``gt``, ``ge`` and ``p2`` below 0.1 V with ``clk`` running, stopped high and stopped low). Highest gate 4.7e-7 V at tt, 1.2e-6 V at ss_cold, 4.6e-7 V at ff_hot.
    * - R6
      - A supply ramp with ``clk`` high and ``pd`` low leaves Cb uncharged, and the first falling edge takes ``vb`` below ground.
      - Minor for the rows, latch-up hazard
      - ``pd`` must be high while the supply ramps (README port table).
-     - power_on bench, rows ``power_on_wakeup`` and ``power_on_rail``. Fourth-sample error 3.0e-5 mV and lowest ``vb`` near 0 V at tt. The ``ready`` output comes with the wake-up logic and is listed as pending.
+     - power_on bench, rows ``power_on_wakeup`` and ``power_on_rail``. Fourth-sample error 3.0e-5 mV at tt, 3.6e-5 mV at ss_cold, 6.8e-6 mV at ff_hot; lowest ``vb`` -8.5e-13 V at ss_cold, so no well junction is forward-biased. The ``ready`` output comes with the wake-up logic and is listed as pending.
    * - R7
      - A 64-point transient might not resolve spurs near -80 dB at tt, so the figure would be set by the simulator.
      - Risks model_agreement and sfdr_stretch
@@ -56,12 +56,12 @@ The plan was reviewed before any circuit was built, by reading only, in three in
      - ``pd`` raised in the middle of a track phase. The first clock generator forced the delayed phases low at once, so the plate and drive of a booster could fall together and break the nested order of R2.
      - Latch-up hazard, as R2
      - The release latch gates the track request ahead of the delay chain, so every phase unwinds through its delays in the nested order.
-     - Booster bench, window ``pd_track``, row ``pd_in_track``. Drop 0.066 V at tt, 0.073 V at ff_hot.
+     - Booster bench, window ``pd_track``, row ``pd_in_track``. Drop 0.066 V at tt, 0.105 V at ss_cold, 0.073 V at ff_hot.
    * - P2
      - ``clk`` stopped high with ``pd`` low. The boosted rail droops at 83.5 V/s at ff_hot through the leakage of M3, so ``gt`` falls below the level that keeps the input switches fully on after about 2.8 ms.
      - Minor, outside normal operation
      - ``clk`` may stay high with ``pd`` low for at most 1 ms (README port table). A boost capacitor large enough for an unbounded stop would cost area for no use.
-     - Booster bench, window ``clk_stop`` (``clk`` held high for 1 ms, then ``pd`` asserted), row ``clk_stopped_high``. Drop 0.066 V at tt, 0.150 V at ff_hot.
+     - Booster bench, window ``clk_stop`` (``clk`` held high for 1 ms, then ``pd`` asserted), row ``clk_stopped_high``. Drop 0.066 V at tt, 0.104 V at ss_cold, 0.150 V at ff_hot.
 
 Records
 -------
@@ -74,8 +74,8 @@ R7 and R8 were run on 2026-12-24.
    * - Run
      - Result
    * - ``make precision`` at tt
-     - PENDING_PRECISION
+     - SFDR 95.92 dB as committed and 95.85 dB with tolerances and largest step halved, a difference of 0.07 dB (the target fails at 0.5 dB or more)
    * - one ``signoff sim`` sfdr run at tt, one core
-     - PENDING_SFDR_TIME
+     - 122 s wall time
    * - whole ``.ci/run`` on a clean clone, 8 cores
-     - PENDING_CI_TIME
+     - 315 s wall time, SIGNOFF OPEN; its ``signoff run`` took 296 s

@@ -23,7 +23,37 @@ The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - i
 
 ## Results
 
-RESULTS_TABLE
+Worst figure over the three corners (and the mismatch samples where the row has them), each from the run named in the last column. Only SIGNOFF PASS is signed off; this run ended SIGNOFF OPEN because the rows at the end of the table are not built yet.
+
+| Row | Figure | Limit | Worst | Corner | Run |
+|---|---|---|---|---|---|
+| function_tt | gain, held output over input | 0.5 to 0.95 V/V | 0.6633 V/V | tt | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| function | gain, every corner | 0.5 to 0.95 V/V | 0.6628 V/V (0.6628 to 0.6636 over the corners) | ff_hot | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 87.97 dB | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 87.88 dB | ss_cold, sample 2 | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| settling | full-scale step, error at end of track | at most 0.4 mV | 8.2e-5 mV | tt | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| noise | sampled noise, input-referred (estimate) | at most 120 uV | 89.4 uV | tt | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| wakeup | fourth sample after release | at most 0.4 mV | 8.5e-5 mV | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| pd_current | supply current in power-down | at most 100 nA | 0.60 nA | ff_hot | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| active_power | supply power at 2 MS/s | at most 30 uW | 4.23 uW | tt | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 95.92 dB | tt | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| boost_ratio | boosted rail over `vdd` (own row) | at least 1.8 | 1.897 | ff_hot | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| rail_drop | lowest `vb` below `vdd` (own row) | at most 0.3 V | 0.105 V | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.011 mV | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.105 V | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.150 V | ff_hot | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| pd_gates_low | highest switch gate in power-down (own row) | at most 0.1 V | 1.2e-6 V | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 3.6e-5 mV | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| power_on_rail | lowest `vb` over a supply ramp (own row) | at least -0.1 V | -8.5e-13 V | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
+| model_agreement | model against transistors, SFDR difference | at most 3 dB | open | - | not built yet, listed in `signoff/pending` |
+| sndr_model | long-record SNDR from the model (stretch) | stated only | open | - | not built yet, part of the model item in `signoff/pending` |
+| logic_bench | self-checking bench of the wake-up logic | 0 mismatches | open | - | not built yet, listed in `signoff/pending` |
+| logic_reset | outputs unknown after reset | 0 | open | - | not built yet, listed in `signoff/pending` |
+| logic_setup_slack | worst setup slack of the routed logic | at least 0 ns | open | - | not built yet, listed in `signoff/pending` |
+| logic_hold_slack | worst hold slack of the routed logic | at least 0 ns | open | - | not built yet, listed in `signoff/pending` |
+| logic_route | violations after detailed routing | 0 | open | - | not built yet, listed in `signoff/pending` |
+
+The drawn core, its extracted rerun, the wake-up logic with `ready`, the real-number model, the planted faults and the datasheet are not built yet and are listed in `signoff/pending`.
 
 ## Ports
 
@@ -99,4 +129,4 @@ Each testbench drives `inp`, `inn`, `clk` and `pd` through 100 ohm with 1 ns edg
 
 The Python packages (numpy, scipy, pytest) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`.
 
-CI_TIME
+The final `.ci/run` of 2026-12-24, on a clean clone with an empty HOME on 8 cores, took 315 s of wall time; its `signoff run` took 296 s.
