@@ -2,8 +2,6 @@
 
 AkeBoostSampler is a differential track-and-hold hard macro for SKY130 that samples at 2 MS/s ahead of a 10-bit SAR ADC. It runs from a 1.1 to 1.3 V supply over 0 to 70 C, with no trim. Bottom-plate sampling sets the sampling instant, and two supply and clock boosters drive the sampling switches to about twice the supply while the circuit tracks. The boosted rail of each booster returns to `vdd` in hold, so there is no continuous charge pump. The held charge is read out by shorting the two input-side plates, so the output is referred to the common-mode input `vcm` and drives the SAR DAC directly. The macro contains no amplifier and no bias circuit.
 
-The booster follows the supply and clock booster of S. U. Ay, "A sub-1 Volt 10-bit supply boosted SAR ADC design in standard CMOS" (Analog Integrated Circuits and Signal Processing, 2011), section 3.1. It is built from two inverters, three transistors and a cap_mim_m3_1 boost capacitor, with the PMOS wells on the boosted rail `vb`.
-
 ```
               clk  pd
                |    |
@@ -76,6 +74,8 @@ Release takes effect at the next low phase of `clk`, so the first track phase af
 ## Operation
 
 With `clk` high the input switches connect `inp` and `inn` to the input-side plates `sp` and `sn`, and the bottom switches hold `outp` and `outn` at `vcm`. At the falling edge of `clk` the early booster opens the bottom switches first, which fixes the charge on the outputs. The input switches open a few nanoseconds later, and their charge injection only moves the floating input-side plates. After a gap `p2` shorts `sp` to `sn`, and each output settles to `vcm` plus its share of the held differential input.
+
+The booster follows the supply and clock booster of S. U. Ay, "A sub-1 Volt 10-bit supply boosted SAR ADC design in standard CMOS" (Analog Integrated Circuits and Signal Processing, 2011), section 3.1. It is built from two inverters, three transistors and a cap_mim_m3_1 boost capacitor, with the PMOS wells on the boosted rail `vb`.
 
 Each booster takes two nested phases from the clock generator. The drive phase switches the output pair M2 and M3 through inverter A. The plate phase lifts the bottom plate of the boost capacitor through inverter B and lies inside the drive phase by one delay stage at each end. At the end of track the plate falls first, so `vb` is back near `vdd` before M3 pulls the switch gates down. The charge switch M1 then restores `vb` to `vdd` during hold.
 
