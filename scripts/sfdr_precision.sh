@@ -10,10 +10,18 @@ if cmp -s benches/sfdr.sp "$out/sfdr_fine.sp" || [ "$(diff benches/sfdr.sp "$out
 	exit 1
 fi
 sed 's#deck = "benches/sfdr.sp"#deck = "build/precision/sfdr_fine.sp"#' signoff/sampler.toml > "$out/sfdr_fine.toml"
+if ! grep -q 'deck = "build/precision/sfdr_fine.sp"' "$out/sfdr_fine.toml"; then
+	echo "sfdr_precision: the sfdr deck line of signoff/sampler.toml was not found" >&2
+	exit 1
+fi
 
 signoff sim signoff/sampler.toml sfdr --corner tt --samples 0 -j 1 --out "$out/committed" > "$out/committed.txt" &
+committed_pid=$!
 signoff sim "$out/sfdr_fine.toml" sfdr --corner tt --samples 0 -j 1 --out "$out/halved" > "$out/halved.txt" &
-wait
+halved_pid=$!
+# a run that fails stops the target, whatever it printed
+wait "$committed_pid" || { echo "sfdr_precision: the committed run failed, see $out/committed.txt" >&2; exit 1; }
+wait "$halved_pid" || { echo "sfdr_precision: the halved run failed, see $out/halved.txt" >&2; exit 1; }
 
 figure() { grep -o 'sfdr_db=[-0-9.e]*' "$1" | head -n 1 | cut -d= -f2; }
 committed=$(figure "$out/committed.txt")
