@@ -35,7 +35,7 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 * each edge sees one slow pull-down through a long nfet, because the long
 * pfet varies about tenfold over the corners and the long nfet only twofold
 .subckt cg_delay vdd vss in out
-* l 3.3 gives 4.3 ns at tt, 2.9 ns at ff_hot and 7.4 ns at ss_cold
+* l 3.3 gives about 4.2 ns at tt, 2.9 ns at ff_hot and 7.2 ns at ss_cold into one inverter
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 slow mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

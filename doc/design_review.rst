@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two cases from a second review of the plan, also by reading, held for the plan and are added at the end as P1 and P2; each was then simulated on the first circuit. Figures are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-24 on the schematic, worst over the three corners unless the entry names a corner.
+The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two cases from a second review of the plan, also by reading, held for the plan and are added at the end as P1 and P2; each was then simulated on the first circuit. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-24 on the schematic, at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run while building on 2026-12-24, as in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before any circuit was built, by reading only, in three in
    * - R2
      - The booster edges at the end of track were unordered. At ff_hot M3 turns on while M2 is still on, ``vb`` drains, and the falling plate forward-biases the well junction of M1.
      - Risks active power and recovery, latch-up hazard
-     - Two nested phases a booster. The drive phase rises first and falls last, and the plate phase lies inside it by one delay stage of the clock generator (2.3 to 7.4 ns over the corners).
+     - Two nested phases a booster. The drive phase rises first and falls last, and the plate phase lies inside it by one delay stage of the clock generator (2.9 ns at ff_hot to 7.2 ns at ss_cold, from an ngspice run of the delay stage alone into one inverter on 2026-12-24).
      - Booster bench, row ``rail_drop`` (lowest ``vb`` at least ``vdd`` - 0.3 V). Drop 0.066 V at tt, 0.105 V at ss_cold, 0.074 V at ff_hot.
    * - R3
      - The charge switch M1 works near threshold at ss_cold and could leave ``vb`` short of ``vdd`` at the start of the next track phase.

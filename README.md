@@ -67,7 +67,7 @@ The drawn core, its extracted rerun, the wake-up logic with `ready`, the real-nu
 
 `pd` must be high while the supply ramps. The boost capacitors then charge with their plates at ground, and the first release starts from a defined state.
 
-`clk` may stay high with `pd` low for at most 1 ms. The boosted rails droop by leakage while the circuit tracks (83.5 V/s at ff_hot), and after about 2.8 ms the input switches would no longer be fully on. To stop the clock high for longer, `pd` must be raised first. Raising `pd` at any point of the cycle stops every phase, and `clk` may then stay high or low for any time.
+`clk` may stay high with `pd` low for at most 1 ms. The boosted rails droop by leakage while the circuit tracks (83.5 V/s at ff_hot, from a booster bench run on the schematic while building, 2026-12-24), and after about 2.8 ms the input switches would no longer be fully on. To stop the clock high for longer, `pd` must be raised first. Raising `pd` at any point of the cycle stops every phase, and `clk` may then stay high or low for any time.
 
 Release takes effect at the next low phase of `clk`, so the first track phase after release has its full length. The fourth sample after release meets the steady-state accuracy.
 
