@@ -5,7 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the post scripts of the benches run python3 from PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test pytest signoff precision clean
+LAYOUT_CELLS := booster input_switches hold_capacitors
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BENCH ?= track
+CORNER ?= tt
+
+.PHONY: all test pytest signoff layout sim crossings mismatch precision clean
 
 all: $(VENV)/done
 	$(SIGNOFF) sim signoff/sampler.toml sfdr --corner tt --samples 0
@@ -15,7 +20,22 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-test: pytest signoff
+test: pytest layout signoff
+
+# each script writes build/layout/CELL.gds; the gds is removed first so that a
+# script that stops early leaves nothing behind to be judged
+layout:
+	@mkdir -p build/layout
+	@for cell in $(LAYOUT_CELLS); do \
+		rm -f build/layout/$$cell.gds; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds not written, see build/layout/$$cell.log" >&2; exit 1; }; \
+		echo "layout: build/layout/$$cell.gds"; \
+	done
+
+# one bench at one corner, no mismatch samples
+sim: $(VENV)/done
+	$(SIGNOFF) sim signoff/sampler.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)_$(CORNER)
 
 pytest: $(VENV)/done
 	python3 -m pytest -q tests
@@ -25,6 +45,15 @@ signoff: $(VENV)/done
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# every bench at the corner crossings, outside ci
+crossings: $(VENV)/done layout
+	scripts/crossings.sh
+
+# sfdr with 30 fixed-seed mismatch samples at its lowest corner, outside ci
+mismatch: $(VENV)/done layout
+	$(SIGNOFF) sim signoff/sampler.toml sfdr --corner ss_cold --samples 30 --out build/mismatch > build/mismatch.txt
+	python3 -m measure.mismatch build/mismatch/spec/values.csv --row sfdr_mismatch --corner ss_cold --samples 30
 
 # sfdr deck at tt with its tolerances and largest step, then with both halved
 precision: $(VENV)/done

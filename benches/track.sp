@@ -20,6 +20,7 @@ vinn inn_source 0 pwl(0 0.2 1.375u 0.2 1.38u 0.5 1.875u 0.5 1.88u 0.1 2.375u 0.1
 set num_threads=1
 option reltol=1e-4
 save v(vdd) i(vsupply) v(clk) v(pd) v(xbench.xdut.p2) v(inp) v(inn) v(outp) v(outn)
++ v(xbench.vcm) v(xbench.xdut.gt) v(xbench.xdut.ge)
 tran 0.5n 6.1u 0 2n
 set wr_singlescale
 set wr_vecnames
@@ -30,6 +31,9 @@ let pd = v(pd)
 let p2 = v(xbench.xdut.p2)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-wrdata wave.txt vdd idd clk pd p2 vin vout
+let vcm = v(xbench.vcm)
+let gate_track = v(xbench.xdut.gt)
+let gate_early = v(xbench.xdut.ge)
+wrdata wave.txt vdd idd clk pd p2 vin vout vcm gate_track gate_early
 .endc
 .end

@@ -12,18 +12,29 @@ xearly vdd vss early_drive early_plate_b ge booster
 xinput inp inn sp sn gt vss input_switches
 xbottom outp outn vcm ge vss bottom_switches
 xhold sp sn p2 vss hold_switch
-xcap outp outn sp sn hold_capacitors
+xcap outp outn sp sn vss hold_capacitors
 
-* wire loads
-cw_gt gt vss 40f
-cw_ge ge vss 25f
-cw_sp sp vss 90f
-cw_sn sn vss 90f
-cw_outp outp vss 25f
-cw_outn outn vss 25f
+* top-level routes
+* estimated at 0.1 ff/um for a floorplan with the hold capacitor array in the
+* middle and the switches and boosters along its side. The wiring inside the
+* drawn booster, input switch and hold capacitor cells comes from their
+* extraction and is not repeated here, so a schematic run leaves it out.
+* booster out to the input switch gates, 100 um
+cw_gt gt vss 10f
+* early booster to the bottom switches, 100 um, and the gate line of the schematic bottom switches
+cw_ge ge vss 20f
+* input switches to the array and the hold switch, 50 um each
+cw_sp sp vss 5f
+cw_sn sn vss 5f
+* array to the bottom switches and the output pins, 100 um each
+cw_outp outp vss 10f
+cw_outn outn vss 10f
+* pins to the input switches, 200 um each
 cw_inp inp vss 20f
 cw_inn inn vss 20f
+* pin to both bottom switches, 300 um
 cw_vcm vcm vss 30f
+* clock generator to the hold switch and the boosters, 50 um each
 cw_p2 p2 vss 5f
 cw_td track_drive vss 5f
 cw_tp track_plate_b vss 5f

@@ -5,6 +5,8 @@ import pytest
 
 VDD = 1.8
 PERIOD_NS = 500
+VCM = 0.3
+LEAD_NS = 4.0
 
 
 def at(period, offset_ns):
@@ -41,10 +43,32 @@ def sampler_points(vin_levels, vout_levels):
     return {"vdd": [(0, VDD), (end, VDD)], "p2": p2, "vin": vin, "vout": vout}
 
 
-def sampler(vin_levels, vout_levels, **extra):
+def sampler(vin_levels, vout_levels, leads=(), **extra):
     points = sampler_points(vin_levels, vout_levels)
+    points.update(gates(len(vin_levels), leads))
     points.update(extra)
     return columns(points)
+
+
+def gate(n, start_ns, top, fall_ns, step_ns, pause_ns):
+    # boosted from start_ns, then down to vdd in step_ns, a pause, and down
+    # to 0 in step_ns
+    return [(at(n, start_ns - 5), 0), (at(n, start_ns), top), (at(n, fall_ns), top),
+            (at(n, fall_ns + step_ns), VDD), (at(n, fall_ns + step_ns + pause_ns), VDD),
+            (at(n, fall_ns + 2 * step_ns + pause_ns), 0)]
+
+
+def gates(periods, leads):
+    # ge passes vcm + 0.3 V 2/3 of the way down its second step, 3.6667 ns
+    # after it starts to fall, and gt passes 90% of 1.9 vdd 0.2111 ns into its
+    # first step, so a read at vdd/2 or at 0.3 V moves the lead
+    early, track = [(0, 0)], [(0, 0)]
+    for n in range(periods):
+        lead = leads[n] if n < len(leads) else LEAD_NS
+        early += gate(n, 405, 1.95 * VDD, 480, 1, 2)
+        track += gate(n, 410, 1.9 * VDD, 480 + 3.6667 - 0.2111 + lead, 1, 3)
+    end = at(periods, 0)
+    return {"vcm": [(0, VCM), (end, VCM)], "gate_early": early + [(end, 0)], "gate_track": track + [(end, 0)]}
 
 
 def step_points(changes, end):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import sampler
+from conftest import VDD, sampler
 
 GAIN = 0.667
 OFFSET = 2e-3
@@ -20,6 +20,7 @@ def test_gain_and_offset(write_wave, measure):
     assert figures["gain"] == pytest.approx(GAIN, abs=1e-4)
     assert figures["offset_mv"] == pytest.approx(2.0, abs=1e-3)
     assert figures["fit_residual_mv"] < 1e-3
+    assert figures["bottom_plate_lead_ns"] == pytest.approx(4.0, abs=2e-3)
 
 
 def test_skip_option(write_wave, measure):
@@ -40,5 +41,34 @@ def test_residual_of_one_outlier(write_wave, measure):
     assert figures["fit_residual_mv"] == pytest.approx(8 / 9, abs=1e-3)
 
 
+@pytest.mark.parametrize("leads", [[4.0, 1.5, 6.0], [6.0, 4.0, 1.5], [1.5, 6.0, 4.0]])
+def test_lead_is_the_shortest(write_wave, measure, leads):
+    figures = measure("track", write_wave(sampler([0, 0] + LEVELS, [0, 0] + held(LEVELS), leads)))
+    assert figures["bottom_plate_lead_ns"] == pytest.approx(1.5, abs=2e-3)
+
+
+def test_track_switch_opening_first_is_negative(write_wave, measure):
+    figures = measure("track", write_wave(sampler([0, 0] + LEVELS, [0, 0] + held(LEVELS), [4.0, -5.0])))
+    assert figures["bottom_plate_lead_ns"] == pytest.approx(-5.0, abs=2e-3)
+
+
 def test_constant_input_fails(write_wave, refuse):
     refuse("track", write_wave(sampler([0.2] * 6, [0.1] * 6)))
+
+
+def test_missing_gate_fails(write_wave, refuse):
+    data = sampler([0, 0] + LEVELS, [0, 0] + held(LEVELS))
+    del data["gate_early"]
+    assert "gate_early" in refuse("track", write_wave(data))
+
+
+def test_bottom_switch_off_in_track_fails(write_wave, refuse):
+    data = sampler([0, 0] + LEVELS, [0, 0] + held(LEVELS))
+    data["gate_early"] = np.zeros_like(data["time"])
+    assert "ge" in refuse("track", write_wave(data))
+
+
+def test_unboosted_gate_fails(write_wave, refuse):
+    data = sampler([0, 0] + LEVELS, [0, 0] + held(LEVELS))
+    data["gate_track"] = np.minimum(data["gate_track"], VDD)
+    assert "boosted" in refuse("track", write_wave(data))

@@ -29,3 +29,35 @@ The step bench's error after a 250 ns track phase is tens of nanovolts, so `sign
 ## Wake-up error printed far below its unit
 
 The first whole `signoff run` failed the wakeup row at ss_cold, where the fourth-sample error of 8.5e-5 mV was taken for a figure that had lost its unit prefix. The sampler holds no state from one sample to the next once `vb` is restored, so an error of tens of nanovolts is the expected result. The wakeup and power_on benches list `wake_error_mv` under `as_printed`.
+
+## Guard ring corners short of metal1 enclosure
+
+The first input switch layout had eight met1.5 errors in Magic's full rules at the corners of the p-tap guard ring. The metal1 of the ring was 0.23 um wide over a 0.17 um row of contacts, which left 0.03 um of enclosure at each corner. The ring metal is now the full 0.29 um width of the tap.
+
+## Input switch sides loaded unequally
+
+The first extraction of the input switches gave 14.66 fF on `sp` against 13.96 fF on `sn`, and 3.70 fF from `gt` to `inp` against 2.64 fF to `inn`. Metal1 gate bars ran beside the `inp` end fingers, and one `sp` stripe faced an `inn` stripe at an A/B boundary. The gate is now strapped above and below the row and joined by one metal3 spine in the middle, and the stripes are ordered so that `sp` faces `sn` at each boundary. The two sides now differ by 0.2%.
+
+## Mirrored hold capacitor routing shorted
+
+A mirror image about the long axis of the 2 by 4 array put the stubs that cross the middle to the far buses at the same x for both sides, where they shorted. The `outn` half of the array is instead the `outp` half turned by 180 degrees about the array centre. Every unit, stub and bus has an exact twin, and the extraction of the cell is symmetric to the last femtofarad (mismatch 0% at every corner).
+
+## Turned capacitor units landed off grid
+
+`getcell` with a 180 degree turn places a cap_mim_m3_1 unit by its plate box, which leaves out the via3 column, so the turned units sat 1.46 um from their places. The script places the turned units with their own offset.
+
+## Booster metal below minimum area
+
+The unused bottom gate contact of the one-finger NMOS of inverter A failed met1.6, and the metal3 at the foot of the `vb` riser failed met3.6. Both gate contacts of the 1.8 V devices get a strap (the generator puts the contacts of a multi-finger device alternately at top and bottom), and the riser has a 0.6 um square metal3 pad.
+
+## Boost capacitor units spaced wider than drawn
+
+The cap_mim_m3_1 generator draws a metal4 strip along the right edge of the met3 plate even without a bottom-plate contact. Three 30 um units placed at the minimum capm spacing put that strip under the next unit's top plate. The units are 32 um apart.
+
+## Booster junction perimeters did not match the drawing
+
+The booster schematic gave M1 and M2 a drain perimeter of 2 um, from a first estimate, against 41 um drawn. The junction areas and perimeters of every booster device are now those of the drawn fingers. The supply power at tt rose from 4.23 uW (schematic, final CI run of the first circuit) to 4.93 uW on the extracted core, from the sfdr bench run while building on 2026-12-24, with the extracted wiring of `vb` included.
+
+## MIM units extracted with their plates counted twice
+
+Magic's extraction with the kit's rules reports about 47 fF of metal4 to metal3 wiring capacitance over each 22.2 um hold capacitor unit and about 80 fF over each 30 um boost unit, in parallel with the cap_mim_m3_1 device whose model already holds the capacitance between its plates. The capm layer shields that overlap, so the extracted hold capacitance is about 4.7% high and each Cb about 4.5% high. The same fault of Magic's MIM extraction is reported for another open kit (IHP-Open-PDK issues 802 and 803). It is not mended here, because the rules are the kit's. Its effect is small and equal on both sides: from the charge balance of the booster the boost ratio reads about 0.005 high, and the gain about 0.7% high.
