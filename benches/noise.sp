@@ -11,6 +11,14 @@ vpd pd_source 0 0
 vinp inp_source 0 dc 0.4 ac 0.5
 vinn inn_source 0 dc 0.2 ac -0.5
 
+* one side's hold capacitance, measured on a separate instance of the same cell, drawn
+* or schematic, so no device name inside it is needed: the current into outp, held at
+* vcm, for 1 V ac on sn, with the other side's plates held at vcm
+xch ch_outp ch_hold ch_hold ch_sn 0 hold_capacitors
+vch_outp ch_outp 0 {vcm}
+vch_hold ch_hold 0 {vcm}
+vch_sn ch_sn 0 dc {vcm} ac 1
+
 .control
 set num_threads=1
 * hold-switch loop noise
@@ -20,8 +28,9 @@ setplot noise2
 let total = onoise_total
 echo "onoise_total $&total" > noise.txt
 
-* one side's hold capacitance, from the netlist
-let ch = @c.xbench.xdut.xcap.xp1.c1[capacitance] + @c.xbench.xdut.xcap.xp2.c1[capacitance] + @c.xbench.xdut.xcap.xp3.c1[capacitance] + @c.xbench.xdut.xcap.xp4.c1[capacitance]
+* one side's hold capacitance at 1 mhz, where the mim units are pure capacitance
+ac lin 1 1meg 1meg
+let ch = mag(vch_outp#branch) / (2 * pi * real(frequency))
 echo "ch $&ch" >> noise.txt
 
 * gain from a short run

@@ -61,3 +61,7 @@ The booster schematic gave M1 and M2 a drain perimeter of 2 um, from a first est
 ## MIM units extracted with their plates counted twice
 
 Magic's extraction with the kit's rules reports about 47 fF of metal4 to metal3 wiring capacitance over each 22.2 um hold capacitor unit and about 80 fF over each 30 um boost unit, in parallel with the cap_mim_m3_1 device whose model already holds the capacitance between its plates. The capm layer shields that overlap, so the extracted hold capacitance is about 4.7% high and each Cb about 4.5% high. The same fault of Magic's MIM extraction is reported for another open kit (IHP-Open-PDK issues 802 and 803). It is not mended here, because the rules are the kit's. Its effect is small and equal on both sides: from the charge balance of the booster the boost ratio reads about 0.005 high, and the gain about 0.7% high.
+
+## Noise bench read the hold capacitance by device name
+
+The noise bench took one side's hold capacitance from the names of the four cap_mim_m3_1 units inside the hold_capacitors schematic. The extracted netlist names its devices in the order Magic finds them, so on the drawn core ngspice stopped with "no such device" and the row gave no value. The bench now measures the capacitance on a separate instance of the same cell, drawn or schematic: the current into `outp`, held at `vcm`, for 1 V ac on `sn` at 1 MHz. On the extracted cell it reads 4.184 pF a side at tt, with the inter-plate wiring and the double count of the MIM plates above included, against 3.996 pF on the schematic (noise bench run while building, 2026-12-24).
