@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two cases from a second review of the plan, also by reading, held for the plan and are added at the end as P1 and P2; each was then simulated on the first circuit. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-24 on the schematic, at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run while building on 2026-12-24, as in the design notes.
+The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two further cases, also found by reading, held for the plan and are added as P1 and P2; each was then simulated on the first circuit. The findings S1 to S3 of the plan's review "Second review: layout, wake-up logic, model and faults", made by reading before the core was drawn, are added at the end. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-25 on the extracted core (booster, input switches and hold capacitors from their layout, the rest from the schematic), at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run while building on 2026-12-24, as in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -63,6 +63,22 @@ The plan was reviewed before any circuit was built, by reading only, in three in
      - ``clk`` may stay high with ``pd`` low for at most 1 ms (README port table). A boost capacitor large enough for an unbounded stop would cost area for no use.
      - Booster bench, window ``clk_stop`` (``clk`` held high for 1 ms, then ``pd`` asserted), row ``clk_stopped_high``. Drop 0.066 V at tt, 0.104 V at ss_cold, 0.150 V at ff_hot.
 
+   * - S1
+     - The planted clock-phase fault could not be caught. With the early and track phases exchanged, the input switches open first, but their channel charge is mostly linear in the input and its even part cancels between the sides, so the staircase residual moves by microvolts against the 0.4 mV row.
+     - Blocks CI
+     - The track bench measures the bottom-plate order itself: own row ``bottom_plate_lead``, the time from ``ge`` below ``vcm`` + 0.3 V to the start of the fall of ``gt`` (below 90% of its track level), at least 1 ns at every corner. The phase-swap fault is aimed at it.
+     - Track bench, row ``bottom_plate_lead``. Lead 4.06 ns at tt, 6.05 ns at ss_cold, 2.77 ns at ff_hot, and 2.77 to 6.06 ns at the crossings. The fault ``swapped_phases`` is caught by this row in ``signoff run``, at -12.3 ns at tt, -21.8 ns at ss_cold and -8.4 ns at ff_hot, while the gain with the fault (0.653 at ff_hot, from a run of the patched copy while building on 2026-12-24) stays inside its row.
+   * - S2
+     - The model's noise would set its 64-point SFDR: 97 uV of noise against a 0.283 V rms tone leaves 32 bins near -84 dBc, whose largest lies 4 to 7.5 dB higher, while the transistor deck is noiseless.
+     - Risks model_agreement
+     - The agreement record runs the model with its noise switched off by a parameter, and the noise goes only into the 4096-point SNDR record.
+     - Not built yet: comes with the model (model bench at tt, ``sfdr_delta_db`` with the noise off and both HD3 figures beside it).
+   * - S3
+     - The wake-up counter's first clock edge could follow release by a few nanoseconds: with ``clk`` low at ss_cold, ``p2`` rises within five gate delays and is a runt pulse if ``clk`` then rises, so its falling edge lands in the reset's removal window and a hold phase that holds no sample still counts.
+     - Risks the ``ready`` timing
+     - The counter is clocked on the falling edge of ``track_drive``, the end of each track phase, which comes at least 220 ns after release and marks exactly one sample.
+     - Not built yet: comes with the wake-up logic (wakeup and power_on benches with the routed cells, ``ready`` exactly at the fourth sample in every release case at every corner).
+
 Records
 -------
 
@@ -79,3 +95,85 @@ R7 and R8 were run on 2026-12-24.
      - 122 s wall time
    * - whole ``.ci/run`` on a clean clone, 8 cores
      - 315 s wall time, SIGNOFF OPEN; its ``signoff run`` took 296 s
+
+Crossings
+---------
+
+``make crossings`` ran every bench of every configuration once at the three crossings of the corner ranges that the CI corners leave out, on 2026-12-25, on the extracted core, 2 cores, 369 s. ss_cold, slow and cold at 1.1 V, is a CI corner. Every row was met at every crossing, so no block was mended and no case was added as a row. The noise row is stated at tt only, and its figures here are for information.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low (ff, 1.1 V, 70 C)
+     - ss_cold_passive_low (ss, 1.1 V, 0 C, res and cap low)
+     - ff_hot_passive_high (ff, 1.3 V, 70 C, res and cap high)
+   * - gain (0.5 to 0.95 V/V)
+     - 0.6705
+     - 0.6706
+     - 0.6699
+   * - SFDR (at least 62 dB)
+     - 92.19 dB
+     - 89.19 dB
+     - 101.26 dB
+   * - settling error (at most 0.4 mV)
+     - 6.2e-5 mV
+     - 2.8e-4 mV
+     - 3.7e-5 mV
+   * - sampled noise (at most 120 uV, at tt)
+     - 99.5 uV
+     - 88.6 uV
+     - 89.1 uV
+   * - fourth sample after release (at most 0.4 mV)
+     - 4.5e-5 mV
+     - 3.9e-5 mV
+     - 6.5e-5 mV
+   * - power-down current (at most 100 nA)
+     - 0.51 nA
+     - 0.088 nA
+     - 0.61 nA
+   * - supply power (at most 30 uW)
+     - 4.21 uW
+     - 4.27 uW
+     - 6.06 uW
+   * - boost ratio, whole sampler (at least 1.8)
+     - 1.899
+     - 1.903
+     - 1.916
+   * - lowest ``vb`` below ``vdd``: running, ``pd`` in track, ``clk`` high 1 ms (at most 0.3 V)
+     - 0.060, 0.060, 0.123 V
+     - 0.081, 0.078, 0.081 V
+     - 0.059, 0.059, 0.122 V
+   * - ``vb`` error at end of hold (at most 10 mV)
+     - 8.5e-4 mV
+     - 3.5e-3 mV
+     - 9.8e-4 mV
+   * - highest switch gate in power-down (at most 0.1 V)
+     - 5.6e-7 V
+     - 1.2e-6 V
+     - 4.6e-7 V
+   * - power-on: fourth sample, lowest ``vb`` (at most 0.4 mV, at least -0.1 V)
+     - 4.8e-6 mV, -9.2e-19 V
+     - 4.1e-5 mV, -5.1e-81 V
+     - 2.1e-5 mV, -9.2e-19 V
+   * - bottom-plate lead (at least 1 ns)
+     - 4.03 ns
+     - 6.06 ns
+     - 2.77 ns
+   * - booster cell alone, boost ratio (at least 1.8)
+     - 1.895
+     - 1.899
+     - 1.913
+   * - input switch on-resistance, each side (at most 375 ohm)
+     - 125.1 ohm
+     - 133.0 ohm
+     - 86.9 ohm
+   * - hold capacitor side, each (at least 1 pF), and side difference (at most 1%)
+     - 3.741 pF, 0%
+     - 3.741 pF, 0%
+     - 4.709 pF, 0%
+
+Mismatch
+--------
+
+``make mismatch`` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold on the extracted core on 2026-12-25, 8 cores, 399 s: SFDR lowest 87.16 dB (sample 22), mean 87.55 dB, standard deviation 0.24 dB, against the limit of 62 dB.

@@ -21,37 +21,61 @@ The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - i
 
 ## Results
 
-Worst figure over the three corners (and the mismatch samples where the row has them), each from the run named in the last column. Only SIGNOFF PASS is signed off; this run ended SIGNOFF OPEN because the rows at the end of the table are not built yet.
+Worst figure over the three corners (and the mismatch samples where the row has them). Only SIGNOFF PASS is signed off; the run of `signoff/sampler.toml` ended SIGNOFF OPEN because the rows at the end of the table are not built yet.
 
-| Row | Figure | Limit | Worst | Corner | Run |
-|---|---|---|---|---|---|
-| function_tt | gain, held output over input | 0.5 to 0.95 V/V | 0.6633 V/V | tt | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| function | gain, every corner | 0.5 to 0.95 V/V | 0.6628 V/V (0.6628 to 0.6636 over the corners) | ff_hot | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 87.97 dB | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 87.88 dB | ss_cold, sample 2 | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| settling | full-scale step, error at end of track | at most 0.4 mV | 8.2e-5 mV | tt | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| noise | sampled noise, input-referred (estimate) | at most 120 uV | 89.4 uV | tt | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| wakeup | fourth sample after release | at most 0.4 mV | 8.5e-5 mV | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| pd_current | supply current in power-down | at most 100 nA | 0.60 nA | ff_hot | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| active_power | supply power at 2 MS/s | at most 30 uW | 4.23 uW | tt | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 95.92 dB | tt | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| boost_ratio | boosted rail over `vdd` (own row) | at least 1.8 | 1.897 | ff_hot | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| rail_drop | lowest `vb` below `vdd` (own row) | at most 0.3 V | 0.105 V | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.011 mV | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.105 V | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.150 V | ff_hot | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| pd_gates_low | highest switch gate in power-down (own row) | at most 0.1 V | 1.2e-6 V | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 3.6e-5 mV | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| power_on_rail | lowest `vb` over a supply ramp (own row) | at least -0.1 V | -8.5e-13 V | ss_cold | schematic, `signoff run` in `.ci/run`, 2026-12-24 |
-| model_agreement | model against transistors, SFDR difference | at most 3 dB | open | - | not built yet, listed in `signoff/pending` |
-| sndr_model | long-record SNDR from the model (stretch) | stated only | open | - | not built yet, part of the model item in `signoff/pending` |
-| logic_bench | self-checking bench of the wake-up logic | 0 mismatches | open | - | not built yet, listed in `signoff/pending` |
-| logic_reset | outputs unknown after reset | 0 | open | - | not built yet, listed in `signoff/pending` |
-| logic_setup_slack | worst setup slack of the routed logic | at least 0 ns | open | - | not built yet, listed in `signoff/pending` |
-| logic_hold_slack | worst hold slack of the routed logic | at least 0 ns | open | - | not built yet, listed in `signoff/pending` |
-| logic_route | violations after detailed routing | 0 | open | - | not built yet, listed in `signoff/pending` |
+The View column says where each figure comes from. "Extracted core" means the booster, input switch and hold capacitor cells simulated from the capacitance extracted from their layout, with the clock generator, bottom switches and hold switch still from their schematics and the top-level wiring from the estimated loads in `cells/sampler.spice`. `signoff` labels such a mixed run "met on the schematic", because some of its cells are not drawn. The drawn cells' own rows come from their extracted layout alone.
 
-The drawn core, its extracted rerun, the wake-up logic with `ready`, the real-number model, the planted faults and the datasheet are not built yet and are listed in `signoff/pending`.
+| Row | Figure | Limit | Worst | Corner | View | Run |
+|---|---|---|---|---|---|---|
+| function_tt | gain, held output over input | 0.5 to 0.95 V/V | 0.6702 V/V | tt | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| function | gain, every corner | 0.5 to 0.95 V/V | 0.6697 V/V (0.6697 to 0.6707 over the corners) | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 87.75 dB | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 87.26 dB | ss_cold, sample 1 | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| settling | full-scale step, error at end of track | at most 0.4 mV | 5.1e-4 mV | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| noise | sampled noise, input-referred (estimate) | at most 120 uV | 87.8 uV | tt | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| wakeup | fourth sample after release | at most 0.4 mV | 4.6e-4 mV | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| pd_current | supply current in power-down | at most 100 nA | 0.61 nA | ff_hot | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| active_power | supply power at 2 MS/s | at most 30 uW | 4.93 uW | tt | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 95.45 dB | tt | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| boost_ratio | boosted rail over `vdd` (own row) | at least 1.8 | 1.896 | ff_hot | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| rail_drop | lowest `vb` below `vdd` (own row) | at most 0.3 V | 0.078 V | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.019 mV | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.078 V | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.147 V | ff_hot | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| pd_gates_low | highest switch gate in power-down (own row) | at most 0.1 V | 1.2e-6 V | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 1.6e-4 mV | tt | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| power_on_rail | lowest `vb` over a supply ramp (own row) | at least -0.1 V | -1.2e-18 V | tt | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| bottom_plate_lead | bottom switches off before the input switches start to open (own row) | at least 1 ns | 2.77 ns | ff_hot | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
+| booster: boost_ratio | booster alone, loaded by both input switch gates | at least 1.8 | 1.893 | ff_hot | extracted layout | `signoff run signoff/booster.toml` in `.ci/run`, 2026-12-25 |
+| input_switches: ron_p, ron_n | on-resistance, gate at 1.8 `vdd`, source at 0.5 V | at most 375 ohm | 133.0 ohm each | ss_cold | extracted layout | `signoff run signoff/input_switches.toml` in `.ci/run`, 2026-12-25 |
+| hold_capacitors: side_p, side_n | load on each output, four MIM units and wiring | at least 1 pF | 3.741 pF each (up to 4.709 pF) | ff_hot | extracted layout | `signoff run signoff/hold_capacitors.toml` in `.ci/run`, 2026-12-25 |
+| hold_capacitors: side_mismatch | difference of the two sides over their mean | at most 1% | 0% | every corner | extracted layout | `signoff run signoff/hold_capacitors.toml` in `.ci/run`, 2026-12-25 |
+| hold_capacitors: side_mismatch_random | the same with 30 fixed-seed mismatch samples | at most 1% | 0.030% | tt, sample 17 | extracted layout | `signoff run signoff/hold_capacitors.toml` in `.ci/run`, 2026-12-25 |
+| model_agreement | model against transistors, SFDR difference | at most 3 dB | open | - | - | not built yet, listed in `signoff/pending` |
+| sndr_model | long-record SNDR from the model (stretch) | stated only | open | - | - | not built yet, part of the model item in `signoff/pending` |
+| logic_bench | self-checking bench of the wake-up logic | 0 mismatches | open | - | - | not built yet, listed in `signoff/pending` |
+| logic_reset | outputs unknown after reset | 0 | open | - | - | not built yet, listed in `signoff/pending` |
+| logic_setup_slack | worst setup slack of the routed logic | at least 0 ns | open | - | - | not built yet, listed in `signoff/pending` |
+| logic_hold_slack | worst hold slack of the routed logic | at least 0 ns | open | - | - | not built yet, listed in `signoff/pending` |
+| logic_route | violations after detailed routing | 0 | open | - | - | not built yet, listed in `signoff/pending` |
+
+The supply power rose from 4.23 uW on the schematic of the first circuit to 4.93 uW on the extracted core, because the drawn junctions of the booster are larger than first estimated (see `doc/design_notes.md`). Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high; the rows are met with far larger margins.
+
+Drawn area of each cell, from the same runs:
+
+| Cell | Area | Extracted wiring capacitance |
+|---|---|---|
+| booster (one of two) | 4977.2 um² | 377.1 fF |
+| input_switches | 193.6 um² | 45.9 fF |
+| hold_capacitors | 12306 um² | 621.0 fF |
+
+### Outside CI
+
+`make crossings` ran every bench of every configuration once at the crossings of the corner ranges on 2026-12-25, on the extracted core: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). Every row was met; the figures are in the crossings record of `doc/design_review.rst`.
+
+`make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on the extracted core on 2026-12-25 (8 cores, 399 s). SFDR was 87.16 dB at its lowest (sample 22), 87.55 dB on average, with a standard deviation of 0.24 dB, against the limit of 62 dB. `measure.mismatch` prints the netlist as `signoff` labels it, "schematic", because the clock generator and the small switches are not drawn.
+
+The wake-up logic with `ready`, the real-number model, the fault that moves a figure of the model, the logic fault and the datasheet are not built yet and are listed in `signoff/pending`.
 
 ## Ports
 
@@ -85,13 +109,13 @@ Each booster takes two nested phases from the clock generator. The drive phase s
 
 | Cell | File | Contents |
 |---|---|---|
-| booster | `cells/booster.spice` | inverters A and B, charge switch M1, output pair M2 and M3, boost capacitor of three 30 um cap_mim_m3_1 units (about 5.5 pF) |
-| input_switches | `cells/input_switches.spice` | two nfet_g5v0d10v5, 50 um by 0.5 um, gate `gt` |
+| booster | `cells/booster.spice`, `layout/booster.tcl` | inverters A and B, charge switch M1, output pair M2 and M3 in one n-well on `vb`, boost capacitor of three 30 um cap_mim_m3_1 units (about 5.5 pF) in a row beside them |
+| input_switches | `cells/input_switches.spice`, `layout/input_switches.tcl` | two nfet_g5v0d10v5 switches of 50 um by 0.5 um, each drawn as two halves of five fingers in the order A B B A on one gate line `gt`, inside a p-tap guard ring on `vss` |
 | bottom_switches | `cells/bottom_switches.spice` | two nfet_g5v0d10v5, 10 um by 0.5 um, from the outputs to `vcm`, gate `ge` |
 | hold_switch | `cells/hold_switch.spice` | one nfet_01v8 from `sp` to `sn`, gate `p2` |
-| hold_capacitors | `cells/hold_capacitors.spice` | four 1 pF cap_mim_m3_1 units a side, for a common-centroid layout |
+| hold_capacitors | `cells/hold_capacitors.spice`, `layout/hold_capacitors.tcl` | four 1 pF cap_mim_m3_1 units a side in a 2 by 4 common-centroid array, with a row of four dummy units above and below tied to the `vss` port; the `outn` half of the routing is the `outp` half turned by 180 degrees |
 | clock_generator | `cells/clock_generator.spice` | input gate, release latch, delay chain, the drive and plate phases of both boosters, and `p2` |
-| sampler | `cells/sampler.spice` | top level with the estimated wire loads between blocks |
+| sampler | `cells/sampler.spice` | top level with the estimated loads of the top-level nets between blocks; the wiring inside the drawn cells comes from their extraction |
 
 Every node that can exceed 1.8 V uses g5v0d10v5 devices, and the rest use the 1.8 V devices. The hold switch sees both plates near 0.3 V, so one NMOS is enough and no complementary `p2b` phase is generated.
 
@@ -109,24 +133,38 @@ Each testbench drives `inp`, `inn`, `clk` and `pd` through 100 ohm with 1 ns edg
 
 | Testbench | Figures |
 |---|---|
-| track | gain from a five-level differential staircase |
+| track | gain from a five-level differential staircase, and the bottom-plate lead: the time from `ge` below `vcm` + 0.3 V to the start of the fall of `gt` |
 | sfdr | SFDR and supply power from a coherent 64-point record, tone on bin 31 (0.484 fs) |
 | step | error at the end of track after full-scale differential steps both ways, input-referred |
-| noise | sampled noise, an estimate from `.noise` in hold plus kT/C from the netlist capacitances, input-referred |
+| noise | sampled noise, an estimate from `.noise` in hold plus kT/C of the hold capacitance measured on its own instance of the cell, input-referred |
 | wakeup | fourth-sample error after release in mid-track, mid-hold and just before track |
 | pd | supply current and highest switch gate in power-down, with `clk` running, stopped high and stopped low |
 | booster | boost ratio, lowest `vb` in normal operation, with `pd` raised in track and after `clk` held high for 1 ms, and `vb` error at the end of hold |
 | power_on | supply ramp with `pd` high, then release: fourth-sample error and lowest `vb` |
+
+Each drawn cell has its own configuration of kind analog (`signoff/booster.toml`, `signoff/input_switches.toml`, `signoff/hold_capacitors.toml`), in which `signoff` runs DRC and LVS on the layout and one bench on the extracted cell alone at the same three corners:
+
+| Testbench | Cell | Figures |
+|---|---|---|
+| boost | booster | boost ratio at the end of the fifth track phase, loaded by both input switch gates |
+| ron | input_switches | on-resistance of each switch at 0.5 V with the gate at 1.8 `vdd` |
+| capacitance | hold_capacitors | the load on each output with the opposite input-side plate at ac ground, and the difference of the two sides, also with 30 mismatch samples |
+
+Two planted faults check that the rows can fail. Each is a patch in `tests/faults/` that `signoff` applies to a copy of the project: the early and track phases exchanged at the clock generator's outputs must fail the `bottom_plate_lead` row, and the n-well of the booster's M1 and M2 tied to `vdd` in its layout script must fail LVS.
 
 ## Build and test
 
 | Command | Action |
 |---|---|
 | `make` | one sfdr run at tt |
-| `make test` | the measurement tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the measurement tests, the layout, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | runs each script in `layout/` in Magic and writes `build/layout/CELL.gds` |
+| `make sim BENCH=step CORNER=ss_cold` | one bench of `signoff/sampler.toml` at one corner, with the Python measurements on the path; the runs are in `build/sim/BENCH_CORNER` |
+| `make crossings` | every bench of every configuration once at the corner crossings, outside CI; the runs are in `build/crossings` |
+| `make mismatch` | the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, outside CI, and the lowest, mean and standard deviation of its SFDR |
 | `make precision` | the sfdr testbench at tt as committed and with its tolerances and largest step halved, failing on a difference of 0.5 dB or more |
 | `.ci/run` | installs what CI needs, prints the open items and runs `make test` |
 
-The Python packages (numpy, scipy, pytest) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`.
+The Python packages (numpy, scipy, pytest) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, and the layout needs Magic, Netgen and KLayout. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
 
 The final `.ci/run` of 2026-12-24, on a clean clone with an empty HOME on 8 cores, took 315 s of wall time; its `signoff run` took 296 s.
