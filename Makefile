@@ -56,7 +56,7 @@ mismatch: $(VENV)/done layout
 	python3 -m measure.mismatch build/mismatch/spec/values.csv --row sfdr_mismatch --corner ss_cold --samples 30
 
 # sfdr deck at tt with its tolerances and largest step, then with both halved
-precision: $(VENV)/done
+precision: $(VENV)/done layout
 	scripts/sfdr_precision.sh
 
 clean:

@@ -1,16 +1,7 @@
 load hold_capacitors -silent
 snap internal
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name center $layer
-    port make
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # unit geometry about the generated cell's origin
 # the cell is placed by its plate box, which leaves out the via3 column on the east side

@@ -2,16 +2,7 @@ load input_switches -silent
 units microns
 snap internal
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name center $layer
-    port make
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # device row, a b b a
 # a half switch is five 5 um fingers, and its cell (4.24 by 5.88 um) is placed by the lower left corner
