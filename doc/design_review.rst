@@ -82,7 +82,7 @@ The plan was reviewed before any circuit was built, by reading only, in three in
 Records
 -------
 
-R7 and R8 were run on 2026-12-24.
+R7 and R8 were run on 2026-12-24 on the schematic, and R7 again on the extracted core on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +93,8 @@ R7 and R8 were run on 2026-12-24.
      - SFDR 95.92 dB as committed and 95.85 dB with tolerances and largest step halved, a difference of 0.07 dB (the target fails at 0.5 dB or more)
    * - one ``signoff sim`` sfdr run at tt, one core
      - 122 s wall time
+   * - ``make precision`` at tt on the extracted core, 2026-12-25
+     - SFDR 95.45 dB as committed and 95.31 dB with tolerances and largest step halved, a difference of 0.14 dB; 140 s wall time for the target, whose two runs go side by side on one core each
    * - whole ``.ci/run`` on a clean clone, 8 cores
      - 315 s wall time, SIGNOFF OPEN; its ``signoff run`` took 296 s
 

@@ -146,7 +146,7 @@ Each drawn cell has its own configuration of kind analog (`signoff/booster.toml`
 
 | Testbench | Cell | Figures |
 |---|---|---|
-| boost | booster | boost ratio at the end of the fifth track phase, loaded by both input switch gates |
+| boost | booster | boost ratio at the end of the fifth track phase, loaded by both input switch gates (the input switches from their schematic) |
 | ron | input_switches | on-resistance of each switch at 0.5 V with the gate at 1.8 `vdd` |
 | capacitance | hold_capacitors | the load on each output with the opposite input-side plate at ac ground, and the difference of the two sides, also with 30 mismatch samples |
 
