@@ -82,7 +82,7 @@ The plan was reviewed before any circuit was built, by reading only, in three in
 Records
 -------
 
-R7 and R8 were run on 2026-12-24 on the schematic, and R7 again on the extracted core on 2026-12-25.
+R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extracted core on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,8 @@ R7 and R8 were run on 2026-12-24 on the schematic, and R7 again on the extracted
      - SFDR 95.45 dB as committed and 95.31 dB with tolerances and largest step halved, a difference of 0.14 dB; 140 s wall time for the target, whose two runs go side by side on one core each
    * - whole ``.ci/run`` on a clean clone, 8 cores
      - 315 s wall time, SIGNOFF OPEN; its ``signoff run`` took 296 s
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, extracted core, 2026-12-25
+     - 373 s wall time; three drawn cells SIGNOFF PASS, sampler SIGNOFF OPEN with only the model and logic rows open, its rows taking 331 s and its fault 13 s
 
 Crossings
 ---------

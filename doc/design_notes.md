@@ -60,7 +60,7 @@ The booster schematic gave M1 and M2 a drain perimeter of 2 um, from a first est
 
 ## MIM units extracted with their plates counted twice
 
-Magic's extraction with the kit's rules reports about 47 fF of metal4 to metal3 wiring capacitance over each 22.2 um hold capacitor unit and about 80 fF over each 30 um boost unit, in parallel with the cap_mim_m3_1 device whose model already holds the capacitance between its plates. The capm layer shields that overlap, so the extracted hold capacitance is about 4.7% high and each Cb about 4.5% high. The same fault of Magic's MIM extraction is reported for another open kit (IHP-Open-PDK issues 802 and 803). It is not mended here, because the rules are the kit's. Its effect is small and equal on both sides: from the charge balance of the booster the boost ratio reads about 0.005 high, and the gain about 0.7% high.
+Magic's extraction with the kit's rules reports about 47 fF of metal4 to metal3 wiring capacitance over each 22.2 um hold capacitor unit and about 80 fF over each 30 um boost unit, in parallel with the cap_mim_m3_1 device whose model already holds the capacitance between its plates. The capm layer shields that overlap, so the extracted hold capacitance is about 4.7% high and each Cb about 4.5% high. The same fault of Magic's MIM extraction is reported for another open kit, in the IHP Open PDK's issues "Extraction(cmim): double capacitance count for top-plate capacitor" and "Extraction(cmim): bottom plate (Metal5) doesn't act as a parasitic shield for top plate". It is not mended here, because the rules are the kit's. Its effect is small and equal on both sides: from the charge balance of the booster the boost ratio reads about 0.005 high, and the gain about 0.7% high.
 
 ## Noise bench read the hold capacitance by device name
 
