@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two further cases, also found by reading, held for the plan and are added as P1 and P2; each was then simulated on the first circuit. The findings S1 to S3 of the plan's review "Second review: layout, wake-up logic, model and faults", made by reading before the core was drawn, are added at the end. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-25 on the extracted core (booster, input switches and hold capacitors from their layout, the rest from the schematic), at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run while building on 2026-12-24, as in the design notes.
+The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two further cases, also found by reading, held for the plan and are added as P1 and P2; each was then simulated on the first circuit. The findings S1 to S3 of the plan's review "Second review: layout, wake-up logic, model and faults", made by reading before the core was drawn, are added at the end. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-25 on the extracted core (booster, input switches and hold capacitors from their layout, the rest from the schematic), at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run on the schematic while building on 2026-12-24, as in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The plan was reviewed before any circuit was built, by reading only, in three in
      - The boost equation assumed the switch gates precharged to ``vdd``. At ss_cold with Cb = 4 CL the boost is 1.6 vdd and the input switch on-resistance doubles at the top of the input range.
      - Risks sfdr and settling at ss_cold
      - Cb from the full charge balance, with the switch gates, the M2 and M3 drains and the gate of M1 counted. Three 30 um units (about 5.5 pF) a booster.
-     - Booster bench, row ``boost_ratio`` (at least 1.8, both boosters, real switch gates as load). Ratio 1.911 at tt, 1.923 at ss_cold, 1.897 at ff_hot.
+     - Booster bench, row ``boost_ratio`` (at least 1.8, both boosters, real switch gates as load). Ratio 1.910 at tt, 1.922 at ss_cold, 1.896 at ff_hot.
    * - R2
      - The booster edges at the end of track were unordered. At ff_hot M3 turns on while M2 is still on, ``vb`` drains, and the falling plate forward-biases the well junction of M1.
      - Risks active power and recovery, latch-up hazard
      - Two nested phases a booster. The drive phase rises first and falls last, and the plate phase lies inside it by one delay stage of the clock generator (2.9 ns at ff_hot to 7.2 ns at ss_cold, from an ngspice run of the delay stage alone into one inverter on 2026-12-24).
-     - Booster bench, row ``rail_drop`` (lowest ``vb`` at least ``vdd`` - 0.3 V). Drop 0.066 V at tt, 0.105 V at ss_cold, 0.074 V at ff_hot.
+     - Booster bench, row ``rail_drop`` (lowest ``vb`` at least ``vdd`` - 0.3 V). Drop 0.059 V at tt, 0.078 V at ss_cold, 0.067 V at ff_hot.
    * - R3
      - The charge switch M1 works near threshold at ss_cold and could leave ``vb`` short of ``vdd`` at the start of the next track phase.
      - Risks sfdr at ss_cold
      - M1 is 40 um at L 0.5 um, sized at ss_cold. The wider 100 um first cut loaded the output and lowered the boost ratio, and 40 um restores ``vb`` to within 10 mV in 43 ns at ss_cold.
-     - Booster bench, row ``rail_recovery`` (error at most 10 mV at the end of hold). 0.0018 mV at tt, 0.011 mV at ss_cold, 0.0024 mV at ff_hot.
+     - Booster bench, row ``rail_recovery`` (error at most 10 mV at the end of hold). 0.00027 mV at tt, 0.019 mV at ss_cold, 0.0011 mV at ff_hot.
    * - R4
      - Clocked flip-flops in power-down exceed the 100 nA row at ff_hot with ``clk`` running.
      - Blocks pd_current
      - One input gate NOR(``clk``, ``pd``) and a release latch reset by ``pd``. Every PMOS of the clock generator and of the booster inverters is 0.2 or 0.25 um long to hold its leakage down.
-     - pd bench, row ``pd_current``. 0.094 nA at tt, 0.079 nA at ss_cold, 0.595 nA at ff_hot, without the wake-up logic. Its cell netlists join the bench when it is built, and the item stays in the pending list until then.
+     - pd bench, row ``pd_current``. 0.103 nA at tt, 0.088 nA at ss_cold, 0.606 nA at ff_hot, without the wake-up logic. Its cell netlists join the bench when it is built, and the item stays in the pending list until then.
    * - R5
      - Power-down was ignored while ``clk`` was stopped high, so the switches stayed on and ``gt`` decayed to a half-on level.
      - Minor for the rows
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was built, by reading only, in three in
      - A supply ramp with ``clk`` high and ``pd`` low leaves Cb uncharged, and the first falling edge takes ``vb`` below ground.
      - Minor for the rows, latch-up hazard
      - ``pd`` must be high while the supply ramps (README port table).
-     - power_on bench, rows ``power_on_wakeup`` and ``power_on_rail``. Fourth-sample error 3.0e-5 mV at tt, 3.6e-5 mV at ss_cold, 6.8e-6 mV at ff_hot; lowest ``vb`` -8.5e-13 V at ss_cold, so no well junction is forward-biased. The ``ready`` output comes with the wake-up logic and is listed as pending.
+     - power_on bench, rows ``power_on_wakeup`` and ``power_on_rail``. Fourth-sample error 1.6e-4 mV at tt, 5.0e-5 mV at ss_cold, 9.3e-5 mV at ff_hot; lowest ``vb`` -1.2e-18 V at tt, so no well junction is forward-biased. The ``ready`` output comes with the wake-up logic and is listed as pending.
    * - R7
      - A 64-point transient might not resolve spurs near -80 dB at tt, so the figure would be set by the simulator.
      - Risks model_agreement and sfdr_stretch
@@ -56,18 +56,18 @@ The plan was reviewed before any circuit was built, by reading only, in three in
      - ``pd`` raised in the middle of a track phase. The first clock generator forced the delayed phases low at once, so the plate and drive of a booster could fall together and break the nested order of R2.
      - Latch-up hazard, as R2
      - The release latch gates the track request ahead of the delay chain, so every phase unwinds through its delays in the nested order.
-     - Booster bench, window ``pd_track``, row ``pd_in_track``. Drop 0.066 V at tt, 0.105 V at ss_cold, 0.073 V at ff_hot.
+     - Booster bench, window ``pd_track``, row ``pd_in_track``. Drop 0.058 V at tt, 0.078 V at ss_cold, 0.067 V at ff_hot.
    * - P2
      - ``clk`` stopped high with ``pd`` low. The boosted rail droops at 83.5 V/s at ff_hot through the leakage of M3, so ``gt`` falls below the level that keeps the input switches fully on after about 2.8 ms.
      - Minor, outside normal operation
      - ``clk`` may stay high with ``pd`` low for at most 1 ms (README port table). A boost capacitor large enough for an unbounded stop would cost area for no use.
-     - Booster bench, window ``clk_stop`` (``clk`` held high for 1 ms, then ``pd`` asserted), row ``clk_stopped_high``. Drop 0.066 V at tt, 0.104 V at ss_cold, 0.150 V at ff_hot.
+     - Booster bench, window ``clk_stop`` (``clk`` held high for 1 ms, then ``pd`` asserted), row ``clk_stopped_high``. Drop 0.058 V at tt, 0.078 V at ss_cold, 0.147 V at ff_hot.
 
    * - S1
      - The planted clock-phase fault could not be caught. With the early and track phases exchanged, the input switches open first, but their channel charge is mostly linear in the input and its even part cancels between the sides, so the staircase residual moves by microvolts against the 0.4 mV row.
      - Blocks CI
      - The track bench measures the bottom-plate order itself: own row ``bottom_plate_lead``, the time from ``ge`` below ``vcm`` + 0.3 V to the start of the fall of ``gt`` (below 90% of its track level), at least 1 ns at every corner. The phase-swap fault is aimed at it.
-     - Track bench, row ``bottom_plate_lead``. Lead 4.06 ns at tt, 6.05 ns at ss_cold, 2.77 ns at ff_hot, and 2.77 to 6.06 ns at the crossings. The fault ``swapped_phases`` is caught by this row in ``signoff run``, at -12.3 ns at tt, -21.8 ns at ss_cold and -8.4 ns at ff_hot, while the gain with the fault (0.653 at ff_hot, from a run of the patched copy while building on 2026-12-24) stays inside its row.
+     - Track bench, row ``bottom_plate_lead``. Lead 4.06 ns at tt, 6.05 ns at ss_cold, 2.77 ns at ff_hot, and 2.77 to 6.06 ns at the crossings. The fault ``swapped_phases`` is caught by this row in ``signoff run``, with the lead from -21.8 ns (ss_cold) to -8.4 ns (ff_hot) over the three corners. A run of the patched copy on the schematic while building on 2026-12-24 gave -12.3 ns at tt, and a gain of 0.653 at ff_hot, inside its row, so only the new row catches the fault.
    * - S2
      - The model's noise would set its 64-point SFDR: 97 uV of noise against a 0.283 V rms tone leaves 32 bins near -84 dBc, whose largest lies 4 to 7.5 dB higher, while the transistor deck is noiseless.
      - Risks model_agreement
