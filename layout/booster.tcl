@@ -1,21 +1,7 @@
 load booster -silent
 snap internal
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc port_label {name x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name center metal2
-    port make
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 proc net_label {name x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -217,12 +203,12 @@ rect via3 [expr {$vb_x - 0.2}] [expr {$vb - 0.2}] [expr {$vb_x + 0.2}] [expr {$v
 rect metal4 [expr {$vb_x - 0.5}] [expr {$vb - 0.3}] [expr {$vb_x + 0.5}] 13.0
 
 # labels
-port_label vdd -1.0 [expr {$vdd - 0.16}] -0.5 [expr {$vdd + 0.16}]
-port_label vss -1.0 [expr {$vss - 0.16}] -0.5 [expr {$vss + 0.16}]
-port_label drive -1.0 [expr {$drive_track - 0.16}] -0.5 [expr {$drive_track + 0.16}]
-port_label plate_b -1.0 [expr {$plate_b_track - 0.16}] -0.5 [expr {$plate_b_track + 0.16}]
+port_label vdd metal2 -1.0 [expr {$vdd - 0.16}] -0.5 [expr {$vdd + 0.16}]
+port_label vss metal2 -1.0 [expr {$vss - 0.16}] -0.5 [expr {$vss + 0.16}]
+port_label drive metal2 -1.0 [expr {$drive_track - 0.16}] -0.5 [expr {$drive_track + 0.16}]
+port_label plate_b metal2 -1.0 [expr {$plate_b_track - 0.16}] -0.5 [expr {$plate_b_track + 0.16}]
 set out_end [expr {[param m1 centre] + 1.0}]
-port_label out [expr {$out_end - 0.5}] [expr {$out_track - 0.16}] $out_end [expr {$out_track + 0.16}]
+port_label out metal2 [expr {$out_end - 0.5}] [expr {$out_track - 0.16}] $out_end [expr {$out_track + 0.16}]
 net_label vb [expr {$vb_x - 0.5}] [expr {$vb - 0.16}] [expr {$vb_x + 0.5}] [expr {$vb + 0.16}]
 net_label gate $gate_x [expr {$gate_track - 0.16}] [expr {$gate_x + 0.6}] [expr {$gate_track + 0.16}]
 net_label plate [column invb_n 1] [expr {$plate - 0.16}] [column invb_p 1] [expr {$plate + 0.16}]

@@ -158,7 +158,7 @@ Two planted faults check that the rows can fail. Each is a patch in `tests/fault
 |---|---|
 | `make` | one sfdr run at tt |
 | `make test` | the measurement tests, the layout, then `signoff run` on each configuration in `signoff/` |
-| `make layout` | runs each script in `layout/` in Magic and writes `build/layout/CELL.gds` |
+| `make layout` | runs each cell's script in `layout/` in Magic, with the painting procedures they share in `layout/paint.tcl`, and writes `build/layout/CELL.gds` |
 | `make sim BENCH=step CORNER=ss_cold` | one bench of `signoff/sampler.toml` at one corner, with the Python measurements on the path; the runs are in `build/sim/BENCH_CORNER` |
 | `make crossings` | every bench of every configuration once at the corner crossings, outside CI; the runs are in `build/crossings` |
 | `make mismatch` | the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, outside CI, and the lowest, mean and standard deviation of its SFDR |
