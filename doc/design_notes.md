@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the sampler, with its cause and the fix that went in. The figures in an entry come from simulations of the schematic made while building it, on 2026-12-24, with the bench and corner named in the entry; the figures of the finished circuit are in the README's results table.
+Each entry is a failure met while building the sampler, with its cause and the fix that went in. The figures in an entry come from simulations of the schematic made while building it, on 2026-12-24, with the bench and corner named in the entry. The entries on the layout, from the guard ring on, take their figures from Magic's DRC and extraction of the cell and from the cell's own bench, in its `signoff run` while building on 2026-12-24, unless the entry names another run. The figures of the finished circuit are in the README's results table.
 
 ## Booster leaked 99 nA in power-down
 
