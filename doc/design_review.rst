@@ -98,7 +98,7 @@ R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extract
    * - whole ``.ci/run`` on a clean clone, 8 cores
      - 315 s wall time, SIGNOFF OPEN; its ``signoff run`` took 296 s
    * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, extracted core, 2026-12-25
-     - 373 s wall time; three drawn cells SIGNOFF PASS, sampler SIGNOFF OPEN with only the model and logic rows open, its rows taking 331 s and its fault 13 s
+     - 377 s wall time; three drawn cells SIGNOFF PASS, sampler SIGNOFF OPEN with only the model and logic rows open, its rows taking 336 s and its fault 12 s
 
 Crossings
 ---------

@@ -167,4 +167,4 @@ Two planted faults check that the rows can fail. Each is a patch in `tests/fault
 
 The Python packages (numpy, scipy, pytest) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, and the layout needs Magic, Netgen and KLayout. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
 
-The final `.ci/run` of 2026-12-25, on a clean clone with an empty HOME on 8 cores, took 373 s of wall time, under the aim of 30 minutes. The `signoff run` of `signoff/sampler.toml` spent 331 s on its rows and 13 s on its fault; the three drawn cells took about 10 s each with DRC, LVS and their fault.
+The final `.ci/run` of 2026-12-25, on a clean clone with an empty HOME on 8 cores, took 377 s of wall time, under the aim of 30 minutes. The `signoff run` of `signoff/sampler.toml` spent 336 s on its rows and 12 s on its fault; the three drawn cells took about 10 s each with DRC, LVS and their fault.
