@@ -26,6 +26,7 @@ vinn inn_source 0 0.5
 set num_threads=1
 option reltol=1e-4
 save v(vdd) v(clk) v(case) v(xbench.xdut.xtrack.vb) v(xbench.xdut.xearly.vb)
++ v(xbench.xdut.gt) v(xbench.xdut.ge) v(xbench.xdut.p2)
 tran 0.5n 1.0075m 0 10n
 set wr_singlescale
 set wr_vecnames
@@ -33,6 +34,9 @@ let vdd = v(vdd)
 let clk = v(clk)
 let vb_track = v(xbench.xdut.xtrack.vb)
 let vb_early = v(xbench.xdut.xearly.vb)
-wrdata wave.txt vdd clk case vb_track vb_early
+let gate_track = v(xbench.xdut.gt)
+let gate_early = v(xbench.xdut.ge)
+let p2 = v(xbench.xdut.p2)
+wrdata wave.txt vdd clk case vb_track vb_early gate_track gate_early p2
 .endc
 .end

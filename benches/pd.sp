@@ -23,15 +23,16 @@ vinn inn_source 0 0.2
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) i(vsupply) v(case) v(xbench.xdut.p2) v(xbench.xdut.gt) v(xbench.xdut.ge)
+save v(vdd) i(vsupply) v(case) v(pd) v(xbench.xdut.p2) v(xbench.xdut.gt) v(xbench.xdut.ge)
 tran 0.5n 27.6u 0 5n
 set wr_singlescale
 set wr_vecnames
 let vdd = v(vdd)
 let idd = -i(vsupply)
+let pd = v(pd)
 let p2 = v(xbench.xdut.p2)
 let gate_track = v(xbench.xdut.gt)
 let gate_early = v(xbench.xdut.ge)
-wrdata wave.txt vdd idd case p2 gate_track gate_early
+wrdata wave.txt vdd idd case pd p2 gate_track gate_early
 .endc
 .end

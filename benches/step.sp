@@ -15,7 +15,7 @@ vinn inn_source 0 pwl(0 0.5 2.5u 0.5 2.501u 0.1 7u 0.1 7.001u 0.5)
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) i(vsupply) v(clk) v(xbench.xdut.p2) v(inp) v(inn) v(outp) v(outn)
+save v(vdd) i(vsupply) v(clk) v(xbench.xdut.p2) v(inp) v(inn) v(outp) v(outn) v(xbench.vcm)
 tran 0.5n 11.55u 0 2n
 set wr_singlescale
 set wr_vecnames
@@ -25,6 +25,8 @@ let clk = v(clk)
 let p2 = v(xbench.xdut.p2)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-wrdata wave.txt vdd idd clk p2 vin vout
+let vcm = v(xbench.vcm)
+let output_common = 0.5 * (v(outp) + v(outn))
+wrdata wave.txt vdd idd clk p2 vin vout vcm output_common
 .endc
 .end

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import sampler
+from conftest import VDD, at, sampler
 from measure.common import MeasureError, edges, pulses, read_wave, samples
 
 GAIN = 0.667
@@ -13,7 +13,11 @@ LEVELS = [0.1, 0.2, -0.3, 0.4, -0.5, 0.6]
 
 
 def clean_wave():
-    return sampler(LEVELS, [GAIN * level for level in LEVELS])
+    clock = [(0, 0)]
+    for n in range(len(LEVELS)):
+        clock += [(at(n, 396), 0), (at(n, 400), VDD), (at(n, 476), VDD), (at(n, 480), 0)]
+    clock.append((at(len(LEVELS), 0), 0))
+    return sampler(LEVELS, [GAIN * level for level in LEVELS], clk=clock)
 
 
 def rewrite_row(directory, row, change):
