@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCH ?= track
 CORNER ?= tt
 
-.PHONY: all test pytest signoff layout sim crossings mismatch precision clean
+.PHONY: all test pytest signoff layout sim crossings mismatch precision flow clean
 
 all: $(VENV)/done
 	$(SIGNOFF) sim signoff/sampler.toml sfdr --corner tt --samples 0
@@ -20,7 +20,7 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-test: pytest layout signoff
+test: pytest layout flow signoff
 
 # each script writes build/layout/CELL.gds; the gds is removed first so that a
 # script that stops early leaves nothing behind to be judged
@@ -47,7 +47,7 @@ signoff: $(VENV)/done
 	done
 
 # every bench at the corner crossings, outside ci
-crossings: $(VENV)/done layout
+crossings: $(VENV)/done layout flow
 	scripts/crossings.sh
 
 # sfdr with 30 fixed-seed mismatch samples at its lowest corner, outside ci
@@ -58,6 +58,11 @@ mismatch: $(VENV)/done layout
 # sfdr deck at tt with its tolerances and largest step, then with both halved
 precision: $(VENV)/done layout
 	scripts/sfdr_precision.sh
+
+# wake_control through the stock OpenROAD flow, its slack and route figures,
+# and build/flow/wake_control.spice
+flow: $(VENV)/done
+	@flow/run.sh
 
 clean:
 	rm -rf build

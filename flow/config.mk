@@ -1,0 +1,31 @@
+# paths
+PROJECT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+
+export DESIGN_NAME = wake_control
+export PLATFORM = sky130hd
+export VERILOG_FILES = $(PROJECT)/rtl/wake_control.sv
+export SDC_FILE = $(PROJECT)/flow/constraint.sdc
+
+# timing corners
+# the hd cells have Liberty from 1.28 V upwards only, so the nearest slow and
+# fast files stand in for the 1.1 to 1.3 V supply
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v28.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v65.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan
+# one met4 and one met5 strap of the stock grid fall inside the 40 um core
+export DIE_AREA = 0 0 50 50
+export CORE_AREA = 5 5 45 45
+
+export NUM_CORES = 2
+
+# clock tree
+# the smallest clock buffers and no dummy loads, for three registers
+export CTS_ARGS = -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1 -dont_use_dummy_load -repair_clock_nets
+
+# the stock flow resets the clock's duty cycle after global routing
+export WAKE_CONTROL_SDC = $(SDC_FILE)
+export POST_GLOBAL_ROUTE_TCL = $(PROJECT)/flow/restore_clock.tcl
