@@ -1,9 +1,10 @@
 pd: supply current in power-down with clk running, stopped high and stopped low
 .include cells/sampler.spice
 .include benches/fixture.spice
+.include build/flow/wake_control.spice
 
 vsupply vdd 0 {vdd}
-xbench vdd 0 inp_source inn_source clk_source pd_source inp inn outp outn clk pd harness
+xbench vdd 0 inp_source inn_source clk_source pd_source inp inn outp outn clk pd ready harness_ready
 
 * 24 cycles, then stopped high from 12.1 us to 20.1 us, then low
 vclk clk_source clk_stop pulse(0 {vdd} 0.25u 1n 1n 249n 500n 24)
@@ -23,16 +24,17 @@ vinn inn_source 0 0.2
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) i(vsupply) v(case) v(pd) v(xbench.xdut.p2) v(xbench.xdut.gt) v(xbench.xdut.ge)
+save v(vdd) i(vsupply) v(case) v(pd) v(xbench.xdut.xcore.p2) v(xbench.xdut.xcore.gt) v(xbench.xdut.xcore.ge) v(ready)
 tran 0.5n 27.6u 0 5n
 set wr_singlescale
 set wr_vecnames
 let vdd = v(vdd)
 let idd = -i(vsupply)
 let pd = v(pd)
-let p2 = v(xbench.xdut.p2)
-let gate_track = v(xbench.xdut.gt)
-let gate_early = v(xbench.xdut.ge)
-wrdata wave.txt vdd idd case pd p2 gate_track gate_early
+let p2 = v(xbench.xdut.xcore.p2)
+let gate_track = v(xbench.xdut.xcore.gt)
+let gate_early = v(xbench.xdut.xcore.ge)
+let ready = v(ready)
+wrdata wave.txt vdd idd case pd p2 gate_track gate_early ready
 .endc
 .end

@@ -1,9 +1,10 @@
 wakeup: power-down released mid-track, mid-hold and just before a track phase
 .include cells/sampler.spice
 .include benches/fixture.spice
+.include build/flow/wake_control.spice
 
 vsupply vdd 0 {vdd}
-xbench vdd 0 inp_source inn_source clk_source pd_source inp inn outp outn clk pd harness
+xbench vdd 0 inp_source inn_source clk_source pd_source inp inn outp outn clk pd ready harness_ready
 
 vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
 * releases at 0.6 us, 8.875 us and 16.995 us, each followed by 13 cycles
@@ -17,7 +18,7 @@ vinn inn_source 0 0.11
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) i(vsupply) v(clk) v(pd) v(xbench.xdut.p2) v(xbench.xdut.gt) v(inp) v(inn) v(outp) v(outn)
+save v(vdd) i(vsupply) v(clk) v(pd) v(xbench.xdut.xcore.p2) v(xbench.xdut.xcore.gt) v(inp) v(inn) v(outp) v(outn) v(ready)
 tran 0.5n 23.6u 0 2n
 set wr_singlescale
 set wr_vecnames
@@ -25,10 +26,11 @@ let vdd = v(vdd)
 let idd = -i(vsupply)
 let clk = v(clk)
 let pd = v(pd)
-let p2 = v(xbench.xdut.p2)
-let gate_track = v(xbench.xdut.gt)
+let p2 = v(xbench.xdut.xcore.p2)
+let gate_track = v(xbench.xdut.xcore.gt)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-wrdata wave.txt vdd idd clk pd p2 gate_track vin vout
+let ready = v(ready)
+wrdata wave.txt vdd idd clk pd p2 gate_track vin vout ready
 .endc
 .end

@@ -5,7 +5,7 @@
 .include hold_switch.spice
 .include hold_capacitors.spice
 
-.subckt sampler vdd vss inp inn vcm outp outn clk pd
+.subckt sampler_core vdd vss inp inn vcm outp outn clk pd track_drive
 xclock vdd vss clk pd track_drive track_plate_b early_drive early_plate_b p2 clock_generator
 xtrack vdd vss track_drive track_plate_b gt booster
 xearly vdd vss early_drive early_plate_b ge booster
@@ -40,4 +40,13 @@ cw_td track_drive vss 5f
 cw_tp track_plate_b vss 5f
 cw_ed early_drive vss 5f
 cw_ep early_plate_b vss 5f
+.ends sampler_core
+
+* the macro, with the wake-up logic from the routed netlist that the
+* including deck brings in
+.subckt sampler vdd vss inp inn vcm outp outn clk pd ready
+xcore vdd vss inp inn vcm outp outn clk pd track_drive sampler_core
+xwake vdd vss track_drive pd ready wake_control
+* logic block beside the clock generator, 50 um from the track drive and 100 um to the pin
+cw_ready ready vss 10f
 .ends sampler

@@ -22,6 +22,11 @@ export CORE_AREA = 5 5 45 45
 
 export NUM_CORES = 2
 
+# port buffers
+# buffer_ports picks the delay cell clkdlybuf4s50_1, whose 1.1 V delay puts the
+# rise of ready behind the start of the fourth hold phase at ss_cold
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
 # clock tree
 # the smallest clock buffers and no dummy loads, for three registers
 export CTS_ARGS = -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1 -dont_use_dummy_load -repair_clock_nets

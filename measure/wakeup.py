@@ -1,8 +1,9 @@
 import numpy as np
 
-from .common import MeasureError, command_parser, edges, load_samples, run, threshold
+from .common import MeasureError, command_parser, edges, load_samples, pulses, run, threshold
 
 EARLY = 4
+READY_SAMPLE = 4
 LATE = 12
 MIN_VIN = 10e-3
 
@@ -39,9 +40,49 @@ def wakeup(wave, sample):
     return {"wake_error_mv": 1e3 * max(errors)}
 
 
+def ready_timing(wave):
+    # the sample at which ready rose is the number of track phases since the
+    # release that ended before it, its delay is taken from the clk fall that
+    # ended the last of them, and its lead from its own rise to the start of
+    # that sample's hold phase
+    time = wave["time"]
+    level = threshold(wave)
+    pd_rise, pd_fall = edges(time, wave["pd"], level)
+    ready_rise = edges(time, wave["ready"], level)[0]
+    track_start, track_end = pulses(time, wave["gate_track"], level)
+    clk_fall = edges(time, wave["clk"], level)[1]
+    hold_start = edges(time, wave["p2"], level)[0]
+    if pd_fall.size == 0:
+        raise MeasureError("pd is never released")
+
+    counts, delays, leads = [], [], []
+    for release in pd_fall:
+        later = pd_rise[pd_rise > release]
+        end = later[0] if later.size else np.inf
+        rises = ready_rise[(ready_rise > release) & (ready_rise < end)]
+        if rises.size == 0:
+            raise MeasureError(f"ready never rises after the pd release at {release:g} s")
+        if rises.size > 1:
+            raise MeasureError(f"ready rises {rises.size} times after the pd release at {release:g} s")
+        ended = track_end[(track_start > release) & (track_end < rises[0])]
+        if ended.size == 0:
+            raise MeasureError(f"ready rises at {rises[0]:g} s before any track phase has ended")
+        counts.append(ended.size)
+        last_fall = clk_fall[clk_fall < ended[-1]]
+        if last_fall.size == 0:
+            raise MeasureError(f"no clk fall ahead of the track phase ending at {ended[-1]:g} s")
+        delays.append(rises[0] - last_fall[-1])
+        hold = hold_start[hold_start > ended[-1]]
+        if hold.size == 0:
+            raise MeasureError(f"no hold phase after the track phase ending at {ended[-1]:g} s")
+        leads.append(hold[0] - rises[0])
+    return {"ready_sample_min": min(counts), "ready_sample_max": max(counts),
+            "ready_delay_ns": 1e9 * max(delays), "ready_lead_ns": 1e9 * min(leads)}
+
+
 def compute(args):
-    wave, sample = load_samples(args, ("pd", "gate_track"))
-    return wakeup(wave, sample)
+    wave, sample = load_samples(args, ("pd", "gate_track", "clk", "ready"))
+    return {**wakeup(wave, sample), **ready_timing(wave)}
 
 
 def parser():

@@ -23,7 +23,32 @@ def track_gate(releases, asserts):
     return sorted(points) + [(at(PERIODS, 0), 0)]
 
 
-def wake(errors_at, releases, asserts):
+def clock():
+    # high from 400 ns to 470 ns of every period, so clk falls 10 ns before gt
+    points = [(0, 0)]
+    for n in range(PERIODS):
+        points += [(at(n, 399.5), 0), (at(n, 400.5), VDD), (at(n, 469.5), VDD), (at(n, 470.5), 0)]
+    return points + [(at(PERIODS, 0), 0)]
+
+
+def ready_signal(releases, asserts, samples=None, delays=None):
+    # rises after the given number of track phases, the given time after the
+    # clk fall that ends the last of them, and falls when pd is asserted
+    samples = samples or [4] * len(releases)
+    delays = delays or [20] * len(releases)
+    changes = [(0, 0)]
+    for release, sample, delay in zip(releases, samples, delays):
+        changes.append((at(release + sample - 1, 470 + delay), VDD))
+        following = [n for n in asserts if n > release]
+        if following:
+            changes.append((at(following[0], 20), 0))
+    points = [(0, 0)]
+    for time, value in changes[1:]:
+        points += [(time - 0.5e-9, points[-1][1]), (time + 0.5e-9, value)]
+    return points + [(at(PERIODS, 0), points[-1][1])]
+
+
+def wake(errors_at, releases, asserts, **ready):
     vout = [GAIN * VIN] * PERIODS
     for release in releases:
         # neighbours of the 4th and 12th samples are off to catch a miscount
@@ -35,7 +60,8 @@ def wake(errors_at, releases, asserts):
     for n in asserts:
         vout[n] = vout[n + 1] = 0.0
     return sampler([VIN] * PERIODS, vout, pd=pd_signal(releases, asserts),
-                   gate_track=track_gate(releases, asserts))
+                   gate_track=track_gate(releases, asserts), clk=clock(),
+                   ready=ready_signal(releases, asserts, **ready))
 
 
 @pytest.mark.parametrize("first, second", [(1e-3, 2.5e-3), (2.5e-3, 1e-3)])
@@ -52,7 +78,7 @@ def test_release_too_short(write_wave, refuse):
 
 def test_no_release(write_wave, refuse):
     data = sampler([VIN] * PERIODS, [GAIN * VIN] * PERIODS, pd=[(0, 0), (at(PERIODS, 0), 0)],
-                   gate_track=track_gate([], []))
+                   gate_track=track_gate([], []), clk=clock(), ready=[(0, 0), (at(PERIODS, 0), 0)])
     refuse("wakeup", write_wave(data))
 
 
@@ -68,3 +94,40 @@ def test_missing_track_gate(write_wave, refuse):
     data = wake({}, releases=[2], asserts=[])
     del data["gate_track"]
     assert "gate_track" in refuse("wakeup", write_wave(data))
+
+
+# ready
+
+def test_ready_at_fourth_sample(write_wave, measure):
+    figures = measure("wakeup", write_wave(wake({}, releases=[2, 18], asserts=[16])))
+    assert figures["ready_sample_min"] == 4
+    assert figures["ready_sample_max"] == 4
+    assert figures["ready_delay_ns"] == pytest.approx(20, abs=0.05)
+    # p2 of the sampler data rises at 100 ns of the next period
+    assert figures["ready_lead_ns"] == pytest.approx(500 + 100 - 490, abs=0.05)
+
+
+@pytest.mark.parametrize("samples", [[3, 5], [5, 3]])
+def test_ready_early_and_late(write_wave, measure, samples):
+    figures = measure("wakeup", write_wave(wake({}, releases=[2, 18], asserts=[16], samples=samples)))
+    assert figures["ready_sample_min"] == 3
+    assert figures["ready_sample_max"] == 5
+
+
+@pytest.mark.parametrize("delays", [[20, 35], [35, 20]])
+def test_ready_worst_delay(write_wave, measure, delays):
+    figures = measure("wakeup", write_wave(wake({}, releases=[2, 18], asserts=[16], delays=delays)))
+    assert figures["ready_delay_ns"] == pytest.approx(35, abs=0.05)
+    assert figures["ready_lead_ns"] == pytest.approx(500 + 100 - 505, abs=0.05)
+
+
+def test_ready_never_rises(write_wave, refuse):
+    data = wake({}, releases=[2], asserts=[])
+    data["ready"] = 0 * data["ready"]
+    assert "ready never rises" in refuse("wakeup", write_wave(data))
+
+
+def test_missing_ready(write_wave, refuse):
+    data = wake({}, releases=[2], asserts=[])
+    del data["ready"]
+    assert "ready" in refuse("wakeup", write_wave(data))
