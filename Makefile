@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCH ?= track
 CORNER ?= tt
 
-.PHONY: all test pytest signoff layout sim crossings mismatch precision flow clean
+.PHONY: all test pytest signoff layout sim crossings mismatch precision flow logic-params clean
 
 all: $(VENV)/done
 	$(SIGNOFF) sim signoff/sampler.toml sfdr --corner tt --samples 0
@@ -63,6 +63,13 @@ precision: $(VENV)/done layout
 # and build/flow/wake_control.spice
 flow: $(VENV)/done
 	@flow/run.sh
+
+# the logic bench runs the model with the parameters of one model bench run at
+# tt, kept in benches/logic/typical.params so that it needs no transistor run
+logic-params: $(VENV)/done layout
+	$(SIGNOFF) sim signoff/sampler.toml model --corner tt --samples 0 --out build/logic_params
+	{ echo "# written by make logic-params from the model bench at tt, build/logic_params/spec/model/tt/model.params"; \
+	  cat build/logic_params/spec/model/tt/model.params; } > benches/logic/typical.params
 
 clean:
 	rm -rf build

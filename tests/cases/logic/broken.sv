@@ -1,0 +1,5 @@
+module broken;
+    initial begin
+        $display("failures = 0")
+    end
+endmodule
