@@ -225,9 +225,9 @@ def layouts(folder, output):
 
 # spectra
 #
-# A spectrum file is text: the header line "bin dbfs", then one line for each
-# bin from 0 to N/2 of an N-point coherent record, holding the bin number and
-# its magnitude in dBFS (0 dBFS is a full-scale sine).
+# The model bench writes each record as text: the header line "time vin vout",
+# then one line for each sample of a coherent record, the differential input
+# and held output in volts. The spectrum of vout is shown against its tone.
 
 def read_spectrum(path, points):
     path = Path(path)
@@ -235,26 +235,29 @@ def read_spectrum(path, points):
         raise PlotError(f"{path}: no such file")
     with open(path) as stream:
         header = stream.readline().split()
-    if header != ["bin", "dbfs"]:
-        raise PlotError(f"{path}: first line must be 'bin dbfs'")
+    if header != ["time", "vin", "vout"]:
+        raise PlotError(f"{path}: first line must be 'time vin vout'")
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise PlotError(f"{path}: {error}") from None
-    if data.shape[1] != 2:
-        raise PlotError(f"{path}: rows hold {data.shape[1]} values, 2 are needed")
+    if data.shape[1] != 3:
+        raise PlotError(f"{path}: rows hold {data.shape[1]} values, 3 are needed")
     if not np.all(np.isfinite(data)):
         raise PlotError(f"{path}: value not finite")
-    bins = data[:, 0]
-    if not np.array_equal(bins, np.arange(points // 2 + 1)):
-        raise PlotError(f"{path}: bins must run from 0 to {points // 2} for a {points}-point record")
-    return bins.astype(int), data[:, 1]
+    if data.shape[0] != points:
+        raise PlotError(f"{path}: {data.shape[0]} samples, a {points}-point record is needed")
+
+    power = np.abs(np.fft.rfft(data[:, 2])) ** 2
+    tone = 1 + np.argmax(power[1:])
+    magnitude = 10 * np.log10(np.maximum(power / power[tone], 1e-30))
+    return np.arange(power.size), magnitude
 
 
 def spectrum_pair(transistor_file, model_file, output, name="spectrum_64.png"):
     transistors = read_spectrum(transistor_file, 64)
     model = read_spectrum(model_file, 64)
-    floor = max(min(np.min(transistors[1]), np.min(model[1])), FLOOR) - 5
+    floor = max(min(np.min(transistors[1][1:]), np.min(model[1][1:])), FLOOR) - 5
 
     fig, axes = figure(1, 2, size=(8, 3.8), sharey=True)
     for axis, (bins, magnitude), label in zip(axes, (transistors, model), ("transistors", "model")):
@@ -265,7 +268,7 @@ def spectrum_pair(transistor_file, model_file, output, name="spectrum_64.png"):
         axis.set_xlim(-1, 33)
         axis.grid(alpha=0.3)
     axes[0].set_ylim(floor, 5)
-    axes[0].set_ylabel("magnitude (dBFS)")
+    axes[0].set_ylabel("magnitude (dBc)")
     return save(fig, output / name, f"{shown(transistor_file)} and {shown(model_file)}")
 
 
@@ -274,7 +277,7 @@ def model_spectrum(model_file, output, name="spectrum_4096.png"):
     fig, axis = figure()
     axis.plot(bins / 4096, magnitude, color="tab:blue", lw=0.8)
     axis.set_xlabel("frequency (fraction of the sample rate)")
-    axis.set_ylabel("magnitude (dBFS)")
+    axis.set_ylabel("magnitude (dBc)")
     axis.set_title("4096-point spectrum, model")
     axis.set_xlim(0, 0.5)
     axis.grid(alpha=0.3)
@@ -292,8 +295,8 @@ def parser():
                         help="run folder of the booster bench of signoff/sampler.toml")
     parser.add_argument("--layout", metavar="FOLDER", help="folder holding the cells' GDS (build/layout)")
     parser.add_argument("--spectrum-64", nargs=2, metavar=("TRANSISTORS", "MODEL"),
-                        help="64-point spectrum files of the transistors and of the model")
-    parser.add_argument("--spectrum-4096", metavar="MODEL", help="4096-point spectrum file of the model")
+                        help="64-point records of the transistors and of the model, from a model bench run")
+    parser.add_argument("--spectrum-4096", metavar="MODEL", help="4096-point record of the model, from a model bench run")
     return parser
 
 

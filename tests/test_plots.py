@@ -16,15 +16,16 @@ def load_plots():
     return module
 
 
-def write_spectrum(path, points, tone, spurs=None, floor=-120.0):
-    magnitude = np.full(points // 2 + 1, floor)
-    magnitude[tone] = -0.9
+def write_spectrum(path, points, tone, spurs=None):
+    # a coherent record of a 0.4 V tone with spurs given in dBc
+    n = np.arange(points)
+    vout = 0.4 * np.sin(2 * np.pi * tone * n / points)
     for bin, level in (spurs or {}).items():
-        magnitude[bin] = level
+        vout += 0.4 * 10 ** (level / 20) * np.cos(2 * np.pi * bin * n / points)
     with open(path, "w") as stream:
-        stream.write("bin dbfs\n")
-        for bin, level in enumerate(magnitude):
-            stream.write(f"{bin} {level:.3f}\n")
+        stream.write("time vin vout\n")
+        for k, value in enumerate(vout):
+            stream.write(f"{k * 5e-7:.9e} {value / 0.67:.12e} {value:.12e}\n")
     return path
 
 
@@ -52,16 +53,16 @@ def test_spectrum_file_read_back(tmp_path):
     plots = load_plots()
     bins, magnitude = plots.read_spectrum(write_spectrum(tmp_path / "a.txt", 64, 31, {29: -82.0}), 64)
     assert list(bins) == list(range(33))
-    assert magnitude[31] == pytest.approx(-0.9)
-    assert magnitude[29] == pytest.approx(-82.0)
+    assert magnitude[31] == pytest.approx(0.0)
+    assert magnitude[29] == pytest.approx(-82.0, abs=0.01)
 
 
 @pytest.mark.parametrize("change", [
     lambda lines: lines[:-1],
-    lambda lines: ["frequency dbfs"] + lines[1:],
-    lambda lines: lines[:5] + ["5 abc"] + lines[6:],
-    lambda lines: lines[:5] + ["5 -80 1"] + lines[6:],
-    lambda lines: lines[:5] + ["6 -80"] + lines[6:],
+    lambda lines: ["time vout vin"] + lines[1:],
+    lambda lines: lines[:5] + ["2e-6 abc 0.1"] + lines[6:],
+    lambda lines: lines[:5] + ["2e-6 0.1 0.1 1"] + lines[6:],
+    lambda lines: lines[:5] + ["2e-6 0.1 nan"] + lines[6:],
 ])
 def test_bad_spectrum_file_fails(tmp_path, change):
     plots = load_plots()
