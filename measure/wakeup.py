@@ -3,24 +3,27 @@ import numpy as np
 from .common import MeasureError, command_parser, edges, load_samples, pulses, run, threshold
 
 EARLY = 4
-READY_SAMPLE = 4
 LATE = 12
 MIN_VIN = 10e-3
+
+
+def releases(pd_rise, pd_fall):
+    # each release with the time pd is asserted again, after which its
+    # samples belong to no release
+    if pd_fall.size == 0:
+        raise MeasureError("pd is never released")
+    for release in pd_fall:
+        later = pd_rise[pd_rise > release]
+        yield release, later[0] if later.size else np.inf
 
 
 def wakeup(wave, sample):
     level = threshold(wave)
     pd_rise, pd_fall = edges(wave["time"], wave["pd"], level)
     track_start = edges(wave["time"], wave["gate_track"], level)[0]
-    if pd_fall.size == 0:
-        raise MeasureError("pd is never released")
 
     errors = []
-    for release in pd_fall:
-        # samples taken once pd is asserted again belong to no release
-        later = pd_rise[pd_rise > release]
-        end = later[0] if later.size else np.inf
-
+    for release, end in releases(pd_rise, pd_fall):
         # a hold phase can start before any track phase has run since the
         # release, and its sample holds nothing, so counting starts at the
         # first track phase
@@ -52,13 +55,9 @@ def ready_timing(wave):
     track_start, track_end = pulses(time, wave["gate_track"], level)
     clk_fall = edges(time, wave["clk"], level)[1]
     hold_start = edges(time, wave["p2"], level)[0]
-    if pd_fall.size == 0:
-        raise MeasureError("pd is never released")
 
     counts, delays, leads = [], [], []
-    for release in pd_fall:
-        later = pd_rise[pd_rise > release]
-        end = later[0] if later.size else np.inf
+    for release, end in releases(pd_rise, pd_fall):
         rises = ready_rise[(ready_rise > release) & (ready_rise < end)]
         if rises.size == 0:
             raise MeasureError(f"ready never rises after the pd release at {release:g} s")

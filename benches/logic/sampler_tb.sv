@@ -93,40 +93,31 @@ module sampler_tb;
         end
     endtask
 
-    // pd raised for a random time at a random point of the cycle
-    task automatic pulse_pd();
+    // one cycle of clk with pd set to level at a random point of it
+    task automatic cycle_with_pd(input logic level);
         offset = $urandom(seed) % 500;
         offset = offset + ($urandom(seed) % 1000) / 1000.0;
+        clk = 1'b1;
         if (offset < PERIOD / 2) begin
-            clk = 1'b1;
             #(offset);
-            pd = 1'b1;
-            #(PERIOD / 2 - offset);
-            clk = 1'b0;
-        end else begin
-            clk = 1'b1;
-            #(PERIOD / 2);
-            clk = 1'b0;
-            #(offset - PERIOD / 2);
-            pd = 1'b1;
-        end
-        #(($urandom(seed) % 3000) + 1);
-        offset = ($urandom(seed) % 500) + ($urandom(seed) % 1000) / 1000.0;
-        if (offset < PERIOD / 2) begin
-            clk = 1'b1;
-            #(offset);
-            pd = 1'b0;
+            pd = level;
             #(PERIOD / 2 - offset);
             clk = 1'b0;
             #(PERIOD / 2);
         end else begin
-            clk = 1'b1;
             #(PERIOD / 2);
             clk = 1'b0;
             #(offset - PERIOD / 2);
-            pd = 1'b0;
+            pd = level;
             #(PERIOD - offset);
         end
+    endtask
+
+    // pd raised for a random time, with clk low in between
+    task automatic pulse_pd();
+        cycle_with_pd(1'b1);
+        #(($urandom(seed) % 3000) + 1);
+        cycle_with_pd(1'b0);
     endtask
 
     initial begin

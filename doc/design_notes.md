@@ -65,3 +65,31 @@ Magic's extraction with the kit's rules reports about 47 fF of metal4 to metal3 
 ## Noise bench read the hold capacitance by device name
 
 The noise bench took one side's hold capacitance from the names of the four cap_mim_m3_1 units inside the hold_capacitors schematic. The extracted netlist names its devices in the order Magic finds them, so on the drawn core ngspice stopped with "no such device" and the row gave no value. The bench now measures the capacitance on a separate instance of the same cell, drawn or schematic: the current into `outp`, held at `vcm`, for 1 V ac on `sn` at 1 MHz. On the extracted cell it reads 4.184 pF a side at tt, with the inter-plate wiring and the double count of the MIM plates above included, against 3.996 pF on the schematic (noise bench run while building, 2026-12-24).
+
+## Logic core too small for the stock power grid
+
+The first floorplan of `wake_control`, a 40 um die with a 30 um core, stopped the flow's power grid step with PDN-0185, because the stock metal4 and metal5 straps of the sky130hd platform did not fit inside the core. The die is 50 um square with a 40 um core, which holds one strap of each (`make flow` while building, 2026-12-25).
+
+## Track phase of the logic's clock lost after global routing
+
+The stock flow writes the clock again after global routing with a 50% duty cycle, so the 220 ns high time of `track_drive` silently became 250 ns and the falling edge moved by 30 ns. `flow/restore_clock.tcl` reads the constraints again at that step, from a variable of its own, because the flow no longer sets the name of the constraints file there.
+
+## Clock tree of three buffers for three registers
+
+The stock clock tree step built three clkbuf_8 and a dummy load for the three flip-flops, 45.0 um² of clock buffers. The flow now builds the tree from clkbuf_1 without dummy loads, 11.3 um² (`make flow` while building, 2026-12-25).
+
+## Ready rose after the fourth hold phase had started
+
+In the wakeup bench at ss_cold with the first routed netlist, `ready` rose 46.6 ns after the falling `clk` that ends the fourth track phase, while `p2` rises 38.8 ns after it, so `ready` came about 8 ns into the hold phase of the fourth sample. The flow's port buffering had placed the delay cell clkdlybuf4s50_1 on `pd` and on `ready`, and at 1.1 V it is slow. The port buffers are now buf_2, and `ready` rises 33.5 ns after the `clk` edge, 5.3 ns before `p2` (wakeup bench at ss_cold while building, 2026-12-25). The own row `ready_before_hold` holds this order at every corner.
+
+## Liberty leakage of the logic far above its transistors
+
+Summed over the Liberty files of the hd cells, the leakage of the routed logic at ff, 100 C, 1.65 V is about 90 nA, against 3.8 nA from a transistor simulation of the same netlist at the same conditions. The power-down row is judged from the transistor simulation of the routed cells in the pd bench, and no Liberty leakage figure is used. The kit's cell netlists carry no junction areas, so the drain junction leakage and capacitance of the logic are missing from every transistor simulation of it.
+
+## Model testbench looped at time zero
+
+The first testbench of the real-number model read its settings from plusargs in one process while its clock process started in another. `$fatal` does not end the current time step, so with a setting missing the clock ran a zero-delay loop at time 0 and vvp grew to 6.7 GB. Each process now reads its own settings before its first delay.
+
+## Model sampled 5.8 ns late
+
+The first fit of the model timed its sampling instant from the crossing of `ge` below `vcm` + 0.3 V. The SFDR of the model already matched, but its samples lay 5.8 ns behind those of the transistors, 6.6 mV rms apart at tt. The bottom switches stop conducting soon after the early plate falls, well before their gate passes that level. The model bench now times the opening from a ramp input in its own hold deck, and the samples agree within 23 uV rms at tt (model bench while building, 2026-12-25).
