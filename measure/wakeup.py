@@ -44,15 +44,16 @@ def wakeup(wave, sample):
 
 
 def ready_timing(wave):
-    # the sample at which ready rose is the number of track phases since the
-    # release that ended before it, its delay is taken from the clk fall that
-    # ended the last of them, and its lead from its own rise to the start of
-    # that sample's hold phase
+    # the sample at which ready rose is the number of track phases that had
+    # started since the release, because at the fast corners ready can rise
+    # before the gate of the last one has fallen; its delay is taken from the
+    # clk fall that ends that track phase, and its lead up to the rise of p2
+    # that starts the sample's hold phase
     time = wave["time"]
     level = threshold(wave)
     pd_rise, pd_fall = edges(time, wave["pd"], level)
     ready_rise = edges(time, wave["ready"], level)[0]
-    track_start, track_end = pulses(time, wave["gate_track"], level)
+    track_start = edges(time, wave["gate_track"], level)[0]
     clk_fall = edges(time, wave["clk"], level)[1]
     hold_start = edges(time, wave["p2"], level)[0]
 
@@ -63,17 +64,16 @@ def ready_timing(wave):
             raise MeasureError(f"ready never rises after the pd release at {release:g} s")
         if rises.size > 1:
             raise MeasureError(f"ready rises {rises.size} times after the pd release at {release:g} s")
-        ended = track_end[(track_start > release) & (track_end < rises[0])]
-        if ended.size == 0:
-            raise MeasureError(f"ready rises at {rises[0]:g} s before any track phase has ended")
-        counts.append(ended.size)
-        last_fall = clk_fall[clk_fall < ended[-1]]
-        if last_fall.size == 0:
-            raise MeasureError(f"no clk fall ahead of the track phase ending at {ended[-1]:g} s")
-        delays.append(rises[0] - last_fall[-1])
-        hold = hold_start[hold_start > ended[-1]]
-        if hold.size == 0:
-            raise MeasureError(f"no hold phase after the track phase ending at {ended[-1]:g} s")
+        started = track_start[(track_start > release) & (track_start < rises[0])]
+        if started.size == 0:
+            raise MeasureError(f"ready rises at {rises[0]:g} s before any track phase has started")
+        counts.append(started.size)
+
+        fall = clk_fall[clk_fall > started[-1]]
+        hold = hold_start[hold_start > started[-1]]
+        if fall.size == 0 or hold.size == 0:
+            raise MeasureError(f"the track phase starting at {started[-1]:g} s has no end in the record")
+        delays.append(rises[0] - fall[0])
         leads.append(hold[0] - rises[0])
     return {"ready_sample_min": min(counts), "ready_sample_max": max(counts),
             "ready_delay_ns": 1e9 * max(delays), "ready_lead_ns": 1e9 * min(leads)}

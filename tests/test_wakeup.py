@@ -121,6 +121,15 @@ def test_ready_worst_delay(write_wave, measure, delays):
     assert figures["ready_lead_ns"] == pytest.approx(500 + 100 - 505, abs=0.05)
 
 
+def test_ready_ahead_of_the_falling_gate(write_wave, measure):
+    # at the fast corners ready rises while gt is still falling; it still
+    # marks the fourth sample
+    figures = measure("wakeup", write_wave(wake({}, releases=[2], asserts=[], delays=[5])))
+    assert figures["ready_sample_min"] == 4
+    assert figures["ready_sample_max"] == 4
+    assert figures["ready_delay_ns"] == pytest.approx(5, abs=0.05)
+
+
 def test_ready_never_rises(write_wave, refuse):
     data = wake({}, releases=[2], asserts=[])
     data["ready"] = 0 * data["ready"]

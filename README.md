@@ -87,13 +87,13 @@ The wake-up logic with `ready`, the real-number model, the fault that moves a fi
 | outp, outn | analog output | held differential output in hold, at `vcm` in track, for a SAR DAC of 2 pF a side |
 | clk | digital input | 2 MHz sample clock, high for track |
 | pd | digital input | power-down, active high, asynchronous |
-| ready | digital output | high from the fourth sample after release (not built yet, see open items) |
+| ready | digital output | high from the end of the fourth track phase after release until `pd` is asserted, driven by the wake-up logic |
 
 `pd` must be high while the supply ramps. The boost capacitors then charge with their plates at ground, and the first release starts from a defined state.
 
 `clk` may stay high with `pd` low for at most 1 ms. The boosted rails droop by leakage while the circuit tracks (83.5 V/s at ff_hot, from a booster bench run on the schematic while building, 2026-12-24), and after about 2.8 ms the input switches would no longer be fully on. To stop the clock high for longer, `pd` must be raised first. Raising `pd` at any point of the cycle stops every phase, and `clk` may then stay high or low for any time.
 
-Release takes effect at the next low phase of `clk`, so the first track phase after release has its full length. The fourth sample after release meets the steady-state accuracy.
+Release takes effect at the next low phase of `clk`, so the first track phase after release has its full length. The first hold phase after release holds no sample, because no track phase has run ahead of it. The fourth sample after release meets the steady-state accuracy, and `ready` rises at the end of the fourth track phase, ahead of that sample's hold phase.
 
 ## Operation
 
@@ -105,6 +105,8 @@ Each booster takes two nested phases from the clock generator. The drive phase s
 
 `clk` enters one gate, NOR(`clk`, `pd`), and nothing else sees the raw clock. A release latch reset by `pd` gates the track request ahead of the delay chain, so power-down at any point of the cycle unwinds the phases in their nested order and leaves every switch open.
 
+The wake-up logic counts the falling edges of the track booster's drive phase, one for each sample, and is held in reset by `pd`. `pd` forces the drive phase low, so the logic sees no clock in power-down. A hold phase that follows release without a track phase ahead of it, as a runt `p2` pulse when `clk` rises soon after the release, is not counted.
+
 ## Blocks
 
 | Cell | File | Contents |
@@ -115,7 +117,8 @@ Each booster takes two nested phases from the clock generator. The drive phase s
 | hold_switch | `cells/hold_switch.spice` | one nfet_01v8 from `sp` to `sn`, gate `p2` |
 | hold_capacitors | `cells/hold_capacitors.spice`, `layout/hold_capacitors.tcl` | four 1 pF cap_mim_m3_1 units a side in a 2 by 4 common-centroid array, with a row of four dummy units above and below tied to the `vss` port; the `outn` half of the routing is the `outp` half turned by 180 degrees |
 | clock_generator | `cells/clock_generator.spice` | input gate, release latch, delay chain, the drive and plate phases of both boosters, and `p2` |
-| sampler | `cells/sampler.spice` | top level with the estimated loads of the top-level nets between blocks; the wiring inside the drawn cells comes from their extraction |
+| wake_control | `rtl/wake_control.sv`, `flow/` | two-bit saturating counter and the `ready` register, three flip-flops on the falling edge of the track booster's drive phase, reset by `pd`; placed and routed with the kit's stock OpenROAD flow for sky130hd, and simulated from the kit's cell netlists of the routed cells |
+| sampler | `cells/sampler.spice` | the analog core `sampler_core` with the estimated loads of the top-level nets between blocks, and the macro `sampler`, which adds the wake-up logic; the wiring inside the drawn cells comes from their extraction |
 
 Every node that can exceed 1.8 V uses g5v0d10v5 devices, and the rest use the 1.8 V devices. The hold switch sees both plates near 0.3 V, so one NMOS is enough and no complementary `p2b` phase is generated.
 
@@ -137,10 +140,13 @@ Each testbench drives `inp`, `inn`, `clk` and `pd` through 100 ohm with 1 ns edg
 | sfdr | SFDR and supply power from a coherent 64-point record, tone on bin 31 (0.484 fs) |
 | step | error at the end of track after full-scale differential steps both ways, input-referred |
 | noise | sampled noise, an estimate from `.noise` in hold plus kT/C of the hold capacitance measured on its own instance of the cell, input-referred |
-| wakeup | fourth-sample error after release in mid-track, mid-hold and just before track |
-| pd | supply current and highest switch gate in power-down, with `clk` running, stopped high and stopped low |
+| wakeup | fourth-sample error after release in mid-track, mid-hold and just before track, the sample at which `ready` rises, and its lead over the fourth hold phase |
+| pd | supply current and highest switch gate in power-down, with `clk` running, stopped high and stopped low, with the wake-up logic |
 | booster | boost ratio, lowest `vb` in normal operation, with `pd` raised in track and after `clk` held high for 1 ms, and `vb` error at the end of hold |
-| power_on | supply ramp with `pd` high, then release: fourth-sample error and lowest `vb` |
+| power_on | supply ramp with `pd` high, then release: fourth-sample error, the sample at which `ready` rises, and lowest `vb` |
+| model | the block benches and the sfdr deck at the corner, then the real-number model in Icarus: SFDR difference on the same 64-point record with the model's noise off, SNDR of a 4096-point model record with noise, and the model's parameters |
+| logic | the self-checking bench of the wake-up logic around the model, with seeded random `clk` stops and `pd` pulses at any phase, and the reset test in Icarus |
+| flow | setup and hold slack and the route violations of the wake-up logic, from the reports of `make flow` |
 
 Each drawn cell has its own configuration of kind analog (`signoff/booster.toml`, `signoff/input_switches.toml`, `signoff/hold_capacitors.toml`), in which `signoff` runs DRC and LVS on the layout and one bench on the extracted cell alone at the same three corners:
 
@@ -150,21 +156,31 @@ Each drawn cell has its own configuration of kind analog (`signoff/booster.toml`
 | ron | input_switches | on-resistance of each switch at 0.5 V with the gate at 1.8 `vdd` |
 | capacitance | hold_capacitors | the load on each output with the opposite input-side plate at ac ground, and the difference of the two sides, also with 30 mismatch samples |
 
-Two planted faults check that the rows can fail. Each is a patch in `tests/faults/` that `signoff` applies to a copy of the project: the early and track phases exchanged at the clock generator's outputs must fail the `bottom_plate_lead` row, and the n-well of the booster's M1 and M2 tied to `vdd` in its layout script must fail LVS.
+Four planted faults check that the rows can fail. Each is a patch in `tests/faults/` that `signoff` applies to a copy of the project:
+
+| Fault | Must fail |
+|---|---|
+| early and track phases exchanged at the clock generator's outputs | row `bottom_plate_lead` |
+| n-well of the booster's M1 and M2 tied to `vdd` in its layout script | LVS of `signoff/booster.toml` |
+| boost capacitor of one unit instead of three, in the booster's schematic and layout script | row `model_boost_factor` of the model bench, and row `boost_ratio` of `signoff/booster.toml` |
+| `ready` one sample early in the wake-up logic | row `logic_bench` |
 
 ## Build and test
 
 | Command | Action |
 |---|---|
 | `make` | one sfdr run at tt |
-| `make test` | the measurement tests, the layout, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the measurement tests, the layout, the flow, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | runs each cell's script in `layout/` in Magic, with the painting procedures they share in `layout/paint.tcl`, and writes `build/layout/CELL.gds` |
 | `make sim BENCH=step CORNER=ss_cold` | one bench of `signoff/sampler.toml` at one corner, with the Python measurements on the path; the runs are in `build/sim/BENCH_CORNER` |
 | `make crossings` | every bench of every configuration once at the corner crossings, outside CI; the runs are in `build/crossings` |
 | `make mismatch` | the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, outside CI, and the lowest, mean and standard deviation of its SFDR |
+| `make flow` | the wake-up logic through the stock OpenROAD flow in `build/flow`, its slack and route figures, and the SPICE netlist of the routed cells, `build/flow/wake_control.spice` |
+| `make logic-params` | runs the model bench at tt and writes its parameters to `benches/logic/typical.params`, which the logic bench uses |
 | `make precision` | the sfdr testbench at tt as committed and with its tolerances and largest step halved, failing on a difference of 0.5 dB or more |
+| `build/venv/bin/python doc/plots.py --step RUN --booster RUN --layout build/layout --spectrum-64 T M --spectrum-4096 M` | the datasheet's plots in `doc/`, from the run folders named, each plot naming its run |
 | `.ci/run` | installs what CI needs, prints the open items and runs `make test` |
 
-The Python packages (numpy, scipy, pytest) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, and the layout needs Magic, Netgen and KLayout. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
+The Python packages (numpy, scipy, pytest, and matplotlib for `doc/plots.py`) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, Netgen and KLayout, the wake-up logic needs Yosys and OpenROAD with the flow under `$FLOW_HOME`, and the model and the logic bench need Icarus Verilog. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
 
 The final `.ci/run` of 2026-12-25, on a clean clone with an empty HOME on 8 cores, took 377 s of wall time, under the aim of 30 minutes. The `signoff run` of `signoff/sampler.toml` spent 336 s on its rows and 12 s on its fault; the three drawn cells took about 10 s each with DRC, LVS and their fault.

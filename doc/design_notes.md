@@ -93,3 +93,7 @@ The first testbench of the real-number model read its settings from plusargs in 
 ## Model sampled 5.8 ns late
 
 The first fit of the model timed its sampling instant from the crossing of `ge` below `vcm` + 0.3 V. The SFDR of the model already matched, but its samples lay 5.8 ns behind those of the transistors, 6.6 mV rms apart at tt. The bottom switches stop conducting soon after the early plate falls, well before their gate passes that level. The model bench now times the opening from a ramp input in its own hold deck, and the samples agree within 23 uV rms at tt (model bench while building, 2026-12-25).
+
+## Ready counted one sample early at the fast corners
+
+`make crossings` on 2026-12-25 first gave `ready` at the third sample at ff_hot_low and ff_hot_passive_high, in both the wakeup and the power_on benches. The logic was right. At the fast corners `ready` rises within a few nanoseconds of the end of the fourth track phase, before `gt` has fallen through `vdd`/2, and the measurement counted only the track phases whose gate had already fallen. It now counts the track phases that have started before `ready` rises, and read from the same runs it gives the fourth sample, 16.0 ns after the falling `clk` and 5.4 ns ahead of `p2`, at ff_hot_low. A test with `ready` rising ahead of the falling gate keeps the case.
