@@ -18,7 +18,7 @@ PARAMETERS = (
     "conductance_n0", "conductance_n1", "conductance_n2",
     "source_resistance", "hold_capacitance", "output_capacitance",
     "injection_gain", "injection_offset", "droop_offset", "droop_rate", "noise_rms",
-    "gate_delay", "stage_delay", "long_delay", "switch_delay", "opening_delay",
+    "gate_delay", "stage_delay", "long_delay", "switch_delay", "sampling_delay",
 )
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1}
@@ -189,13 +189,13 @@ def lag(parameters, level):
             for side, value in siemens.items()}
 
 
-# delay from the fall of the early plate phase to the model's sampling instant, chosen so that the model,
-# lagging by its own time constant, samples the ramp where the transistors did
-def opening_delay(parameters, delays, sides):
+# delay from the clk fall to the model's sampling instant, chosen so that the model, lagging by its own
+# time constant, samples the ramp where the transistors did
+def sampling_delay(parameters, delays, sides):
     lags = [(lag(parameters, p)["p"] + lag(parameters, n)["n"]) / 2 for p, n in sides]
-    delay = float(np.mean(np.asarray(delays) + lags)) - parameters["gate_delay"]
+    delay = float(np.mean(np.asarray(delays) + lags))
     if delay <= 0:
-        raise MeasureError(f"the sampling instant lies {1e9 * -delay:.3g} ns ahead of the early plate phase")
+        raise MeasureError(f"the sampling instant lies {1e9 * -delay:.3g} ns ahead of the clk fall")
     return delay
 
 
@@ -319,5 +319,5 @@ def printed_parameters(parameters, levels, ohms):
         "noise_uv": 1e6 * parameters["noise_rms"],
     })
     printed.update({f"{name}_ns": 1e9 * parameters[name]
-                    for name in ("gate_delay", "stage_delay", "long_delay", "switch_delay", "opening_delay")})
+                    for name in ("gate_delay", "stage_delay", "long_delay", "switch_delay", "sampling_delay")})
     return printed

@@ -175,7 +175,7 @@ def block_parameters(run, pool):
         **extract.phase_delays(wave),
     }
     delays, sides = extract.sampling_instants(held, common.samples(held), fit["gain"], 1e-3 * fit["offset_mv"])
-    parameters["opening_delay"] = extract.opening_delay(parameters, delays, sides)
+    parameters["sampling_delay"] = extract.sampling_delay(parameters, delays, sides)
     return parameters, ron_p, transistor
 
 

@@ -26,7 +26,7 @@ module sampler #(
         "conductance_n0", "conductance_n1", "conductance_n2",
         "source_resistance", "hold_capacitance", "output_capacitance",
         "injection_gain", "injection_offset", "droop_offset", "droop_rate", "noise_rms",
-        "gate_delay", "stage_delay", "long_delay", "switch_delay", "opening_delay"
+        "gate_delay", "stage_delay", "long_delay", "switch_delay", "sampling_delay"
     };
     real given [COUNT];
 
@@ -35,7 +35,7 @@ module sampler #(
     real conductance_n [3];
     real source_resistance, hold_capacitance, output_capacitance;
     real injection_gain, injection_offset, droop_offset, droop_rate, noise_rms;
-    real gate_delay, stage_delay, long_delay, switch_delay, opening_delay;
+    real gate_delay, stage_delay, long_delay, switch_delay, sampling_delay;
     real gain;
 
     initial begin
@@ -88,7 +88,7 @@ module sampler #(
         stage_delay = 1e9 * given[17];
         long_delay = 1e9 * given[18];
         switch_delay = 1e9 * given[19];
-        opening_delay = 1e9 * given[20];
+        sampling_delay = 1e9 * given[20];
         gain = hold_capacitance / output_capacitance;
     end
 
@@ -123,10 +123,11 @@ module sampler #(
 
     // switches
     // the bottom switches stop conducting soon after the early plate falls, long before their gate
-    // passes vcm, so their opening is timed from the plate phase
+    // passes vcm, so the sampling instant is timed from the clk fall by the ramp fit; pd opens them
+    // with the early drive phase
     logic bottom_on = 1'b0, track_on = 1'b0;
     always @(early_drive) bottom_on <= #(switch_delay) early_drive;
-    always @(negedge early_plate) bottom_on <= #(opening_delay) 1'b0;
+    always @(negedge clk) if (run) bottom_on <= #(sampling_delay) 1'b0;
     always @(track_drive) track_on <= #(switch_delay) track_drive;
 
     wake_control wake (

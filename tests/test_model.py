@@ -133,7 +133,7 @@ def test_phases_out_of_order_fail():
         extract.phase_delays(wave)
 
 
-def test_sampling_instant_and_opening():
+def test_sampling_instant_and_delay():
     wave = hold()
     delays, sides = extract.sampling_instants(wave, common.samples(wave), GAIN, OFFSET)
     assert 1e9 * delays == pytest.approx([SAMPLING_NS] * 5, abs=1e-6)
@@ -143,7 +143,7 @@ def test_sampling_instant_and_opening():
     parameters = {"conductance_p0": 0.01, "conductance_n0": 0.02, "source_resistance": 100.0,
                   "hold_capacitance": 4e-12, "gate_delay": 1e-9}
     parameters.update({f"conductance_{side}{k}": 0.0 for side in "pn" for k in (1, 2)})
-    assert 1e9 * extract.opening_delay(parameters, delays, sides) == pytest.approx(SAMPLING_NS + 0.7 - 1.0, abs=1e-6)
+    assert 1e9 * extract.sampling_delay(parameters, delays, sides) == pytest.approx(SAMPLING_NS + 0.7, abs=1e-6)
     assert 1e9 * extract.lag(parameters, 0.3)["p"] == pytest.approx(0.8, abs=1e-9)
 
 
@@ -286,10 +286,10 @@ def test_model_holds_its_gain_sign_and_reference(tmp_path, release_ns):
     later = samples["time"] > FIRST_TRACK
     assert np.count_nonzero(later) >= 35
 
-    # read 3 ns before p2 falls, 1 ns after the clk rise; the bottom switches opened 1 ns after the early
-    # plate, which falls 1 ns after clk, and the switch with 10 ohm into 4 pF lags by 40 ps
+    # read 3 ns before p2 falls, 1 ns after the clk rise; the bottom switches opened 1 ns after the clk
+    # fall, and the switch with 10 ohm into 4 pF lags by 40 ps
     read = samples["time"][later]
-    opened = np.floor(read / 500e-9) * 500e-9 + 252.5e-9
+    opened = np.floor(read / 500e-9) * 500e-9 + 251.5e-9
     vin = 0.4 * np.sin(2 * np.pi * 25e3 * (opened - 40e-12))
     held = gain * vin + parameters["injection_offset"]
     expected = held + (parameters["droop_offset"] + parameters["droop_rate"] * held) * (read - opened)
@@ -323,7 +323,7 @@ def test_model_noise_is_switched_by_its_parameter(tmp_path):
     assert np.std(difference) == pytest.approx(1e-3 * 2 / 3, rel=0.3)
 
 
-@pytest.mark.parametrize("change", [lambda text: text.replace("opening_delay 1e-9\n", ""),
+@pytest.mark.parametrize("change", [lambda text: text.replace("sampling_delay 1e-9\n", ""),
                                     lambda text: text + "divider_gain 0.67\n",
                                     lambda text: text.replace("gate_delay 1e-9", "gate_delay soon")])
 def test_model_stops_on_a_bad_parameter_file(tmp_path, change):

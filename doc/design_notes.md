@@ -97,3 +97,7 @@ The first fit of the model timed its sampling instant from the crossing of `ge` 
 ## Ready counted one sample early at the fast corners
 
 `make crossings` on 2026-12-25 first gave `ready` at the third sample at ff_hot_low and ff_hot_passive_high, in both the wakeup and the power_on benches. The logic was right. At the fast corners `ready` rises within a few nanoseconds of the end of the fourth track phase, before `gt` has fallen through `vdd`/2, and the measurement counted only the track phases whose gate had already fallen. It now counts the track phases that have started before `ready` rises, and read from the same runs it gives the fourth sample, 16.0 ns after the falling `clk` and 5.4 ns ahead of `p2`, at ff_hot_low. A test with `ready` rising ahead of the falling gate keeps the case.
+
+## Model sampling instant ahead of its reference phase
+
+`make crossings` on 2026-12-25 stopped the model bench at ff_hot_passive_high. The model opened its bottom switches a fitted delay after the fall of its early plate phase, and with fast transistors and slow passives the sampling instant from the ramp fit, less the model's own tracking lag, lay 0.17 ns ahead of that phase, so the delay came out negative. The model now times the sampling instant from the falling `clk` itself. At tt the fit gives 2.03 ns and the figures of the model bench are unchanged, and the bench runs at all three crossings with `sfdr_delta_db` at most 1.84 dB (`signoff sim` of the model bench at the crossings, 2026-12-25).
