@@ -1,0 +1,208 @@
+# AkeBoostSampler datasheet
+
+AkeBoostSampler is a differential passive track-and-hold for SKY130 (sky130A) that samples at 2 MS/s ahead of a 10-bit SAR ADC. It uses bottom-plate sampling, and two supply and clock boosters drive the sampling switches to about twice `vdd` while the circuit tracks. The boosted rails return to `vdd` in hold, so there is no continuous charge pump. The macro contains no amplifier, no bias circuit and no trim, and every figure in this datasheet is untrimmed.
+
+```
+              clk  pd
+               |    |
+        +------v----v------+   track phases -> booster (track) -> gt
+        | clock_generator  |   early phases -> booster (early) -> ge
+        +------------------+   p2 -> hold switch
+               |            pd
+               | track_drive |
+        +------v-------------v-+
+        |     wake_control     |--> ready
+        +----------------------+
+
+ inp --[input switch, gt]-- sp --||-- outn --[bottom switch, ge]-- vcm
+                            |    Ch   |
+                            |         +--||-- vss   SAR DAC
+                    [hold switch, p2]
+                            |         +--||-- vss   SAR DAC
+                            |    Ch   |
+ inn --[input switch, gt]-- sn --||-- outp --[bottom switch, ge]-- vcm
+```
+
+## Operation
+
+While `clk` is high the macro tracks. The input switches connect `inp` and `inn` to the input-side plates `sp` and `sn` of the hold capacitors, and the bottom switches hold `outp` and `outn` at `vcm`. Both switch pairs are NMOS devices whose gates (`gt`, `ge`) are driven from the boosted rails.
+
+The falling edge of `clk` is the sampling instant. The early booster opens the bottom switches first, which fixes the charge on the outputs. The input switches open a few nanoseconds later, and their charge injection only moves the floating input-side plates. After a non-overlap gap `p2` closes the hold switch, which shorts `sp` to `sn`. The input common mode, with any charge that is nonlinear in the input, then cancels between the two sides.
+
+In hold each output settles to `vcm` plus or minus half of the held differential voltage. The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - inn` with the gain
+
+G = Ch / (Ch + Cdac + Cpar)
+
+where Ch is the hold capacitance of one side (four 1 pF cap_mim_m3_1 units), Cdac is the SAR DAC load of 2 pF a side and Cpar is the parasitic capacitance of the output node. G is 0.6697 to 0.6707 V/V over the three corners (electrical characteristics, rows `function_tt` and `function`). The output is referred to `vcm`, so the SAR DAC needs no other reference for the common mode. When the bottom switches close at the start of the next track phase, both outputs return to `vcm`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.1 to 1.3 V |
+| inp, inn | analog input | differential input, sampled at the falling edge of `clk` |
+| vcm | analog input | common-mode reference from the system, 0.3 V |
+| outp, outn | analog output | held differential output in hold, at `vcm` in track, for a SAR DAC of 2 pF a side |
+| clk | digital input | sample clock, high for track |
+| pd | digital input | power-down, active high, asynchronous |
+| ready | digital output | high from the end of the fourth track phase after release until `pd` is asserted, driven by the wake-up logic built from the kit's hd standard cells |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| supply `vdd` | 1.1 | 1.2 | 1.3 | V |
+| temperature | 0 | 27 | 70 | C |
+| input, each side (`inp`, `inn`) | 0.1 | 0.3 | 0.5 | V |
+| differential input, full scale | | | 0.8 | Vpp |
+| `vcm` | | 0.3 | | V |
+| `clk` frequency | | 2 | | MHz |
+| `clk` duty cycle | | 50 | | % |
+| SAR DAC load, each output | | 2 | | pF |
+
+The input common mode and `vcm` are 0.3 V at every supply, because a higher common mode would leave the boosted input switches too little overdrive at 1.1 V. Every figure was simulated at 2 MS/s only. The testbenches drive `inp`, `inn`, `clk` and `pd` through 100 ohm with 1 ns edges, feed `vcm` through 100 ohm with 20 pF to ground, and load each output with a 2 pF cap_mim_m3_1 stand-in for the SAR DAC.
+
+The ports must be used as follows:
+
+- `pd` must be high while the supply ramps. The boost capacitors then charge with their plates at ground, and the first release starts from a defined state. A ramp with `clk` high and `pd` low can take a boosted rail below ground at the first falling edge.
+- `clk` may stay high with `pd` low for at most 1 ms. The boosted rails droop by leakage while the circuit tracks (83.5 V/s at ff_hot, from a booster testbench run on the schematic while building, 2026-12-24), and after about 2.8 ms the input switches would no longer be fully on. To stop the clock high for longer, `pd` must be raised first.
+- `pd` may be raised and released at any phase of `clk`. Raising it unwinds the internal phases in their nested order and opens every switch, with `clk` running or stopped at either level, and `clk` may then stay high or low for any time.
+- Release takes effect at the next low phase of `clk`, so the first track phase after release has its full length.
+- The first hold phase after release holds no sample. In power-down every switch is open and the outputs float, and when `pd` is released while `clk` is low, `p2` rises within a few gate delays, before any track phase.
+- `ready` marks the fourth sample after release, which the `wakeup` row holds to the steady-state accuracy. Samples taken while `ready` is low are not characterised and should be discarded.
+
+## Electrical characteristics
+
+The worst figure of each row over the three corners below, and over the mismatch samples where the row has them, is given in the table. Unless the run is named otherwise, every value comes from the `signoff run` in `.ci/run`, 2026-12-25, before the wake-up logic and the model, which is written "CI 2026-12-25" in the Run column. Rows marked "open" are not built yet and are filled from the final run.
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| ss_cold | ss | 1.1 V | 0 C | high |
+| ff_hot | ff | 1.3 V | 70 C | low |
+
+The View column gives the netlist that was simulated. The extracted core is the booster, input switch and hold capacitor cells from the capacitance extracted from their layout, with the clock generator, bottom switches, hold switch and top-level wiring from their schematics and estimated wire loads. `signoff` labels such a mixed run "met on the schematic", because some of its cells are not drawn. The extracted layout is a drawn cell simulated alone from its extraction. Limits are the specification's, except where the row is marked as the project's own.
+
+| Figure | Limit | Worst | Corner | View | Run |
+|---|---|---|---|---|---|
+| gain, held output over input, typical (`function_tt`) | 0.5 to 0.95 V/V | 0.6702 V/V | tt | extracted core | CI 2026-12-25 |
+| gain, held output over input (`function`) | 0.5 to 0.95 V/V | 0.6697 V/V | ss_cold | extracted core | CI 2026-12-25 |
+| SFDR, 0.8 Vpp differential tone near 0.48 fs (`sfdr`) | at least 62 dB | 87.75 dB | ss_cold | extracted core | CI 2026-12-25 |
+| SFDR, six fixed-seed mismatch samples a corner (`sfdr_mismatch`) | at least 62 dB | 87.26 dB | ss_cold, sample 1 | extracted core | CI 2026-12-25 |
+| full-scale step, error at the end of track, input-referred (`settling`) | at most 0.4 mV | 5.1e-4 mV | ss_cold | extracted core | CI 2026-12-25 |
+| sampled noise, differential rms, input-referred, estimate (`noise`) | at most 120 uV, at tt | 87.8 uV | tt | extracted core | CI 2026-12-25 |
+| fourth sample after release against the steady state, input-referred (`wakeup`) | at most 0.4 mV | 4.6e-4 mV | ss_cold | extracted core | CI 2026-12-25 |
+| supply current in power-down, `clk` running (`pd_current`) | at most 100 nA | 0.61 nA | ff_hot | extracted core | CI 2026-12-25 |
+| supply power at 2 MS/s (`active_power`) | at most 30 uW, at tt | 4.93 uW | tt | extracted core | CI 2026-12-25 |
+| SFDR at typical, stretch (`sfdr_stretch`) | at least 70 dB | 95.45 dB | tt | extracted core | CI 2026-12-25 |
+| model against transistors, SFDR difference (`model_agreement`) | at most 3 dB, at tt | open | tt | model and extracted core | final run |
+| long-record SNDR, stretch (`sndr_model`) | stated only | open | tt | model | final run |
+| self-checking testbench of the wake-up logic, mismatches (`logic_bench`) | 0 | open | none | model with the RTL | final run |
+| outputs unknown after reset, Icarus (`logic_reset`) | 0 | open | none | RTL | final run |
+| worst setup slack, 5% derate (`logic_setup_slack`) | at least 0 ns | open | slow and fast Liberty | routed logic | final run |
+| worst hold slack, 5% derate (`logic_hold_slack`) | at least 0 ns | open | slow and fast Liberty | routed logic | final run |
+| violations after detailed routing (`logic_route`) | 0 | open | none | routed logic | final run |
+| boosted rail over `vdd` at the end of track, both boosters (`boost_ratio`) | at least 1.8, own row | 1.896 | ff_hot | extracted core | CI 2026-12-25 |
+| lowest boosted rail below `vdd` (`rail_drop`) | at most 0.3 V, own row | 0.078 V | ss_cold | extracted core | CI 2026-12-25 |
+| boosted rail error at the end of hold (`rail_recovery`) | at most 10 mV, own row | 0.019 mV | ss_cold | extracted core | CI 2026-12-25 |
+| lowest boosted rail below `vdd`, `pd` raised in track (`pd_in_track`) | at most 0.3 V, own row | 0.078 V | ss_cold | extracted core | CI 2026-12-25 |
+| lowest boosted rail below `vdd`, `clk` high for 1 ms before `pd` (`clk_stopped_high`) | at most 0.3 V, own row | 0.147 V | ff_hot | extracted core | CI 2026-12-25 |
+| highest switch gate in power-down (`pd_gates_low`) | at most 0.1 V, own row | 1.2e-6 V | ss_cold | extracted core | CI 2026-12-25 |
+| fourth sample after release from a supply ramp (`power_on_wakeup`) | at most 0.4 mV, own row | 1.6e-4 mV | tt | extracted core | CI 2026-12-25 |
+| lowest boosted rail over a supply ramp (`power_on_rail`) | at least -0.1 V, own row | -1.2e-18 V | tt | extracted core | CI 2026-12-25 |
+| bottom switches off before the input switches start to open (`bottom_plate_lead`) | at least 1 ns, own row | 2.77 ns | ff_hot | extracted core | CI 2026-12-25 |
+| boost factor taken by the model (`model_boost_factor`) | at least 1.8, own row | open | tt | model parameter, extracted core | final run |
+| sample at which `ready` rises, wakeup testbench | the fourth, own row | open | every corner | extracted core and routed cells | final run |
+| sample at which `ready` rises, power_on testbench | the fourth, own row | open | every corner | extracted core and routed cells | final run |
+| booster alone, boost ratio loaded by both input switch gates (`boost_ratio`) | at least 1.8, own row | 1.893 | ff_hot | extracted layout | CI 2026-12-25, `signoff/booster.toml` |
+| input switch on `inp`, on-resistance, gate at 1.8 `vdd`, source at 0.5 V (`ron_p`) | at most 375 ohm, own row | 133.0 ohm | ss_cold | extracted layout | CI 2026-12-25, `signoff/input_switches.toml` |
+| input switch on `inn`, on-resistance, gate at 1.8 `vdd`, source at 0.5 V (`ron_n`) | at most 375 ohm, own row | 133.0 ohm | ss_cold | extracted layout | CI 2026-12-25, `signoff/input_switches.toml` |
+| hold capacitance on `outp`, four units and wiring (`side_p`) | at least 1 pF, own row | 3.741 pF | ff_hot | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
+| hold capacitance on `outn`, four units and wiring (`side_n`) | at least 1 pF, own row | 3.741 pF | ff_hot | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
+| difference of the two sides over their mean (`side_mismatch`) | at most 1%, own row | 0% | every corner | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
+| the same with 30 fixed-seed mismatch samples (`side_mismatch_random`) | at most 1%, own row | 0.030% | tt, sample 17 | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
+
+The sampled noise is an estimate from `.noise` in the hold state plus kT/C of the hold capacitance, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The power-down current and the supply power were simulated without the wake-up logic, whose cell netlists join the pd, wakeup and power_on testbenches in the final run. In the same CI run each drawn cell had no DRC error and an LVS match.
+
+Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring. The extracted hold capacitance therefore reads about 4.7% high and each boost capacitor about 4.5% high, so the boost ratios read about 0.005 high and the gain about 0.7% high (Design notes, "MIM units extracted with their plates counted twice"). Every affected row is met with a far larger margin.
+
+Two runs outside CI support the table. `make crossings` ran every testbench of every configuration on the extracted core at the three crossings of the corner ranges (ff at 1.1 V and 70 C, ss at 1.1 V and 0 C with low resistors and capacitors, ff at 1.3 V and 70 C with high resistors and capacitors) on 2026-12-25, and every row was met (Design review, "Crossings"). `make mismatch` ran the sfdr testbench with 30 fixed-seed mismatch samples at ss_cold on the extracted core on 2026-12-25, and the lowest SFDR was 87.16 dB, with a mean of 87.55 dB and a standard deviation of 0.24 dB.
+
+## Timing characteristics
+
+The timing figures have no rows and are given for the integration of the macro. They come from `signoff sim` runs of 2026-12-25 on the extracted core, one run of the named testbench at each corner. `clk` and `pd` edges are taken at `vdd`/2 on the pin, after the 100 ohm of the testbench.
+
+| Figure | tt | ss_cold | ff_hot | Testbench |
+|---|---|---|---|---|
+| aperture delay, falling `clk` to the bottom switches off (`ge` below `vcm` + 0.3 V) | 7.8 ns | 17.3 ns | 4.9 ns | track |
+| hold settling, falling `clk` to the differential output within 0.1 mV of its final value | 27.7 ns | 67.2 ns | 17.3 ns | step |
+| output common mode in hold against `vcm` | -25.5 mV | -19.3 mV | -29.6 mV | step |
+| power-down entry, rising `pd` to every switch gate (`gt`, `ge`, `p2`) below 0.1 V | 16.1 ns | 31.1 ns | 10.7 ns | pd |
+| `ready` after release, falling `clk` at the end of the fourth track phase to `ready` high | open | open | open | wakeup, final run |
+
+The sampling instant follows the falling edge of `clk` by the aperture delay, which changes by 12.4 ns between the fast and the slow corner. Aperture jitter is not characterised, because the transient simulation makes no noise.
+
+Hold settling is the worst over the hold phases of the step testbench after the first, with full-scale steps in both directions, and the final value is the output read 3 ns before `p2` falls. It includes the non-overlap gap, since `p2` rises 21.3 ns after the falling edge of `clk` at tt, 38.8 ns at ss_cold and 14.2 ns at ff_hot (the same step runs). The SAR ADC can start its conversion once the hold settling time has passed.
+
+The common mode of the outputs in hold lies below `vcm`, because the charge that the switches inject as they open has the same sign on both sides. It cancels in the differential output, but the SAR DAC must accept an input common mode up to about 30 mV below `vcm`. The table gives the value of largest magnitude over the hold phases.
+
+Power-down entry is the worst of the three cases of the pd testbench. With `clk` running (`pd` raised in track) and with `clk` stopped high, the switch gates are boosted when `pd` rises, and the phases unwind through the delay chain in their nested order. With `clk` stopped low only `p2` is high when `pd` rises, and it is below 0.1 V 1.2 ns later at tt and 2.3 ns later at ss_cold (the same pd runs).
+
+## Wake-up logic
+
+`ready` is driven by `wake_control` (`rtl/wake_control.sv`), which contains three flip-flops with asynchronous reset: a two-bit saturating counter and the `ready` register. They are clocked on the falling edge of `track_drive`, the drive phase of the track booster, and are reset by `pd`. Each falling edge of `track_drive` ends one track phase, so it marks exactly one sample. The short hold phase that can follow a release while `clk` is low comes before any track phase and is not counted. `pd` holds `track_drive` low, so the logic is not clocked in power-down and adds only its leakage there.
+
+The block is placed and routed with the kit's stock OpenROAD flow for sky130hd (`make flow`) at the slow and fast corners, with a 5% derate and a 500 ns clock on `track_drive` whose shortest track phase is 220 ns. The flow constrains `ready` to be valid 50 ns after the end of a track phase. The hd standard cells have Liberty from 1.28 V upward only, so the flow times the logic with `ss_n40C_1v28` and `ff_100C_1v65`, and its slack covers a supply of 1.28 V and above. The rest of the supply range is covered by transistor simulation. The flow's final netlist is converted to SPICE on the kit's transistor netlists of the cells, and the pd, wakeup and power_on testbenches simulate it with the extracted core at every corner, ss_cold at 1.1 V included. The slack, route and `ready` figures are open and are filled from the final run.
+
+## Real-number model
+
+`model/sampler.sv` is a real-number SystemVerilog model of the whole macro, with the macro's ports (the analog ports as `real`) and the same `wake_control` RTL. It contains the release latch and the phase order of the clock generator, tracking of each input through the source resistance and the input switch's on-resistance into the hold capacitance, the sampling instant at the opening of the bottom switches with the charge injection as a gain and an offset, and the hold phase with the divider gain G and the droop of the held output. Seeded noise at the level of the sampled noise is added when the model's NOISE parameter is set.
+
+The parameters are not typed in. The model testbench measures them from the block testbenches on the same extracted core, at the corner of its own run: the boost factor from the boost testbench of the booster cell, the on-resistance at five input levels with the gate at the boosted level, the charge injection and phase delays from the track testbench, the hold capacitance and noise from the noise testbench, and the droop from a long hold. It then runs the transistor sfdr deck and the model, with noise off, on the same 64-point record at tt and gives the SFDR difference (`model_agreement`, open). A 4096-point coherent record of the model alone, with noise on, gives the long-record SNDR (`sndr_model`, open), which comes from the model only.
+
+## Layout
+
+The booster, the input switches and the hold capacitors are drawn in Magic from one Tcl script a cell in `layout/`, with the kit's device generators. The area and the extracted wiring capacitance of each come from its `signoff run` in `.ci/run`, 2026-12-25.
+
+| Cell | Contents | Area | Extracted wiring capacitance |
+|---|---|---|---|
+| booster (placed twice) | two inverters, charge switch M1, output pair M2 and M3 in one n-well on the boosted rail, boost capacitor of three 30 um cap_mim_m3_1 units in a row | 4977.2 um² | 377.1 fF |
+| input_switches | two nfet_g5v0d10v5 switches of 50 um by 0.5 um, fingers interleaved A B B A on one gate line, in a p-tap guard ring | 193.6 um² | 45.9 fF |
+| hold_capacitors | four 1 pF cap_mim_m3_1 units a side in a 2 by 4 common-centroid array, a row of dummy units above and below, `outn` routed as the `outp` half turned by 180 degrees | 12306 um² | 621.0 fF |
+
+The clock generator, the bottom switches, the hold switch and the top-level wiring are not drawn, and `wake_control` has its own routed layout from the flow.
+
+![booster layout](layout_booster.png)
+
+The booster cell, drawn from `build/layout/booster.gds` as written by `make layout` on 2026-12-25.
+
+![input switches layout](layout_input_switches.png)
+
+The input switch cell, from `build/layout/input_switches.gds` of the same `make layout`.
+
+![hold capacitors layout](layout_hold_capacitors.png)
+
+The hold capacitor cell, from `build/layout/hold_capacitors.gds` of the same `make layout`.
+
+## Waveforms and spectra
+
+![step response](step_response.png)
+
+A full-scale differential step at tt, from a `signoff sim` run of the step testbench on the extracted core, 2026-12-25. The output returns to zero in each track phase and holds G times the input in each hold phase.
+
+![booster cycle](booster_cycle.png)
+
+Both boosted rails and the switch gates over one clock cycle at tt, from a `signoff sim` run of the booster testbench on the extracted core, 2026-12-25.
+
+The 64-point spectra of the transistors and of the model at tt (`spectrum_64.png`) and the 4096-point spectrum of the model (`spectrum_4096.png`) are open. They come from the model testbench of the final run.
+
+## Not signed off
+
+The CI run of 2026-12-25 ended SIGNOFF OPEN on the sampler, and only SIGNOFF PASS is signed off. The three drawn cells each ended SIGNOFF PASS. Every open item stands in the pending list `signoff/pending`, with its reason:
+
+- The real-number model and its testbench were not built, so `model_agreement`, `sndr_model` and the model's boost factor have no value.
+- `wake_control` had not been through its self-checking testbench, its reset test or the OpenROAD flow, so the five logic rows have no value, and the pd, wakeup and power_on testbenches gave no `ready` figure.
+- At the time of that run two of the four planted faults were written and caught (the clock phases exchanged, and the booster n-well on `vdd`). The fault that must move a figure of the model and the logic fault come with the model and the logic.
+- This datasheet and its plots were not written at the time of that run.
+
+The pending list does not cover the following, which limit what this datasheet states. The macro as a whole has no layout, so no outline, pin placement or total area is given, and the clock generator, the bottom switches, the hold switch and the top-level wiring are judged from their schematics with estimated wire loads. The noise figure is an estimate, and aperture jitter is not characterised. The timing of the logic below 1.28 V rests on transistor simulation only.
