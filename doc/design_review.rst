@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was built, by reading only, in three in
      - Clocked flip-flops in power-down exceed the 100 nA row at ff_hot with ``clk`` running.
      - Blocks pd_current
      - One input gate NOR(``clk``, ``pd``) and a release latch reset by ``pd``. Every PMOS of the clock generator and of the booster inverters is 0.2 or 0.25 um long to hold its leakage down.
-     - pd bench, row ``pd_current``. 0.103 nA at tt, 0.088 nA at ss_cold, 0.606 nA at ff_hot, without the wake-up logic. Its cell netlists join the bench when it is built, and the item stays in the pending list until then.
+     - pd bench with the kit's cell netlists of the routed wake-up logic, row ``pd_current``. 0.21 nA at tt, 0.17 nA at ss_cold, 1.00 nA at ff_hot (0.61 nA at ff_hot before the logic joined the bench).
    * - R5
      - Power-down was ignored while ``clk`` was stopped high, so the switches stayed on and ``gt`` decayed to a half-on level.
      - Minor for the rows
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was built, by reading only, in three in
      - A supply ramp with ``clk`` high and ``pd`` low leaves Cb uncharged, and the first falling edge takes ``vb`` below ground.
      - Minor for the rows, latch-up hazard
      - ``pd`` must be high while the supply ramps (README port table).
-     - power_on bench, rows ``power_on_wakeup`` and ``power_on_rail``. Fourth-sample error 1.6e-4 mV at tt, 5.0e-5 mV at ss_cold, 9.3e-5 mV at ff_hot; lowest ``vb`` -1.2e-18 V at tt, so no well junction is forward-biased. The ``ready`` output comes with the wake-up logic and is listed as pending.
+     - power_on bench with the routed wake-up logic, rows ``power_on_wakeup``, ``power_on_rail``, ``power_on_ready_not_early`` and ``power_on_ready_not_late``. Fourth-sample error 2.5e-5 mV at tt, 4.9e-5 mV at ss_cold, 3.2e-5 mV at ff_hot; lowest ``vb`` -4.6e-65 V at tt, so no well junction is forward-biased; ``ready`` rises at the fourth sample at every corner.
    * - R7
      - A 64-point transient might not resolve spurs near -80 dB at tt, so the figure would be set by the simulator.
      - Risks model_agreement and sfdr_stretch
@@ -72,12 +72,12 @@ The plan was reviewed before any circuit was built, by reading only, in three in
      - The model's noise would set its 64-point SFDR: 97 uV of noise against a 0.283 V rms tone leaves 32 bins near -84 dBc, whose largest lies 4 to 7.5 dB higher, while the transistor deck is noiseless.
      - Risks model_agreement
      - The agreement record runs the model with its noise switched off by a parameter, and the noise goes only into the 4096-point SNDR record.
-     - Not built yet: comes with the model (model bench at tt, ``sfdr_delta_db`` with the noise off and both HD3 figures beside it).
+     - Model bench at tt, row ``model_agreement``: with the model's noise off, SFDR 95.45 dB from the transistors against 95.08 dB from the model, a difference of 0.37 dB, and HD3 -95.45 dBc against -95.08 dBc, so both spectra are set by the same third harmonic. The 4096-point record with noise on gives an SNDR of 70.2 dB (``sndr_model``). At the crossings the difference is at most 1.84 dB.
    * - S3
      - The wake-up counter's first clock edge could follow release by a few nanoseconds: with ``clk`` low at ss_cold, ``p2`` rises within five gate delays and is a runt pulse if ``clk`` then rises, so its falling edge lands in the reset's removal window and a hold phase that holds no sample still counts.
      - Risks the ``ready`` timing
      - The counter is clocked on the falling edge of ``track_drive``, the end of each track phase, which comes at least 220 ns after release and marks exactly one sample.
-     - Not built yet: comes with the wake-up logic (wakeup and power_on benches with the routed cells, ``ready`` exactly at the fourth sample in every release case at every corner).
+     - wakeup and power_on benches with the routed cells, rows ``ready_not_early``, ``ready_not_late``, ``power_on_ready_not_early`` and ``power_on_ready_not_late``: ``ready`` rises at exactly the fourth sample in every release case at every corner and every crossing, the release just before a track phase at ss_cold included, where the first ``p2`` pulse is a runt. Own row ``ready_before_hold``: ``ready`` rises 5.04 ns (tt), 5.29 ns (ss_cold) and 3.68 ns (ff_hot) ahead of the fourth hold phase. The logic bench (0 mismatches in 203786 checks, with random ``clk`` stops and ``pd`` pulses at any phase) and the planted fault ``ready_one_sample_early``, caught with 8008 mismatches, cover the count itself.
 
 Records
 -------
@@ -99,11 +99,13 @@ R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extract
      - 315 s wall time, SIGNOFF OPEN; its ``signoff run`` took 296 s
    * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, extracted core, 2026-12-25
      - 377 s wall time; three drawn cells SIGNOFF PASS, sampler SIGNOFF OPEN with only the model and logic rows open, its rows taking 336 s and its fault 12 s
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the wake-up logic, its flow and the model, 2026-12-25 (the final CI run)
+     - 610 s wall time; all four configurations SIGNOFF PASS, the sampler's rows taking 416 s and its three faults 105 s
 
 Crossings
 ---------
 
-``make crossings`` ran every bench of every configuration once at the three crossings of the corner ranges that the CI corners leave out, on 2026-12-25, on the extracted core, 2 cores, 369 s. ss_cold, slow and cold at 1.1 V, is a CI corner. Every row was met at every crossing, so no block was mended and no case was added as a row. The noise row is stated at tt only, and its figures here are for information.
+``make crossings`` ran every bench of every configuration once at the three crossings of the corner ranges that the CI corners leave out, on 2026-12-25, on the extracted core with the routed wake-up logic, 7 cores, about 270 s. ss_cold, slow and cold at 1.1 V, is a CI corner. The run found two faults, both of the new benches and neither of the circuit. The wakeup measurement counted ``ready`` one sample early at the fast crossings, and the model's fit of its sampling instant failed at ff_hot_passive_high. Both were mended (design notes "Ready counted one sample early at the fast corners" and "Model sampling instant ahead of its reference phase"). The wakeup and power_on figures below come from the second ``make crossings`` run after the first fix, and the model figures from a ``signoff sim`` of the model bench at the three crossings after the second. Every row was then met at every crossing, and no case was added as a row. The noise row is stated at tt only, and the model rows at tt only, so their figures here are for information. The logic and flow benches have no corner and gave the same figures as in CI.
 
 .. list-table::
    :header-rows: 1
@@ -132,10 +134,10 @@ Crossings
      - 4.5e-5 mV
      - 3.9e-5 mV
      - 6.5e-5 mV
-   * - power-down current (at most 100 nA)
-     - 0.51 nA
-     - 0.088 nA
-     - 0.61 nA
+   * - power-down current, with the routed wake-up logic (at most 100 nA)
+     - 0.82 nA
+     - 0.17 nA
+     - 1.00 nA
    * - supply power (at most 30 uW)
      - 4.21 uW
      - 4.27 uW
@@ -164,6 +166,22 @@ Crossings
      - 4.03 ns
      - 6.06 ns
      - 2.77 ns
+   * - sample at which ``ready`` rises, wakeup and power_on benches (exactly the fourth)
+     - 4, 4
+     - 4, 4
+     - 4, 4
+   * - ``ready`` ahead of the fourth hold phase (at least 0 ns)
+     - 5.43 ns
+     - 5.22 ns
+     - 3.68 ns
+   * - model against transistors, SFDR difference (at most 3 dB, at tt)
+     - 0.29 dB
+     - 0.59 dB
+     - 1.84 dB
+   * - boost factor of the model (at least 1.8, at tt)
+     - 1.888
+     - 1.893
+     - 1.908
    * - booster cell alone, boost ratio (at least 1.8)
      - 1.895
      - 1.899

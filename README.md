@@ -21,47 +21,53 @@ The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - i
 
 ## Results
 
-Worst figure over the three corners (and the mismatch samples where the row has them). Only SIGNOFF PASS is signed off; the run of `signoff/sampler.toml` ended SIGNOFF OPEN because the rows at the end of the table are not built yet.
+Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit cf13d4d, called the final CI run below. Each of the four configurations ended SIGNOFF PASS, and the pending list `signoff/pending` is empty.
 
-The View column says where each figure comes from. "Extracted core" means the booster, input switch and hold capacitor cells simulated from the capacitance extracted from their layout, with the clock generator, bottom switches and hold switch still from their schematics and the top-level wiring from the estimated loads in `cells/sampler.spice`. `signoff` labels such a mixed run "met on the schematic", because some of its cells are not drawn. The drawn cells' own rows come from their extracted layout alone.
+The View column says where each figure comes from. "Extracted core" means the booster, input switch and hold capacitor cells simulated from the capacitance extracted from their layout, with the clock generator, bottom switches and hold switch still from their schematics and the top-level wiring from the estimated loads in `cells/sampler.spice`. `signoff` labels such a mixed run "met on the schematic", because some of its cells are not drawn. "Routed logic" is the wake-up logic from the kit's cell netlists of the cells that the flow placed and routed. The drawn cells' own rows come from their extracted layout alone.
 
-| Row | Figure | Limit | Worst | Corner | View | Run |
-|---|---|---|---|---|---|---|
-| function_tt | gain, held output over input | 0.5 to 0.95 V/V | 0.6702 V/V | tt | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| function | gain, every corner | 0.5 to 0.95 V/V | 0.6697 V/V (0.6697 to 0.6707 over the corners) | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 87.75 dB | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 87.26 dB | ss_cold, sample 1 | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| settling | full-scale step, error at end of track | at most 0.4 mV | 5.1e-4 mV | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| noise | sampled noise, input-referred (estimate) | at most 120 uV | 87.8 uV | tt | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| wakeup | fourth sample after release | at most 0.4 mV | 4.6e-4 mV | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| pd_current | supply current in power-down | at most 100 nA | 0.61 nA | ff_hot | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| active_power | supply power at 2 MS/s | at most 30 uW | 4.93 uW | tt | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 95.45 dB | tt | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| boost_ratio | boosted rail over `vdd` (own row) | at least 1.8 | 1.896 | ff_hot | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| rail_drop | lowest `vb` below `vdd` (own row) | at most 0.3 V | 0.078 V | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.019 mV | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.078 V | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.147 V | ff_hot | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| pd_gates_low | highest switch gate in power-down (own row) | at most 0.1 V | 1.2e-6 V | ss_cold | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 1.6e-4 mV | tt | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| power_on_rail | lowest `vb` over a supply ramp (own row) | at least -0.1 V | -1.2e-18 V | tt | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| bottom_plate_lead | bottom switches off before the input switches start to open (own row) | at least 1 ns | 2.77 ns | ff_hot | extracted core | `signoff run` in `.ci/run`, 2026-12-25 |
-| booster: boost_ratio | booster alone, loaded by both input switch gates | at least 1.8 | 1.893 | ff_hot | extracted layout | `signoff run signoff/booster.toml` in `.ci/run`, 2026-12-25 |
-| input_switches: ron_p, ron_n | on-resistance, gate at 1.8 `vdd`, source at 0.5 V | at most 375 ohm | 133.0 ohm each | ss_cold | extracted layout | `signoff run signoff/input_switches.toml` in `.ci/run`, 2026-12-25 |
-| hold_capacitors: side_p, side_n | load on each output, four MIM units and wiring | at least 1 pF | 3.741 pF each (up to 4.709 pF) | ff_hot | extracted layout | `signoff run signoff/hold_capacitors.toml` in `.ci/run`, 2026-12-25 |
-| hold_capacitors: side_mismatch | difference of the two sides over their mean | at most 1% | 0% | every corner | extracted layout | `signoff run signoff/hold_capacitors.toml` in `.ci/run`, 2026-12-25 |
-| hold_capacitors: side_mismatch_random | the same with 30 fixed-seed mismatch samples | at most 1% | 0.030% | tt, sample 17 | extracted layout | `signoff run signoff/hold_capacitors.toml` in `.ci/run`, 2026-12-25 |
-| model_agreement | model against transistors, SFDR difference | at most 3 dB | open | - | - | not built yet, listed in `signoff/pending` |
-| sndr_model | long-record SNDR from the model (stretch) | stated only | open | - | - | not built yet, part of the model item in `signoff/pending` |
-| logic_bench | self-checking bench of the wake-up logic | 0 mismatches | open | - | - | not built yet, listed in `signoff/pending` |
-| logic_reset | outputs unknown after reset | 0 | open | - | - | not built yet, listed in `signoff/pending` |
-| logic_setup_slack | worst setup slack of the routed logic | at least 0 ns | open | - | - | not built yet, listed in `signoff/pending` |
-| logic_hold_slack | worst hold slack of the routed logic | at least 0 ns | open | - | - | not built yet, listed in `signoff/pending` |
-| logic_route | violations after detailed routing | 0 | open | - | - | not built yet, listed in `signoff/pending` |
+| Row | Figure | Limit | Worst | Corner | View |
+|---|---|---|---|---|---|
+| function_tt | gain, held output over input | 0.5 to 0.95 V/V | 0.6702 V/V | tt | extracted core |
+| function | gain, every corner | 0.5 to 0.95 V/V | 0.6697 V/V (0.6697 to 0.6707 over the corners) | ss_cold | extracted core |
+| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 87.75 dB | ss_cold | extracted core |
+| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 87.26 dB | ss_cold, sample 1 | extracted core |
+| settling | full-scale step, error at end of track | at most 0.4 mV | 5.1e-4 mV | ss_cold | extracted core |
+| noise | sampled noise, input-referred (estimate) | at most 120 uV | 87.8 uV | tt | extracted core |
+| wakeup | fourth sample after release | at most 0.4 mV | 9.0e-5 mV | ss_cold | extracted core and routed logic |
+| pd_current | supply current in power-down | at most 100 nA | 1.00 nA | ff_hot | extracted core and routed logic |
+| active_power | supply power at 2 MS/s | at most 30 uW | 4.93 uW | tt | extracted core |
+| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 95.45 dB | tt | extracted core |
+| model_agreement | model against transistors, SFDR difference, model noise off | at most 3 dB | 0.37 dB (95.45 dB against 95.08 dB) | tt | model and extracted core |
+| sndr_model | SNDR of a 4096-point record, model with noise (stretch, stated only) | none | 70.2 dB | tt | model |
+| logic_bench | self-checking bench of the wake-up logic, mismatches | 0 | 0 (203786 checks) | none | RTL in the model |
+| logic_reset | outputs unknown after reset | 0 | 0 | none | RTL and model |
+| logic_setup_slack | worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 45.29 ns | slow Liberty | routed logic |
+| logic_hold_slack | worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.242 ns | fast Liberty | routed logic |
+| logic_route | violations after detailed routing | 0 | 0 | none | routed logic |
+| boost_ratio | boosted rail over `vdd` (own row) | at least 1.8 | 1.896 | ff_hot | extracted core |
+| model_boost_factor | boost factor that the model takes from the booster bench (own row) | at least 1.8 | 1.900 | tt | extracted booster cell |
+| rail_drop | lowest `vb` below `vdd` (own row) | at most 0.3 V | 0.078 V | ss_cold | extracted core |
+| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.019 mV | ss_cold | extracted core |
+| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.078 V | ss_cold | extracted core |
+| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.147 V | ff_hot | extracted core |
+| pd_gates_low | highest switch gate in power-down (own row) | at most 0.1 V | 1.2e-6 V | ss_cold | extracted core and routed logic |
+| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 4.9e-5 mV | ss_cold | extracted core and routed logic |
+| power_on_rail | lowest `vb` over a supply ramp (own row) | at least -0.1 V | -4.6e-65 V | tt | extracted core and routed logic |
+| ready_not_early, ready_not_late | sample after release at which `ready` rises, every release case (own rows) | exactly 4 | 4 | every corner | extracted core and routed logic |
+| ready_before_hold | `ready` ahead of the fourth hold phase (own row) | at least 0 ns | 3.68 ns | ff_hot | extracted core and routed logic |
+| power_on_ready_not_early, power_on_ready_not_late | sample after release from a supply ramp at which `ready` rises (own rows) | exactly 4 | 4 | every corner | extracted core and routed logic |
+| bottom_plate_lead | bottom switches off before the input switches start to open (own row) | at least 1 ns | 2.77 ns | ff_hot | extracted core |
+| booster: boost_ratio | booster alone, loaded by both input switch gates | at least 1.8 | 1.893 | ff_hot | extracted layout |
+| input_switches: ron_p, ron_n | on-resistance, gate at 1.8 `vdd`, source at 0.5 V | at most 375 ohm | 133.0 ohm each | ss_cold | extracted layout |
+| hold_capacitors: side_p, side_n | load on each output, four MIM units and wiring | at least 1 pF | 3.741 pF each (up to 4.709 pF) | ff_hot | extracted layout |
+| hold_capacitors: side_mismatch | difference of the two sides over their mean | at most 1% | 0% | every corner | extracted layout |
+| hold_capacitors: side_mismatch_random | the same with 30 fixed-seed mismatch samples | at most 1% | 0.030% | tt, sample 17 | extracted layout |
+
+The four planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-21.8 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), and `ready` one sample early by `logic_bench` (8008 mismatches). The supply current in power-down rose from 0.61 nA to 1.00 nA at ff_hot with the leakage of the routed logic.
 
 The supply power rose from 4.23 uW on the schematic of the first circuit to 4.93 uW on the extracted core, because the drawn junctions of the booster are larger than first estimated (see `doc/design_notes.md`). Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high; the rows are met with far larger margins.
 
-Drawn area of each cell, from the same runs:
+Drawn area of each cell, from the same run:
 
 | Cell | Area | Extracted wiring capacitance |
 |---|---|---|
@@ -69,13 +75,15 @@ Drawn area of each cell, from the same runs:
 | input_switches | 193.6 um² | 45.9 fF |
 | hold_capacitors | 12306 um² | 621.0 fF |
 
+The routed wake-up logic holds 13 cells of 148.9 um² (three dfrtn_1, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 16 tap cells on a 50 um by 50 um die (`make flow` of the same run).
+
 ### Outside CI
 
-`make crossings` ran every bench of every configuration once at the crossings of the corner ranges on 2026-12-25, on the extracted core: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). Every row was met; the figures are in the crossings record of `doc/design_review.rst`.
+`make crossings` ran every bench of every configuration once at the crossings of the corner ranges on 2026-12-25, on the extracted core with the routed wake-up logic: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). It found a miscount of `ready` in the wakeup measurement at the fast crossings and a failed fit of the model at ff_hot_passive_high, both mended before the final CI run. Every row was then met; the figures are in the crossings record of `doc/design_review.rst`.
 
 `make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on the extracted core on 2026-12-25 (8 cores, 399 s). SFDR was 87.16 dB at its lowest (sample 22), 87.55 dB on average, with a standard deviation of 0.24 dB, against the limit of 62 dB. `measure.mismatch` prints the netlist as `signoff` labels it, "schematic", because the clock generator and the small switches are not drawn.
 
-The wake-up logic with `ready`, the real-number model, the fault that moves a figure of the model, the logic fault and the datasheet are not built yet and are listed in `signoff/pending`.
+The datasheet, `doc/datasheet.md`, gives the timing figures of the benches at every corner and the plots of the final CI run.
 
 ## Ports
 
@@ -183,4 +191,4 @@ Four planted faults check that the rows can fail. Each is a patch in `tests/faul
 
 The Python packages (numpy, scipy, pytest, and matplotlib for `doc/plots.py`) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, Netgen and KLayout, the wake-up logic needs Yosys and OpenROAD with the flow under `$FLOW_HOME`, and the model and the logic bench need Icarus Verilog. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
 
-The final `.ci/run` of 2026-12-25, on a clean clone with an empty HOME on 8 cores, took 377 s of wall time, under the aim of 30 minutes. The `signoff run` of `signoff/sampler.toml` spent 336 s on its rows and 12 s on its fault; the three drawn cells took about 10 s each with DRC, LVS and their fault.
+The final CI run, on a clean clone with an empty HOME on 8 cores, took 610 s of wall time, under the aim of 30 minutes. The `signoff run` of `signoff/sampler.toml` spent 416 s on its rows and 105 s on its three faults; the three drawn cells took about 10 s each with DRC, LVS and their faults.
