@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two further cases, also found by reading, held for the plan and are added as P1 and P2; each was then simulated on the first circuit. The findings S1 to S3 of the plan's review "Second review: layout, wake-up logic, model and faults", made by reading before the core was drawn, are added at the end. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-25 on the extracted core (booster, input switches and hold capacitors from their layout, the rest from the schematic), at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run on the schematic while building on 2026-12-24, as in the design notes.
+The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two further cases, also found by reading, held for the plan and are added as P1 and P2; each was then simulated on the first circuit. The findings S1 to S3 of the plan's review "Second review: layout, wake-up logic, model and faults", made by reading before the core was drawn, are added at the end. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-25 at commit cf13d4d, on the extracted core (booster, input switches and hold capacitors from their layout, the rest from the schematic) with the routed wake-up logic in the pd, wakeup and power_on benches, at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run on the schematic while building on 2026-12-24, as in the design notes.
 
 .. list-table::
    :header-rows: 1
