@@ -184,7 +184,7 @@ Four planted faults check that the rows can fail. Each is a patch in `tests/faul
 | `make crossings` | every bench of every configuration once at the corner crossings, outside CI; the runs are in `build/crossings` |
 | `make mismatch` | the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, outside CI, and the lowest, mean and standard deviation of its SFDR |
 | `make flow` | the wake-up logic through the stock OpenROAD flow in `build/flow`, its slack and route figures, and the SPICE netlist of the routed cells, `build/flow/wake_control.spice` |
-| `make logic-params` | runs the model bench at tt and writes its parameters to `benches/logic/typical.params`, which the logic bench uses |
+| `make logic-params` | runs the model bench at tt and writes its parameters to `benches/logic/typical.params`, which the logic bench uses; CI does not rebuild or compare this file, so it must be written again after a change of the circuit |
 | `make precision` | the sfdr testbench at tt as committed and with its tolerances and largest step halved, failing on a difference of 0.5 dB or more |
 | `build/venv/bin/python doc/plots.py --step RUN --booster RUN --layout build/layout --spectrum-64 T M --spectrum-4096 M` | the datasheet's plots in `doc/`, from the run folders named, each plot naming its run |
 | `.ci/run` | installs what CI needs, prints the open items and runs `make test` |
