@@ -27,7 +27,7 @@ SAMPLING_NS = 1.3
 
 
 def ohms(side):
-    return [extract.spice_value((CASES / f"ron_{level:g}.log").read_text(), f"ron_{side}_ohm") for level in LEVELS]
+    return [extract.spice_value((CASES / f"ron_{level:g}.txt").read_text(), f"ron_{side}_ohm") for level in LEVELS]
 
 
 def staircase():
@@ -62,7 +62,7 @@ def test_conductance_fit_refuses_a_poor_fit():
 
 
 def test_garbled_or_missing_log_value_fails():
-    text = (CASES / "ron_garbled.log").read_text()
+    text = (CASES / "ron_garbled.txt").read_text()
     with pytest.raises(MeasureError, match="reads"):
         extract.spice_value(text, "ron_p_ohm")
     with pytest.raises(MeasureError, match="0 times"):
