@@ -43,10 +43,10 @@ cw_ep early_plate_b vss 5f
 .ends sampler_core
 
 * the macro, with the wake-up logic from the routed netlist that the
-* including deck brings in
+* including deck brings in, whose ports the flow's write_cdl orders by name
 .subckt sampler vdd vss inp inn vcm outp outn clk pd ready
 xcore vdd vss inp inn vcm outp outn clk pd track_drive sampler_core
-xwake vdd vss track_drive pd ready wake_control
+xwake pd ready track_drive vss vdd wake_control
 * logic block beside the clock generator, 50 um from the track drive and 100 um to the pin
 cw_ready ready vss 10f
 .ends sampler
