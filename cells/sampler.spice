@@ -17,12 +17,12 @@ xcap outp outn sp sn vss hold_capacitors
 * top-level routes
 * estimated at 0.1 ff/um for a floorplan with the hold capacitor array in the
 * middle and the switches and boosters along its side. The wiring inside the
-* drawn booster, input switch and hold capacitor cells comes from their
-* extraction and is not repeated here, so a schematic run leaves it out.
+* drawn cells comes from their extraction and is not repeated here, so a
+* schematic run leaves it out.
 * booster out to the input switch gates, 100 um
 cw_gt gt vss 10f
-* early booster to the bottom switches, 100 um, and the gate line of the schematic bottom switches
-cw_ge ge vss 20f
+* early booster to the bottom switches, 100 um; their gate line is drawn now
+cw_ge ge vss 10f
 * input switches to the array and the hold switch, 50 um each
 cw_sp sp vss 5f
 cw_sn sn vss 5f
