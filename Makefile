@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the post scripts of the benches run python3 from PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-LAYOUT_CELLS := booster input_switches hold_capacitors bottom_switches hold_switch
+LAYOUT_CELLS := booster input_switches hold_capacitors bottom_switches hold_switch clock_generator
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCH ?= track
 CORNER ?= tt

@@ -8,7 +8,10 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 VOUT_DELAY = 3e-9
-VIN_DELAY = 10e-9
+# vin is read ahead of the fall of gt at every corner, up to 22 ns before p2 at
+# ss_cold, because the input switches' channel charge reaches the pins through
+# the source resistance while they open
+VIN_DELAY = 30e-9
 MIN_ROWS = 4
 SAMPLE_COLUMNS = ("vdd", "p2", "vin", "vout")
 

@@ -101,3 +101,11 @@ The first fit of the model timed its sampling instant from the crossing of `ge` 
 ## Model sampling instant ahead of its reference phase
 
 `make crossings` on 2026-12-25 stopped the model bench at ff_hot_passive_high. The model opened its bottom switches a fitted delay after the fall of its early plate phase, and with fast transistors and slow passives the sampling instant from the ramp fit, less the model's own tracking lag, lay 0.17 ns ahead of that phase, so the delay came out negative. The model now times the sampling instant from the falling `clk` itself. At tt the fit gives 2.03 ns and the figures of the model bench are unchanged, and the bench runs at all three crossings with `sfdr_delta_db` at most 1.84 dB (`signoff sim` of the model bench at the crossings, 2026-12-25).
+
+## Hold switch over its on-resistance row at ss_cold
+
+The first drawing of the hold switch kept the schematic's nfet_01v8 of 4 um by 0.15 um and read 7552 ohm at ss_cold against the 5 kohm row of its own configuration (1258 ohm at tt, 592 ohm at ff_hot, ron bench in `signoff run signoff/hold_switch.toml` while building, 2026-12-25). With its gate at 1.1 V and both plates at 0.3 V the device has little overdrive at the slow corner and 0 C. The switch is now 8 um wide, as two 4 um fingers in their own diffusion, and reads 3057 ohm at ss_cold. Its gate load on `p2` doubles, and the gain, the bottom-plate lead and the SFDR of the sampler moved by less than 0.1% and 0.1 dB (track and sfdr benches at the three corners while building, 2026-12-25).
+
+## Clock generator n-tap short of the well end
+
+The first drawing of the clock generator had 16 diff/tap.10 errors in Magic's full rules at both ends of the `vdd` rail (DRC of `signoff run signoff/clock_generator.toml` while building, 2026-12-25). The n-tap strip stopped 0.1 um inside the n-well, which must enclose it by 0.18 um. Every tap strip now stops 0.3 um short of the ends of the cell, and the cell is clean in Magic and KLayout.
