@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 DPI = 100
 PERIOD = 500e-9
-LAYOUT_CELLS = ("booster", "input_switches", "hold_capacitors")
+LAYOUT_CELLS = ("booster", "input_switches", "hold_capacitors", "clock_generator")
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 LAYOUT_PIXELS = (900, 700)
 FLOOR = -160

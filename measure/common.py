@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import trapezoid
 
-VOUT_DELAY = 3e-9
+# vout is read ahead of the rising clk at every corner, because p2 falls up to
+# 4 ns after it at ss_cold, while the next input may already be on the pins
+VOUT_DELAY = 10e-9
 # vin is read ahead of the fall of gt at every corner, up to 22 ns before p2 at
 # ss_cold, because the input switches' channel charge reaches the pins through
 # the source resistance while they open

@@ -55,9 +55,9 @@ def test_sample_instants():
     }
     sample = samples(wave)
     assert sample["rise"] == pytest.approx([150e-9], abs=1e-15)
-    assert sample["time"] == pytest.approx([547e-9], abs=1e-15)
+    assert sample["time"] == pytest.approx([540e-9], abs=1e-15)
     assert sample["vin"] == pytest.approx([0.12])
-    assert sample["vout"] == pytest.approx([-0.547])
+    assert sample["vout"] == pytest.approx([-0.540])
 
 
 def test_columns_by_name(write_wave):

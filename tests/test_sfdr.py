@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import VDD, at, sampler
+from measure.common import VOUT_DELAY
 
 COUNT = 64
 AMPLITUDE = 0.4
@@ -20,7 +21,8 @@ def tone(fundamental, count=COUNT + 2):
 def supply_current(count):
     # 100 uA over the record, a 20 ns spike of 400 uA inside it and more
     # current outside it
-    first, last = at(2, 397), at(count - 1, 397)
+    read = 400 - 1e9 * VOUT_DELAY
+    first, last = at(2, read), at(count - 1, read)
     return [(0, 300e-6), (first - 5e-9, 300e-6), (first, 100e-6),
             (at(30, 200), 100e-6), (at(30, 210), 500e-6), (at(30, 220), 100e-6),
             (last, 100e-6), (last + 5e-9, 300e-6), (at(count, 0), 300e-6)]

@@ -109,3 +109,11 @@ The first drawing of the hold switch kept the schematic's nfet_01v8 of 4 um by 0
 ## Clock generator n-tap short of the well end
 
 The first drawing of the clock generator had 16 diff/tap.10 errors in Magic's full rules at both ends of the `vdd` rail (DRC of `signoff run signoff/clock_generator.toml` while building, 2026-12-25). The n-tap strip stopped 0.1 um inside the n-well, which must enclose it by 0.18 um. Every tap strip now stops 0.3 um short of the ends of the cell, and the cell is clean in Magic and KLayout.
+
+## Input read while the input switches opened
+
+With the drawn clock generator the track bench at tt gave a fit residual of 0.128 mV against 0.002 mV with its schematic, and a gain of 0.66916 against 0.66949 V/V, while the held outputs agreed within 1 uV (track bench at the three corners while building, 2026-12-25). The measurements read `vin` 10 ns before `p2` rises, and the wiring of the drawn cell moved `p2` so that this instant fell inside the fall of `gt`. The channel charge of the opening input switches then flows out through the 100 ohm source resistance and moves the pins by a signal-dependent amount. `vin` is now read 30 ns before `p2` rises, which lies ahead of the fall of `gt` at every corner (22.4 ns before `p2` at ss_cold), and the residual is 0.0005 mV at tt.
+
+## Held output read after the next input step
+
+The first step bench with every cell drawn missed the settling row at ss_cold with 1.545 mV (step bench at the three corners while building, 2026-12-25). The output was read 3 ns before `p2` falls, and at ss_cold `p2` now falls 4.1 ns after the rising `clk` (1.9 ns at tt and 1.1 ns at ff_hot). The bench changes its input with the rising `clk`, so the last sample before each step was read after the step had started, with its feedthrough across the input switches, which are off in hold. The output is now read 10 ns before `p2` falls, ahead of the rising `clk` at every corner, inside the hold phase that the SAR ADC sees.
