@@ -17,7 +17,7 @@ set num_threads=1
 * the record resolves spurs near -80 dbc only with these tolerances
 * the time goes into the clock edges, so bypass of settled devices, a looser
 * truncation error and long steps between edges save most of it
-option reltol=1e-5 abstol=1e-13 vntol=1e-7 trtol=10 bypass=1
+option reltol=1e-5 abstol=1e-13 vntol=1e-7 trtol=12 bypass=1
 save v(vdd) i(vsupply) v(clk) v(xbench.xdut.p2) v(inp) v(inn) v(outp) v(outn)
 tran 0.5n 35.05u 0 8n
 set wr_singlescale

@@ -79,6 +79,46 @@ The plan was reviewed before any circuit was built, by reading only, in three in
      - The counter is clocked on the falling edge of ``track_drive``, the end of each track phase, which comes at least 220 ns after release and marks exactly one sample.
      - wakeup and power_on benches with the routed cells, rows ``ready_not_early``, ``ready_not_late``, ``power_on_ready_not_early`` and ``power_on_ready_not_late``: ``ready`` rises at exactly the fourth sample in every release case at every corner and every crossing, the release just before a track phase at ss_cold included, where the first ``p2`` pulse is a runt. Own row ``ready_before_hold``: ``ready`` rises 5.04 ns (tt), 5.29 ns (ss_cold) and 3.68 ns (ff_hot) ahead of the fourth hold phase. The logic bench (0 mismatches in 203786 checks, with random ``clk`` stops and ``pd`` pulses at any phase) and the planted fault ``ready_one_sample_early``, caught with 8008 mismatches, cover the count itself.
 
+Third review
+------------
+
+The plan's sections on drawing the whole macro and on the quadrature pair were reviewed by reading, in one pass, after every row of the specification had been met on the extracted core. Its findings T1 to T5 follow. The clock generator, the bottom switches and the hold switch are now drawn, each with its own configuration, and the sampler simulates all six leaf cells from their extracted capacitance. The analog core as one drawn cell, the macro with its abstract view and the quadrature pair are not built yet. Figures of rows in this table are from the final CI run named in the records below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and result
+   * - T1
+     - A flat drawing of the macro hides the inner nets that rows and faults probe. Once the clock generator is simulated from its layout, a schematic patch of the phase-swap fault no longer reaches the simulation, and a layout fault could only be seen on nets labelled in the top cell.
+     - Blocks CI and sign-off
+     - The phase-swap patch exchanges the early and track outputs in the clock generator's layout script as well as in its schematic, and its fault entry rebuilds the layout, so LVS still matches and the row measures the swap. The core as a drawn cell with every probed net labelled is not built yet.
+     - T1_RESULT
+   * - T2
+     - CI time would grow past its aim, because the sfdr deck was three quarters of a 35-minute CI on 8 cores and a later machine may have 2 cores.
+     - Blocks CI
+     - The sfdr deck bypasses settled devices, takes a truncation tolerance of 12 and a largest step of 8 ns, with its record, tone, input and sampling unchanged. ``make precision`` halves every tolerance of the deck and its largest step. The benches keep their split, and no locked row lost a corner or a sample.
+     - T2_RESULT
+   * - T3
+     - The skew row of the quadrature pair would fail across mismatch, because the bottom switches' resistance mismatch gives 20 to 40 ps of skew at ss_cold.
+     - Blocks a row of the pair
+     - Bottom switches of the pair sized for the skew row.
+     - Not built yet (the quadrature pair).
+   * - T4
+     - A clock generator row on ``track_drive`` would pass a clock generator with no bottom-plate lead, because ``gt`` starts to fall with the track plate.
+     - Wrong measurement
+     - The clock generator's own row times the rise of ``track_plate_b`` after the fall of ``early_drive``, at least 2 ns, with its outputs loaded by both boosters, their switches and the hold switch.
+     - T4_RESULT
+   * - T5
+     - An area goal that summed the cells would pass a macro whose bounding box is larger.
+     - Risks a goal
+     - The goal is the bounding box, 0.04 mm^2.
+     - Not built yet (the macro). The drawn clock generator is 65.9 um by 17.3 um (1141 um^2), small enough to sit beside a booster in the planned floorplan.
+
 Records
 -------
 
