@@ -121,12 +121,12 @@ The wake-up logic counts the falling edges of the track booster's drive phase, o
 |---|---|---|
 | booster | `cells/booster.spice`, `layout/booster.tcl` | inverters A and B, charge switch M1, output pair M2 and M3 in one n-well on `vb`, boost capacitor of three 30 um cap_mim_m3_1 units (about 5.5 pF) in a row beside them |
 | input_switches | `cells/input_switches.spice`, `layout/input_switches.tcl` | two nfet_g5v0d10v5 switches of 50 um by 0.5 um, each drawn as two halves of five fingers in the order A B B A on one gate line `gt`, inside a p-tap guard ring on `vss` |
-| bottom_switches | `cells/bottom_switches.spice` | two nfet_g5v0d10v5, 10 um by 0.5 um, from the outputs to `vcm`, gate `ge` |
-| hold_switch | `cells/hold_switch.spice` | one nfet_01v8 from `sp` to `sn`, gate `p2` |
+| bottom_switches | `cells/bottom_switches.spice`, `layout/bottom_switches.tcl` | two nfet_g5v0d10v5 of 10 um by 0.5 um from the outputs to `vcm`, each drawn as two 5 um fingers in the order A B B A on one gate line `ge`, with `vcm` in the middle, inside a p-tap guard ring on `vss` |
+| hold_switch | `cells/hold_switch.spice`, `layout/hold_switch.tcl` | one nfet_01v8 of 8 um by 0.15 um from `sp` to `sn`, gate `p2`, drawn as two 4 um fingers inside a p-tap guard ring, with `sp` and `sn` leaving on opposite sides |
 | hold_capacitors | `cells/hold_capacitors.spice`, `layout/hold_capacitors.tcl` | four 1 pF cap_mim_m3_1 units a side in a 2 by 4 common-centroid array, with a row of four dummy units above and below tied to the `vss` port; the `outn` half of the routing is the `outp` half turned by 180 degrees |
-| clock_generator | `cells/clock_generator.spice` | input gate, release latch, delay chain, the drive and plate phases of both boosters, and `p2` |
-| wake_control | `rtl/wake_control.sv`, `flow/` | two-bit saturating counter and the `ready` register, three flip-flops on the falling edge of the track booster's drive phase, reset by `pd`; placed and routed with the kit's stock OpenROAD flow for sky130hd, and simulated from the kit's cell netlists of the routed cells |
-| sampler | `cells/sampler.spice` | the analog core `sampler_core` with the estimated loads of the top-level nets between blocks, and the macro `sampler`, which adds the wake-up logic; the wiring inside the drawn cells comes from their extraction |
+| clock_generator | `cells/clock_generator.spice`, `layout/clock_generator.tcl` | input gate, release latch, delay chain, the drive and plate phases of both boosters, and `p2`, drawn in signal order in two gate rows about one n-well on `vdd`, with the NMOS over the p-tap and the wiring on metal1 and metal2 |
+| wake_control | `rtl/wake_control.sv`, `flow/` | two-bit saturating counter and the `ready` register, three flip-flops on the falling edge of the track booster's drive phase, reset by `pd`; placed and routed with the kit's stock OpenROAD flow for sky130hd, and simulated from the routed netlist that the flow's `write_cdl` writes, with the kit's cell netlists |
+| sampler | `cells/sampler.spice` | the analog core `sampler_core` with the estimated loads of the top-level nets between blocks, and the macro `sampler`, which adds the wake-up logic; the wiring inside every leaf cell comes from its extraction |
 
 Every node that can exceed 1.8 V uses g5v0d10v5 devices, and the rest use the 1.8 V devices. The hold switch sees both plates near 0.3 V, so one NMOS is enough and no complementary `p2b` phase is generated.
 
@@ -156,19 +156,22 @@ Each testbench drives `inp`, `inn`, `clk` and `pd` through 100 ohm with 1 ns edg
 | logic | the self-checking bench of the wake-up logic around the model, with seeded random `clk` stops and `pd` pulses at any phase, and the reset test in Icarus |
 | flow | setup and hold slack and the route violations of the wake-up logic, from the reports of `make flow` |
 
-Each drawn cell has its own configuration of kind analog (`signoff/booster.toml`, `signoff/input_switches.toml`, `signoff/hold_capacitors.toml`), in which `signoff` runs DRC and LVS on the layout and one bench on the extracted cell alone at the same three corners:
+Each drawn cell has its own configuration of kind analog (`signoff/CELL.toml`), in which `signoff` runs DRC and LVS on the layout and one bench on the extracted cell alone at the same three corners:
 
 | Testbench | Cell | Figures |
 |---|---|---|
 | boost | booster | boost ratio at the end of the fifth track phase, loaded by both input switch gates (the input switches from their schematic) |
 | ron | input_switches | on-resistance of each switch at 0.5 V with the gate at 1.8 `vdd` |
+| ron | bottom_switches | on-resistance of each switch at 0.3 V with the gate at 1.8 `vdd` |
+| ron | hold_switch | on-resistance at 0.3 V with the gate at `vdd` |
 | capacitance | hold_capacitors | the load on each output with the opposite input-side plate at ac ground, and the difference of the two sides, also with 30 mismatch samples |
+| phases | clock_generator | rise of `track_plate_b` after the fall of `early_drive` at the end of track, the edge pair that sets the bottom-plate lead, with the outputs loaded by both boosters, their switches and the hold switch (from their schematics) |
 
 Four planted faults check that the rows can fail. Each is a patch in `tests/faults/` that `signoff` applies to a copy of the project:
 
 | Fault | Must fail |
 |---|---|
-| early and track phases exchanged at the clock generator's outputs | row `bottom_plate_lead` |
+| early and track phases exchanged at the clock generator's outputs, in its schematic and its layout script | row `bottom_plate_lead`, and row `plate_lead` of `signoff/clock_generator.toml` |
 | n-well of the booster's M1 and M2 tied to `vdd` in its layout script | LVS of `signoff/booster.toml` |
 | boost capacitor of one unit instead of three, in the booster's schematic and layout script | row `model_boost_factor` of the model bench, and row `boost_ratio` of `signoff/booster.toml` |
 | `ready` one sample early in the wake-up logic | row `logic_bench` |
@@ -179,13 +182,13 @@ Four planted faults check that the rows can fail. Each is a patch in `tests/faul
 |---|---|
 | `make` | one sfdr run at tt |
 | `make test` | the measurement tests, the layout, the flow, then `signoff run` on each configuration in `signoff/` |
-| `make layout` | runs each cell's script in `layout/` in Magic, with the painting procedures they share in `layout/paint.tcl`, and writes `build/layout/CELL.gds` |
+| `make layout` | runs each cell's script in `layout/` in Magic, with the painting procedures that some share in `layout/paint.tcl`, and writes `build/layout/CELL.gds` for the six leaf cells |
 | `make sim BENCH=step CORNER=ss_cold` | one bench of `signoff/sampler.toml` at one corner, with the Python measurements on the path; the runs are in `build/sim/BENCH_CORNER` |
 | `make crossings` | every bench of every configuration once at the corner crossings, outside CI; the runs are in `build/crossings` |
 | `make mismatch` | the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, outside CI, and the lowest, mean and standard deviation of its SFDR |
-| `make flow` | the wake-up logic through the stock OpenROAD flow in `build/flow`, its slack and route figures, and the SPICE netlist of the routed cells, `build/flow/wake_control.spice` |
+| `make flow` | the wake-up logic through the stock OpenROAD flow in `build/flow`, its slack and route figures, and `build/flow/wake_control.spice`, the routed netlist from the flow's `write_cdl` behind an include of the kit's cell netlists |
 | `make logic-params` | runs the model bench at tt and writes its parameters to `benches/logic/typical.params`, which the logic bench uses; CI does not rebuild or compare this file, so it must be written again after a change of the circuit |
-| `make precision` | the sfdr testbench at tt as committed and with its tolerances and largest step halved, failing on a difference of 0.5 dB or more |
+| `make precision` | the sfdr testbench at tt as committed and with every tolerance of its option line and its largest step halved, failing on a difference of 0.5 dB or more |
 | `build/venv/bin/python doc/plots.py --step RUN --booster RUN --layout build/layout --spectrum-64 T M --spectrum-4096 M` | the datasheet's plots in `doc/`, from the run folders named, each plot naming its run |
 | `.ci/run` | installs what CI needs, prints the open items and runs `make test` |
 
