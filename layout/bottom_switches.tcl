@@ -52,20 +52,7 @@ foreach side {1 -1} {
 rect metal3 -0.4 -4.4 0.4 4.4
 
 # p-tap guard ring on vss
-foreach {x1 y1 x2 y2} {-3.61 3.4 3.61 3.69  -3.61 -3.69 3.61 -3.4
-                       -3.61 -3.69 -3.32 3.69  3.32 -3.69 3.61 3.69} {
-    rect mvpsubdiff $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-}
-rect mvpsubdiffcont -3.07 3.46 3.07 3.63
-rect mvpsubdiffcont -3.07 -3.63 3.07 -3.46
-rect mvpsubdiffcont -3.55 -3.15 -3.38 3.15
-rect mvpsubdiffcont 3.38 -3.15 3.55 3.15
-foreach {x1 y1 x2 y2} {-3.55 3.46 3.55 3.63  -3.55 -3.63 3.55 -3.46
-                       -3.55 -3.63 -3.38 3.63  3.38 -3.63 3.55 3.63} {
-    rect locali $x1 $y1 $x2 $y2
-    rect viali $x1 $y1 $x2 $y2
-}
+guard_ring mvpsubdiff 3.61 3.69
 
 # ring tabs out to the cell edge
 rect metal1 -4.3 3.1 -3.61 3.69

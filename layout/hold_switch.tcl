@@ -36,20 +36,7 @@ foreach side {1 -1} {
 }
 
 # p-tap guard ring on vss
-foreach {x1 y1 x2 y2} {-1.69 2.85 1.69 3.14  -1.69 -3.14 1.69 -2.85
-                       -1.69 -3.14 -1.4 3.14  1.4 -3.14 1.69 3.14} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-}
-rect psubdiffcont -1.15 2.91 1.15 3.08
-rect psubdiffcont -1.15 -3.08 1.15 -2.91
-rect psubdiffcont -1.63 -2.6 -1.46 2.6
-rect psubdiffcont 1.46 -2.6 1.63 2.6
-foreach {x1 y1 x2 y2} {-1.63 2.91 1.63 3.08  -1.63 -3.08 1.63 -2.91
-                       -1.63 -3.08 -1.46 3.08  1.46 -3.08 1.63 3.08} {
-    rect locali $x1 $y1 $x2 $y2
-    rect viali $x1 $y1 $x2 $y2
-}
+guard_ring psubdiff 1.69 3.14
 
 # ring tabs out to the cell edge
 rect metal1 -2.3 -3.14 -1.69 -2.55

@@ -57,21 +57,7 @@ foreach side {1 -1} {
 rect metal3 -0.4 -4.4 0.4 4.4
 
 # p-tap guard ring on vss
-set ring {-10.29 3.4 10.29 3.69  -10.29 -3.69 10.29 -3.4
-          -10.29 -3.69 -10.0 3.69  10.0 -3.69 10.29 3.69}
-foreach {x1 y1 x2 y2} $ring {
-    rect mvpsubdiff $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-}
-rect mvpsubdiffcont -9.75 3.46 9.75 3.63
-rect mvpsubdiffcont -9.75 -3.63 9.75 -3.46
-rect mvpsubdiffcont -10.23 -3.15 -10.06 3.15
-rect mvpsubdiffcont 10.06 -3.15 10.23 3.15
-foreach {x1 y1 x2 y2} {-10.23 3.46 10.23 3.63  -10.23 -3.63 10.23 -3.46
-                        -10.23 -3.63 -10.06 3.63  10.06 -3.63 10.23 3.63} {
-    rect locali $x1 $y1 $x2 $y2
-    rect viali $x1 $y1 $x2 $y2
-}
+guard_ring mvpsubdiff 10.29 3.69
 
 # ports
 port_label inp metal2 -11.0 0.2 -10.6 1.0
