@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two further cases, also found by reading, held for the plan and are added as P1 and P2; each was then simulated on the first circuit. The findings S1 to S3 of the plan's review "Second review: layout, wake-up logic, model and faults", made by reading before the core was drawn, are added at the end. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-25 at commit cf13d4d, on the extracted core (booster, input switches and hold capacitors from their layout, the rest from the schematic) with the routed wake-up logic in the pd, wakeup and power_on benches, at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run on the schematic while building on 2026-12-24, as in the design notes.
+The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two further cases, also found by reading, held for the plan and are added as P1 and P2; each was then simulated on the first circuit. The findings S1 to S3 of the plan's review "Second review: layout, wake-up logic, model and faults", made by reading before the core was drawn, are added at the end, and the findings T1 to T5 of its third review have a table of their own. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-25 at commit cf13d4d, on the extracted core (booster, input switches and hold capacitors from their layout, the rest from the schematic) with the routed wake-up logic in the pd, wakeup and power_on benches, at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run on the schematic while building on 2026-12-24, as in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ The plan was reviewed before any circuit was built, by reading only, in three in
 Third review
 ------------
 
-The plan's sections on drawing the whole macro and on the quadrature pair were reviewed by reading, in one pass, after every row of the specification had been met on the extracted core. Its findings T1 to T5 follow. The clock generator, the bottom switches and the hold switch are now drawn, each with its own configuration, and the sampler simulates all six leaf cells from their extracted capacitance. The analog core as one drawn cell, the macro with its abstract view and the quadrature pair are not built yet. Figures of rows in this table are from the final CI run named in the records below.
+The plan's sections on drawing the whole macro and on the quadrature pair were reviewed by reading, in one pass, after every row of the specification had been met on the extracted core. Its findings T1 to T5 follow. The clock generator, the bottom switches and the hold switch are now drawn, each with its own configuration, and the sampler simulates all six leaf cells from their extracted capacitance. The analog core as one drawn cell, the macro with its abstract view and the quadrature pair are not built yet. Figures of rows in this table are from the final CI run of 2026-12-25 at commit 2df15b6, on a clean clone with an empty HOME.
 
 .. list-table::
    :header-rows: 1
@@ -97,12 +97,12 @@ The plan's sections on drawing the whole macro and on the quadrature pair were r
      - A flat drawing of the macro hides the inner nets that rows and faults probe. Once the clock generator is simulated from its layout, a schematic patch of the phase-swap fault no longer reaches the simulation, and a layout fault could only be seen on nets labelled in the top cell.
      - Blocks CI and sign-off
      - The phase-swap patch exchanges the early and track outputs in the clock generator's layout script as well as in its schematic, and its fault entry rebuilds the layout, so LVS still matches and the row measures the swap. The core as a drawn cell with every probed net labelled is not built yet.
-     - T1_RESULT
+     - Track bench, row ``bottom_plate_lead``: 4.57 ns at tt, 6.34 ns at ss_cold and 3.17 ns at ff_hot with the drawn clock generator. The fault ``swapped_phases`` is caught by this row with a measured lead of -15.8 ns (tt), -28.8 ns (ss_cold) and -10.6 ns (ff_hot), and by the clock generator's own row ``plate_lead`` (-26.5 ns at ss_cold). LVS of the patched cell matches, so the catch is the measured figure. The core cell is not built yet.
    * - T2
      - CI time would grow past its aim, because the sfdr deck was three quarters of a 35-minute CI on 8 cores and a later machine may have 2 cores.
      - Blocks CI
      - The sfdr deck bypasses settled devices, takes a truncation tolerance of 12 and a largest step of 8 ns, with its record, tone, input and sampling unchanged. ``make precision`` halves every tolerance of the deck and its largest step. The benches keep their split, and no locked row lost a corner or a sample.
-     - T2_RESULT
+     - One sfdr run at tt of the deck before this change and of the new deck, side by side on one core each with every leaf drawn: 146.8 s and 89.5 s of CPU time, a ratio of 1.64, with SFDR 94.99 dB and 94.64 dB. ``make precision``: 94.64 dB as committed and 94.86 dB with every tolerance and the largest step halved, a difference of 0.22 dB. Twice as fast needed a truncation tolerance of 14 or a relative tolerance of 2e-5, with which the third harmonic of the record moved by 0.3 to 1.3 uV against a run with halved tolerances, up to 0.7 dB of SFDR, so the precision does not allow it. The final CI run took 688 s on 8 cores and 3456 s of CPU time. See the records below.
    * - T3
      - The skew row of the quadrature pair would fail across mismatch, because the bottom switches' resistance mismatch gives 20 to 40 ps of skew at ss_cold.
      - Blocks a row of the pair
@@ -112,7 +112,7 @@ The plan's sections on drawing the whole macro and on the quadrature pair were r
      - A clock generator row on ``track_drive`` would pass a clock generator with no bottom-plate lead, because ``gt`` starts to fall with the track plate.
      - Wrong measurement
      - The clock generator's own row times the rise of ``track_plate_b`` after the fall of ``early_drive``, at least 2 ns, with its outputs loaded by both boosters, their switches and the hold switch.
-     - T4_RESULT
+     - Phases bench of ``signoff/clock_generator.toml``, row ``plate_lead``: 5.27 ns at tt, 8.70 ns at ss_cold and 3.62 ns at ff_hot on the extracted cell, and 3.62 to 8.69 ns at the crossings. The bottom-plate lead of the whole core is 3.17 ns at worst (ff_hot).
    * - T5
      - An area goal that summed the cells would pass a macro whose bounding box is larger.
      - Risks a goal
@@ -122,7 +122,7 @@ The plan's sections on drawing the whole macro and on the quadrature pair were r
 Records
 -------
 
-R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extracted core on 2026-12-25.
+R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extracted core on 2026-12-25. The records of T2 follow them.
 
 .. list-table::
    :header-rows: 1
@@ -139,13 +139,21 @@ R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extract
      - 315 s wall time, SIGNOFF OPEN; its ``signoff run`` took 296 s
    * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, extracted core, 2026-12-25
      - 377 s wall time; three drawn cells SIGNOFF PASS, sampler SIGNOFF OPEN with only the model and logic rows open, its rows taking 336 s and its fault 12 s
-   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the wake-up logic, its flow and the model, 2026-12-25 (the final CI run)
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the wake-up logic, its flow and the model, 2026-12-25, at commit cf13d4d
      - 610 s wall time; all four configurations SIGNOFF PASS, the sampler's rows taking 416 s and its three faults 105 s
+   * - sfdr deck before and after the change of T2, one ``signoff sim`` run each at tt, side by side on one core each beside the two runs of ``make precision``, every leaf cell drawn, 2026-12-25
+     - 146.8 s and 89.5 s of CPU time, a ratio of 1.64; SFDR 94.99 dB and 94.64 dB
+   * - ``make precision`` at tt, every leaf cell drawn, the same run
+     - SFDR 94.64 dB as committed and 94.86 dB with every tolerance of the option line (reltol, abstol, vntol, trtol) and the largest step halved, a difference of 0.22 dB
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, every leaf cell drawn, 2026-12-25, at commit 2df15b6 (the final CI run)
+     - 688 s wall time and 3456 s of CPU time, about 29 minutes on 2 cores by that CPU time (not run on 2 cores); all seven configurations SIGNOFF PASS, the sampler's rows taking 406 s and its three faults 140 s; one sfdr run at tt took 92 s of wall time with seven other runs beside it
 
 Crossings
 ---------
 
-``make crossings`` ran every bench of every configuration once at the three crossings of the corner ranges that the CI corners leave out, on 2026-12-25, on the extracted core with the routed wake-up logic, 7 cores, about 270 s. ss_cold, slow and cold at 1.1 V, is a CI corner. The run found two faults, both of the new benches and neither of the circuit. The wakeup measurement counted ``ready`` one sample early at the fast crossings, and the model's fit of its sampling instant failed at ff_hot_passive_high. Both were mended (design notes "Ready counted one sample early at the fast corners" and "Model sampling instant ahead of its reference phase"). The wakeup and power_on figures below come from the second ``make crossings`` run after the first fix, and the model figures from a ``signoff sim`` of the model bench at the three crossings after the second. Every row was then met at every crossing, and no case was added as a row. The noise row is stated at tt only, and the model rows at tt only, so their figures here are for information. The logic and flow benches have no corner and gave the same figures as in CI.
+``make crossings`` runs every bench of every configuration once at the three crossings of the corner ranges that the CI corners leave out. ss_cold, slow and cold at 1.1 V, is a CI corner. Its first run, on 2026-12-25 with the booster, input switches and hold capacitors drawn, found two faults of the new benches and none of the circuit. The wakeup measurement counted ``ready`` one sample early at the fast crossings, and the model's fit of its sampling instant failed at ff_hot_passive_high. Both were mended (design notes "Ready counted one sample early at the fast corners" and "Model sampling instant ahead of its reference phase").
+
+The figures below are from the run of 2026-12-25 with all six leaf cells drawn and the routed wake-up logic, at commit 687b96d (7 cores, 347 s wall time). Every row was met at every crossing, and no case was added as a row. The noise row is stated at tt only, and the model rows at tt only, so their figures here are for information. The logic and flow benches have no corner and gave the same figures as in CI.
 
 .. list-table::
    :header-rows: 1
@@ -155,69 +163,69 @@ Crossings
      - ss_cold_passive_low (ss, 1.1 V, 0 C, res and cap low)
      - ff_hot_passive_high (ff, 1.3 V, 70 C, res and cap high)
    * - gain (0.5 to 0.95 V/V)
-     - 0.6705
-     - 0.6706
      - 0.6699
+     - 0.6698
+     - 0.6692
    * - SFDR (at least 62 dB)
-     - 92.19 dB
-     - 89.19 dB
-     - 101.26 dB
+     - 92.70 dB
+     - 88.21 dB
+     - 99.86 dB
    * - settling error (at most 0.4 mV)
-     - 6.2e-5 mV
-     - 2.8e-4 mV
-     - 3.7e-5 mV
+     - 5.7e-5 mV
+     - 5.1e-5 mV
+     - 5.5e-5 mV
    * - sampled noise (at most 120 uV, at tt)
-     - 99.5 uV
-     - 88.6 uV
-     - 89.1 uV
+     - 99.3 uV
+     - 88.2 uV
+     - 88.9 uV
    * - fourth sample after release (at most 0.4 mV)
-     - 4.5e-5 mV
-     - 3.9e-5 mV
-     - 6.5e-5 mV
+     - 4.0e-5 mV
+     - 1.4e-4 mV
+     - 1.6e-4 mV
    * - power-down current, with the routed wake-up logic (at most 100 nA)
-     - 0.82 nA
-     - 0.17 nA
-     - 1.00 nA
+     - 0.84 nA
+     - 0.18 nA
+     - 1.01 nA
    * - supply power (at most 30 uW)
-     - 4.21 uW
-     - 4.27 uW
-     - 6.06 uW
+     - 4.65 uW
+     - 4.64 uW
+     - 6.68 uW
    * - boost ratio, whole sampler (at least 1.8)
      - 1.899
-     - 1.903
+     - 1.904
      - 1.916
    * - lowest ``vb`` below ``vdd``: running, ``pd`` in track, ``clk`` high 1 ms (at most 0.3 V)
-     - 0.060, 0.060, 0.123 V
-     - 0.081, 0.078, 0.081 V
-     - 0.059, 0.059, 0.122 V
+     - 0.058, 0.057, 0.122 V
+     - 0.083, 0.083, 0.083 V
+     - 0.058, 0.058, 0.121 V
    * - ``vb`` error at end of hold (at most 10 mV)
-     - 8.5e-4 mV
-     - 3.5e-3 mV
-     - 9.8e-4 mV
+     - 6.3e-4 mV
+     - 5.7e-3 mV
+     - 3.0e-4 mV
    * - highest switch gate in power-down (at most 0.1 V)
-     - 5.6e-7 V
-     - 1.2e-6 V
-     - 4.6e-7 V
+     - 8.4e-6 V
+     - 2.2e-5 V
+     - 7.2e-6 V
    * - power-on: fourth sample, lowest ``vb`` (at most 0.4 mV, at least -0.1 V)
-     - 4.8e-6 mV, -9.2e-19 V
-     - 4.1e-5 mV, -5.1e-81 V
-     - 2.1e-5 mV, -9.2e-19 V
+     - 4.3e-5 mV, -2.3e-18 V
+     - 5.2e-5 mV, 1.2e-80 V
+     - 2.5e-5 mV, -2.3e-18 V
    * - bottom-plate lead (at least 1 ns)
-     - 4.03 ns
-     - 6.06 ns
-     - 2.77 ns
+     - 4.57 ns
+     - 6.34 ns
+     - 3.17 ns
    * - sample at which ``ready`` rises, wakeup and power_on benches (exactly the fourth)
      - 4, 4
      - 4, 4
      - 4, 4
    * - ``ready`` ahead of the fourth hold phase (at least 0 ns)
-     - 5.43 ns
-     - 5.22 ns
-     - 3.68 ns
+     - 7.51 ns
+     - 9.94 ns
+     - 4.92 ns
    * - model against transistors, SFDR difference (at most 3 dB, at tt)
-     - 0.29 dB
-     - 0.59 dB
-     - 1.84 dB
+     - 0.81 dB
+     - 0.39 dB
+     - 0.44 dB
    * - boost factor of the model (at least 1.8, at tt)
      - 1.888
      - 1.893
@@ -230,6 +238,18 @@ Crossings
      - 125.1 ohm
      - 133.0 ohm
      - 86.9 ohm
+   * - bottom switch on-resistance, each side (at most 1 kohm)
+     - 477.9 ohm
+     - 458.4 ohm
+     - 368.9 ohm
+   * - hold switch on-resistance (at most 5 kohm)
+     - 944.2 ohm
+     - 3057.3 ohm
+     - 285.2 ohm
+   * - clock generator, ``track_plate_b`` rise after ``early_drive`` fall (at least 2 ns)
+     - 5.29 ns
+     - 8.69 ns
+     - 3.62 ns
    * - hold capacitor side, each (at least 1 pF), and side difference (at most 1%)
      - 3.741 pF, 0%
      - 3.741 pF, 0%
@@ -238,4 +258,4 @@ Crossings
 Mismatch
 --------
 
-``make mismatch`` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold on the extracted core on 2026-12-25, 8 cores, 399 s: SFDR lowest 87.16 dB (sample 22), mean 87.55 dB, standard deviation 0.24 dB, against the limit of 62 dB.
+``make mismatch`` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold on 2026-12-25. With the booster, input switches and hold capacitors drawn (8 cores, 399 s) the SFDR was 87.16 dB at its lowest (sample 22), 87.55 dB on average, with a standard deviation of 0.24 dB. With every leaf cell drawn and the faster sfdr deck, at commit 2df15b6 (8 cores, 326 s), it was 86.21 dB at its lowest (sample 28), 87.39 dB on average, with a standard deviation of 0.57 dB. The limit is 62 dB.

@@ -21,23 +21,23 @@ The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - i
 
 ## Results
 
-Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit cf13d4d, called the final CI run below. Each of the four configurations ended SIGNOFF PASS, and the pending list `signoff/pending` is empty.
+Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit 2df15b6, called the final CI run below. Each of the seven configurations ended SIGNOFF PASS, and the pending list `signoff/pending` is empty.
 
-The View column says where each figure comes from. "Extracted core" means the booster, input switch and hold capacitor cells simulated from the capacitance extracted from their layout, with the clock generator, bottom switches and hold switch still from their schematics and the top-level wiring from the estimated loads in `cells/sampler.spice`. `signoff` labels such a mixed run "met on the schematic", because some of its cells are not drawn. "Routed logic" is the wake-up logic from the kit's cell netlists of the cells that the flow placed and routed. The drawn cells' own rows come from their extracted layout alone.
+The View column says where each figure comes from. "Extracted core" means all six leaf cells (clock generator, two boosters, input switches, bottom switches, hold switch and hold capacitors) simulated from the capacitance extracted from their layout, with the top-level wiring between them from the estimated loads in `cells/sampler.spice`. "Routed logic" is the wake-up logic from the routed netlist that the flow's `write_cdl` writes, on the kit's cell netlists, which `signoff` reports as schematics of the kit's cells. The drawn cells' own rows come from their extracted layout alone.
 
 | Row | Figure | Limit | Worst | Corner | View |
 |---|---|---|---|---|---|
-| function_tt | gain, held output over input | 0.5 to 0.95 V/V | 0.6702 V/V | tt | extracted core |
-| function | gain, every corner | 0.5 to 0.95 V/V | 0.6697 V/V (0.6697 to 0.6707 over the corners) | ss_cold | extracted core |
-| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 87.75 dB | ss_cold | extracted core |
-| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 87.26 dB | ss_cold, sample 1 | extracted core |
-| settling | full-scale step, error at end of track | at most 0.4 mV | 5.1e-4 mV | ss_cold | extracted core |
-| noise | sampled noise, input-referred (estimate) | at most 120 uV | 87.8 uV | tt | extracted core |
-| wakeup | fourth sample after release | at most 0.4 mV | 9.0e-5 mV | ss_cold | extracted core and routed logic |
-| pd_current | supply current in power-down | at most 100 nA | 1.00 nA | ff_hot | extracted core and routed logic |
-| active_power | supply power at 2 MS/s | at most 30 uW | 4.93 uW | tt | extracted core |
-| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 95.45 dB | tt | extracted core |
-| model_agreement | model against transistors, SFDR difference, model noise off | at most 3 dB | 0.37 dB (95.45 dB against 95.08 dB) | tt | model and extracted core |
+| function_tt | gain, held output over input | 0.5 to 0.95 V/V | 0.6695 V/V | tt | extracted core |
+| function | gain, every corner | 0.5 to 0.95 V/V | 0.6691 V/V (0.6691 to 0.6699 over the corners) | ss_cold | extracted core |
+| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 86.57 dB | ss_cold | extracted core |
+| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 86.88 dB | ss_cold, sample 6 | extracted core |
+| settling | full-scale step, error at end of track | at most 0.4 mV | 9.3e-5 mV | tt | extracted core |
+| noise | sampled noise, input-referred (estimate) | at most 120 uV | 87.5 uV | tt | extracted core |
+| wakeup | fourth sample after release | at most 0.4 mV | 8.6e-5 mV | ss_cold | extracted core and routed logic |
+| pd_current | supply current in power-down | at most 100 nA | 1.01 nA | ff_hot | extracted core and routed logic |
+| active_power | supply power at 2 MS/s | at most 30 uW | 5.46 uW | tt | extracted core |
+| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 94.64 dB | tt | extracted core |
+| model_agreement | model against transistors, SFDR difference, model noise off | at most 3 dB | 0.44 dB (94.64 dB against 95.08 dB) | tt | model and extracted core |
 | sndr_model | SNDR of a 4096-point record, model with noise (stretch, stated only) | none | 70.2 dB | tt | model |
 | logic_bench | self-checking bench of the wake-up logic, mismatches | 0 | 0 (203786 checks) | none | RTL in the model |
 | logic_reset | outputs unknown after reset | 0 | 0 | none | RTL and model |
@@ -46,26 +46,29 @@ The View column says where each figure comes from. "Extracted core" means the bo
 | logic_route | violations after detailed routing | 0 | 0 | none | routed logic |
 | boost_ratio | boosted rail over `vdd` (own row) | at least 1.8 | 1.896 | ff_hot | extracted core |
 | model_boost_factor | boost factor that the model takes from the booster bench (own row) | at least 1.8 | 1.900 | tt | extracted booster cell |
-| rail_drop | lowest `vb` below `vdd` (own row) | at most 0.3 V | 0.078 V | ss_cold | extracted core |
-| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.019 mV | ss_cold | extracted core |
-| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.078 V | ss_cold | extracted core |
-| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.147 V | ff_hot | extracted core |
-| pd_gates_low | highest switch gate in power-down (own row) | at most 0.1 V | 1.2e-6 V | ss_cold | extracted core and routed logic |
-| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 4.9e-5 mV | ss_cold | extracted core and routed logic |
-| power_on_rail | lowest `vb` over a supply ramp (own row) | at least -0.1 V | -4.6e-65 V | tt | extracted core and routed logic |
+| rail_drop | lowest `vb` below `vdd` (own row) | at most 0.3 V | 0.079 V | ss_cold | extracted core |
+| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.028 mV | ss_cold | extracted core |
+| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.079 V | ss_cold | extracted core |
+| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.146 V | ff_hot | extracted core |
+| pd_gates_low | highest switch gate in power-down (own row) | at most 0.1 V | 2.2e-5 V | ss_cold | extracted core and routed logic |
+| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 7.6e-5 mV | ff_hot | extracted core and routed logic |
+| power_on_rail | lowest `vb` over a supply ramp (own row) | at least -0.1 V | -1.3e-64 V | tt | extracted core and routed logic |
 | ready_not_early, ready_not_late | sample after release at which `ready` rises, every release case (own rows) | exactly 4 | 4 | every corner | extracted core and routed logic |
-| ready_before_hold | `ready` ahead of the fourth hold phase (own row) | at least 0 ns | 3.68 ns | ff_hot | extracted core and routed logic |
+| ready_before_hold | `ready` ahead of the fourth hold phase (own row) | at least 0 ns | 4.92 ns | ff_hot | extracted core and routed logic |
 | power_on_ready_not_early, power_on_ready_not_late | sample after release from a supply ramp at which `ready` rises (own rows) | exactly 4 | 4 | every corner | extracted core and routed logic |
-| bottom_plate_lead | bottom switches off before the input switches start to open (own row) | at least 1 ns | 2.77 ns | ff_hot | extracted core |
+| bottom_plate_lead | bottom switches off before the input switches start to open (own row) | at least 1 ns | 3.17 ns | ff_hot | extracted core |
 | booster: boost_ratio | booster alone, loaded by both input switch gates | at least 1.8 | 1.893 | ff_hot | extracted layout |
 | input_switches: ron_p, ron_n | on-resistance, gate at 1.8 `vdd`, source at 0.5 V | at most 375 ohm | 133.0 ohm each | ss_cold | extracted layout |
+| bottom_switches: ron_p, ron_n | on-resistance, gate at 1.8 `vdd`, at 0.3 V | at most 1 kohm | 458.4 ohm each | ss_cold | extracted layout |
+| hold_switch: ron | on-resistance, gate at `vdd`, at 0.3 V | at most 5 kohm | 3057 ohm | ss_cold | extracted layout |
+| clock_generator: plate_lead | rise of `track_plate_b` after the fall of `early_drive` | at least 2 ns | 3.62 ns | ff_hot | extracted layout |
 | hold_capacitors: side_p, side_n | load on each output, four MIM units and wiring | at least 1 pF | 3.741 pF each (up to 4.709 pF) | ff_hot | extracted layout |
 | hold_capacitors: side_mismatch | difference of the two sides over their mean | at most 1% | 0% | every corner | extracted layout |
 | hold_capacitors: side_mismatch_random | the same with 30 fixed-seed mismatch samples | at most 1% | 0.030% | tt, sample 17 | extracted layout |
 
-The four planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-21.8 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), and `ready` one sample early by `logic_bench` (8008 mismatches). The supply current in power-down rose from 0.61 nA to 1.00 nA at ff_hot with the leakage of the routed logic.
+The rows of the six drawn cells and the rows marked as own rows have the project's own limits. The four planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-28.8 ns at ss_cold, measured on the extracted clock generator with its layout patched) and by the clock generator's `plate_lead` (-26.5 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), and `ready` one sample early by `logic_bench` (8008 mismatches).
 
-The supply power rose from 4.23 uW on the schematic of the first circuit to 4.93 uW on the extracted core, because the drawn junctions of the booster are larger than first estimated (see `doc/design_notes.md`). Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high; the rows are met with far larger margins.
+The supply power at tt rose from 4.93 uW, with three cells drawn, to 5.46 uW with all six, mostly from the 198 fF of wiring inside the clock generator, which switches twice a cycle. The SFDR at tt reads 94.64 dB against 95.45 dB before, because the faster sfdr deck trades some of its numerical margin for time and the drawn cells moved the phases (Design review, "Third review", T2). Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high, and the rows are met with far larger margins.
 
 Drawn area of each cell, from the same run:
 
@@ -74,14 +77,17 @@ Drawn area of each cell, from the same run:
 | booster (one of two) | 4977.2 um² | 377.1 fF |
 | input_switches | 193.6 um² | 45.9 fF |
 | hold_capacitors | 12306 um² | 621.0 fF |
+| bottom_switches | 75.7 um² | 14.1 fF |
+| hold_switch | 33.1 um² | 5.7 fF |
+| clock_generator | 1141.4 um² (65.9 um by 17.3 um) | 197.9 fF |
 
 The routed wake-up logic holds 13 cells of 148.9 um² (three dfrtn_1, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 16 tap cells on a 50 um by 50 um die (`make flow` of the same run).
 
 ### Outside CI
 
-`make crossings` ran every bench of every configuration once at the crossings of the corner ranges on 2026-12-25, on the extracted core with the routed wake-up logic: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). It found a miscount of `ready` in the wakeup measurement at the fast crossings and a failed fit of the model at ff_hot_passive_high, both mended before the final CI run. Every row was then met; the figures are in the crossings record of `doc/design_review.rst`.
+`make crossings` runs every bench of every configuration once at the crossings of the corner ranges: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). Its first run, with three cells drawn, found a miscount of `ready` in the wakeup measurement at the fast crossings and a failed fit of the model at ff_hot_passive_high, both mended. It ran again on 2026-12-25 with every leaf cell drawn and the routed wake-up logic, at commit 687b96d (7 cores, 347 s), and every row was met at every crossing, the own rows of the six drawn cells included. The figures are in the crossings record of the design review.
 
-`make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on the extracted core on 2026-12-25 (8 cores, 399 s). SFDR was 87.16 dB at its lowest (sample 22), 87.55 dB on average, with a standard deviation of 0.24 dB, against the limit of 62 dB. `measure.mismatch` prints the netlist as `signoff` labels it, "schematic", because the clock generator and the small switches are not drawn.
+`make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on 2026-12-25 with every leaf cell drawn, at commit 2df15b6 (8 cores, 326 s). SFDR was 86.21 dB at its lowest (sample 28), 87.39 dB on average, with a standard deviation of 0.57 dB, against the limit of 62 dB. Its first run, with three cells drawn, gave 87.16 dB at its lowest.
 
 The datasheet, `doc/datasheet.md`, gives the timing figures of the benches at every corner and the plots of the final CI run.
 
@@ -194,4 +200,4 @@ Four planted faults check that the rows can fail. Each is a patch in `tests/faul
 
 The Python packages (numpy, scipy, pytest, and matplotlib for `doc/plots.py`) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, Netgen and KLayout, the wake-up logic needs Yosys and OpenROAD with the flow under `$FLOW_HOME`, and the model and the logic bench need Icarus Verilog. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
 
-The final CI run, on a clean clone with an empty HOME on 8 cores, took 610 s of wall time, under the aim of 30 minutes. The `signoff run` of `signoff/sampler.toml` spent 416 s on its rows and 105 s on its three faults; the three drawn cells took about 10 s each with DRC, LVS and their faults.
+The final CI run, on a clean clone with an empty HOME on 8 cores, took 688 s of wall time and 3456 s of CPU time, under the aim of 30 minutes. Its CPU time spread over 2 cores is about 29 minutes, so a machine with 2 cores should finish well inside the two-hour limit; that estimate was not run on 2 cores. One sfdr run at tt took 92 s in it, with seven other runs beside it. The `signoff run` of `signoff/sampler.toml` spent 406 s on its rows and 140 s on its three faults, and the six drawn cells took 5 to 25 s each with DRC, LVS, their row and their faults.

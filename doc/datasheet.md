@@ -33,7 +33,7 @@ In hold each output settles to `vcm` plus or minus half of the held differential
 
 G = Ch / (Ch + Cdac + Cpar)
 
-where Ch is the hold capacitance of one side (four 1 pF cap_mim_m3_1 units), Cdac is the SAR DAC load of 2 pF a side and Cpar is the parasitic capacitance of the output node. G is 0.6697 to 0.6707 V/V over the three corners (electrical characteristics, rows `function_tt` and `function`). The output is referred to `vcm`, so the SAR DAC needs no other reference for the common mode. When the bottom switches close at the start of the next track phase, both outputs return to `vcm`.
+where Ch is the hold capacitance of one side (four 1 pF cap_mim_m3_1 units), Cdac is the SAR DAC load of 2 pF a side and Cpar is the parasitic capacitance of the output node. G is 0.6691 to 0.6699 V/V over the three corners (electrical characteristics, rows `function_tt` and `function`). The output is referred to `vcm`, so the SAR DAC needs no other reference for the common mode. When the bottom switches close at the start of the next track phase, both outputs return to `vcm`.
 
 ## Ports
 
@@ -73,7 +73,7 @@ The ports must be used as follows:
 
 ## Electrical characteristics
 
-The worst figure of each row over the three corners below, and over the mismatch samples where the row has them, is given in the table. Every value comes from the `signoff run` in the final `.ci/run` of 2026-12-25 on a clean clone (commit cf13d4d), with the routed wake-up logic and the model, which is written "CI 2026-12-25" in the Run column. All four configurations ended SIGNOFF PASS in that run.
+The worst figure of each row over the three corners below, and over the mismatch samples where the row has them, is given in the table. Every value comes from the `signoff run` in the final `.ci/run` of 2026-12-25 on a clean clone (commit 2df15b6), with every leaf cell drawn, the routed wake-up logic and the model, which is written "CI 2026-12-25" in the Run column. All seven configurations ended SIGNOFF PASS in that run.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -81,21 +81,21 @@ The worst figure of each row over the three corners below, and over the mismatch
 | ss_cold | ss | 1.1 V | 0 C | high |
 | ff_hot | ff | 1.3 V | 70 C | low |
 
-The View column gives the netlist that was simulated. The extracted core is the booster, input switch and hold capacitor cells from the capacitance extracted from their layout, with the clock generator, bottom switches, hold switch and top-level wiring from their schematics and estimated wire loads. `signoff` labels such a mixed run "met on the schematic", because some of its cells are not drawn. The extracted layout is a drawn cell simulated alone from its extraction. Limits are the specification's, except where the row is marked as the project's own.
+The View column gives the netlist that was simulated. The extracted core is the six leaf cells (clock generator, two boosters, input switches, bottom switches, hold switch and hold capacitors) from the capacitance extracted from their layout, with the top-level wiring between them from estimated wire loads. The routed logic is the wake-up logic from the flow's routed netlist on the kit's cell netlists. The extracted layout is a drawn cell simulated alone from its extraction. Limits are the specification's, except where the row is marked as the project's own.
 
 | Figure | Limit | Worst | Corner | View | Run |
 |---|---|---|---|---|---|
-| gain, held output over input, typical (`function_tt`) | 0.5 to 0.95 V/V | 0.6702 V/V | tt | extracted core | CI 2026-12-25 |
-| gain, held output over input (`function`) | 0.5 to 0.95 V/V | 0.6697 V/V | ss_cold | extracted core | CI 2026-12-25 |
-| SFDR, 0.8 Vpp differential tone near 0.48 fs (`sfdr`) | at least 62 dB | 87.75 dB | ss_cold | extracted core | CI 2026-12-25 |
-| SFDR, six fixed-seed mismatch samples a corner (`sfdr_mismatch`) | at least 62 dB | 87.26 dB | ss_cold, sample 1 | extracted core | CI 2026-12-25 |
-| full-scale step, error at the end of track, input-referred (`settling`) | at most 0.4 mV | 5.1e-4 mV | ss_cold | extracted core | CI 2026-12-25 |
-| sampled noise, differential rms, input-referred, estimate (`noise`) | at most 120 uV, at tt | 87.8 uV | tt | extracted core | CI 2026-12-25 |
-| fourth sample after release against the steady state, input-referred (`wakeup`) | at most 0.4 mV | 9.0e-5 mV | ss_cold | extracted core and routed logic | CI 2026-12-25 |
-| supply current in power-down, `clk` running (`pd_current`) | at most 100 nA | 1.00 nA | ff_hot | extracted core and routed logic | CI 2026-12-25 |
-| supply power at 2 MS/s (`active_power`) | at most 30 uW, at tt | 4.93 uW | tt | extracted core | CI 2026-12-25 |
-| SFDR at typical, stretch (`sfdr_stretch`) | at least 70 dB | 95.45 dB | tt | extracted core | CI 2026-12-25 |
-| model against transistors, SFDR difference, model noise off (`model_agreement`) | at most 3 dB, at tt | 0.37 dB (95.45 dB against 95.08 dB) | tt | model and extracted core | CI 2026-12-25 |
+| gain, held output over input, typical (`function_tt`) | 0.5 to 0.95 V/V | 0.6695 V/V | tt | extracted core | CI 2026-12-25 |
+| gain, held output over input (`function`) | 0.5 to 0.95 V/V | 0.6691 V/V | ss_cold | extracted core | CI 2026-12-25 |
+| SFDR, 0.8 Vpp differential tone near 0.48 fs (`sfdr`) | at least 62 dB | 86.57 dB | ss_cold | extracted core | CI 2026-12-25 |
+| SFDR, six fixed-seed mismatch samples a corner (`sfdr_mismatch`) | at least 62 dB | 86.88 dB | ss_cold, sample 6 | extracted core | CI 2026-12-25 |
+| full-scale step, error at the end of track, input-referred (`settling`) | at most 0.4 mV | 9.3e-5 mV | tt | extracted core | CI 2026-12-25 |
+| sampled noise, differential rms, input-referred, estimate (`noise`) | at most 120 uV, at tt | 87.5 uV | tt | extracted core | CI 2026-12-25 |
+| fourth sample after release against the steady state, input-referred (`wakeup`) | at most 0.4 mV | 8.6e-5 mV | ss_cold | extracted core and routed logic | CI 2026-12-25 |
+| supply current in power-down, `clk` running (`pd_current`) | at most 100 nA | 1.01 nA | ff_hot | extracted core and routed logic | CI 2026-12-25 |
+| supply power at 2 MS/s (`active_power`) | at most 30 uW, at tt | 5.46 uW | tt | extracted core | CI 2026-12-25 |
+| SFDR at typical, stretch (`sfdr_stretch`) | at least 70 dB | 94.64 dB | tt | extracted core | CI 2026-12-25 |
+| model against transistors, SFDR difference, model noise off (`model_agreement`) | at most 3 dB, at tt | 0.44 dB (94.64 dB against 95.08 dB) | tt | model and extracted core | CI 2026-12-25 |
 | long-record SNDR, 4096 points with noise, stretch (`sndr_model`) | stated only | 70.2 dB | tt | model | CI 2026-12-25 |
 | self-checking testbench of the wake-up logic, mismatches (`logic_bench`) | 0 | 0 in 203786 checks | none | model with the RTL | CI 2026-12-25 |
 | outputs unknown after reset, Icarus (`logic_reset`) | 0 | 0 | none | RTL and model | CI 2026-12-25 |
@@ -103,76 +103,82 @@ The View column gives the netlist that was simulated. The extracted core is the 
 | worst hold slack, 5% derate (`logic_hold_slack`) | at least 0 ns | 0.242 ns | fast Liberty | routed logic | CI 2026-12-25 |
 | violations after detailed routing (`logic_route`) | 0 | 0 | none | routed logic | CI 2026-12-25 |
 | boosted rail over `vdd` at the end of track, both boosters (`boost_ratio`) | at least 1.8, own row | 1.896 | ff_hot | extracted core | CI 2026-12-25 |
-| lowest boosted rail below `vdd` (`rail_drop`) | at most 0.3 V, own row | 0.078 V | ss_cold | extracted core | CI 2026-12-25 |
-| boosted rail error at the end of hold (`rail_recovery`) | at most 10 mV, own row | 0.019 mV | ss_cold | extracted core | CI 2026-12-25 |
-| lowest boosted rail below `vdd`, `pd` raised in track (`pd_in_track`) | at most 0.3 V, own row | 0.078 V | ss_cold | extracted core | CI 2026-12-25 |
-| lowest boosted rail below `vdd`, `clk` high for 1 ms before `pd` (`clk_stopped_high`) | at most 0.3 V, own row | 0.147 V | ff_hot | extracted core | CI 2026-12-25 |
-| highest switch gate in power-down (`pd_gates_low`) | at most 0.1 V, own row | 1.2e-6 V | ss_cold | extracted core and routed logic | CI 2026-12-25 |
-| fourth sample after release from a supply ramp (`power_on_wakeup`) | at most 0.4 mV, own row | 4.9e-5 mV | ss_cold | extracted core and routed logic | CI 2026-12-25 |
-| lowest boosted rail over a supply ramp (`power_on_rail`) | at least -0.1 V, own row | -4.6e-65 V | tt | extracted core and routed logic | CI 2026-12-25 |
-| bottom switches off before the input switches start to open (`bottom_plate_lead`) | at least 1 ns, own row | 2.77 ns | ff_hot | extracted core | CI 2026-12-25 |
+| lowest boosted rail below `vdd` (`rail_drop`) | at most 0.3 V, own row | 0.079 V | ss_cold | extracted core | CI 2026-12-25 |
+| boosted rail error at the end of hold (`rail_recovery`) | at most 10 mV, own row | 0.028 mV | ss_cold | extracted core | CI 2026-12-25 |
+| lowest boosted rail below `vdd`, `pd` raised in track (`pd_in_track`) | at most 0.3 V, own row | 0.079 V | ss_cold | extracted core | CI 2026-12-25 |
+| lowest boosted rail below `vdd`, `clk` high for 1 ms before `pd` (`clk_stopped_high`) | at most 0.3 V, own row | 0.146 V | ff_hot | extracted core | CI 2026-12-25 |
+| highest switch gate in power-down (`pd_gates_low`) | at most 0.1 V, own row | 2.2e-5 V | ss_cold | extracted core and routed logic | CI 2026-12-25 |
+| fourth sample after release from a supply ramp (`power_on_wakeup`) | at most 0.4 mV, own row | 7.6e-5 mV | ff_hot | extracted core and routed logic | CI 2026-12-25 |
+| lowest boosted rail over a supply ramp (`power_on_rail`) | at least -0.1 V, own row | -1.3e-64 V | tt | extracted core and routed logic | CI 2026-12-25 |
+| bottom switches off before the input switches start to open (`bottom_plate_lead`) | at least 1 ns, own row | 3.17 ns | ff_hot | extracted core | CI 2026-12-25 |
 | boost factor taken by the model from the booster bench (`model_boost_factor`) | at least 1.8, own row | 1.900 | tt | extracted booster cell | CI 2026-12-25 |
 | sample at which `ready` rises, every release case of the wakeup testbench (`ready_not_early`, `ready_not_late`) | exactly the fourth, own rows | 4 | every corner | extracted core and routed logic | CI 2026-12-25 |
-| `ready` ahead of the fourth hold phase (`ready_before_hold`) | at least 0 ns, own row | 3.68 ns | ff_hot | extracted core and routed logic | CI 2026-12-25 |
+| `ready` ahead of the fourth hold phase (`ready_before_hold`) | at least 0 ns, own row | 4.92 ns | ff_hot | extracted core and routed logic | CI 2026-12-25 |
 | sample at which `ready` rises after a supply ramp (`power_on_ready_not_early`, `power_on_ready_not_late`) | exactly the fourth, own rows | 4 | every corner | extracted core and routed logic | CI 2026-12-25 |
 | booster alone, boost ratio loaded by both input switch gates (`boost_ratio`) | at least 1.8, own row | 1.893 | ff_hot | extracted layout | CI 2026-12-25, `signoff/booster.toml` |
 | input switch on `inp`, on-resistance, gate at 1.8 `vdd`, source at 0.5 V (`ron_p`) | at most 375 ohm, own row | 133.0 ohm | ss_cold | extracted layout | CI 2026-12-25, `signoff/input_switches.toml` |
 | input switch on `inn`, on-resistance, gate at 1.8 `vdd`, source at 0.5 V (`ron_n`) | at most 375 ohm, own row | 133.0 ohm | ss_cold | extracted layout | CI 2026-12-25, `signoff/input_switches.toml` |
+| bottom switches, on-resistance of each, gate at 1.8 `vdd`, at 0.3 V (`ron_p`, `ron_n`) | at most 1 kohm, own rows | 458.4 ohm | ss_cold | extracted layout | CI 2026-12-25, `signoff/bottom_switches.toml` |
+| hold switch, on-resistance, gate at `vdd`, at 0.3 V (`ron`) | at most 5 kohm, own row | 3057 ohm | ss_cold | extracted layout | CI 2026-12-25, `signoff/hold_switch.toml` |
+| clock generator, rise of `track_plate_b` after the fall of `early_drive` (`plate_lead`) | at least 2 ns, own row | 3.62 ns | ff_hot | extracted layout | CI 2026-12-25, `signoff/clock_generator.toml` |
 | hold capacitance on `outp`, four units and wiring (`side_p`) | at least 1 pF, own row | 3.741 pF | ff_hot | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
 | hold capacitance on `outn`, four units and wiring (`side_n`) | at least 1 pF, own row | 3.741 pF | ff_hot | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
 | difference of the two sides over their mean (`side_mismatch`) | at most 1%, own row | 0% | every corner | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
 | the same with 30 fixed-seed mismatch samples (`side_mismatch_random`) | at most 1%, own row | 0.030% | tt, sample 17 | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
 
-The sampled noise is an estimate from `.noise` in the hold state plus kT/C of the hold capacitance, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The pd, wakeup and power_on testbenches simulate the wake-up logic from the kit's cell netlists of the routed cells, so the power-down current includes its leakage (1.00 nA at ff_hot, against 0.61 nA without it). The other testbenches leave the logic out, and its clock input and wire would add about 7 fF to the track drive phase. The kit's cell netlists carry no junction areas, so the drain junction leakage and capacitance of the logic are not simulated. In the same CI run each drawn cell had no DRC error and an LVS match, and each of the four planted faults was caught.
+The sampled noise is an estimate from `.noise` in the hold state plus kT/C of the hold capacitance, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The pd, wakeup and power_on testbenches simulate the wake-up logic from the kit's cell netlists of the routed cells, so the power-down current of 1.01 nA at ff_hot includes its leakage. The other testbenches leave the logic out, and its clock input and wire would add about 7 fF to the track drive phase. The kit's cell netlists carry no junction areas, so the drain junction leakage and capacitance of the logic are not simulated. In the same CI run each drawn cell had no DRC error and an LVS match, and each of the four planted faults was caught.
 
 Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring. The extracted hold capacitance therefore reads about 4.7% high and each boost capacitor about 4.5% high, so the boost ratios read about 0.005 high and the gain about 0.7% high (Design notes, "MIM units extracted with their plates counted twice"). Every affected row is met with a far larger margin.
 
-Two runs outside CI support the table. `make crossings` ran every testbench of every configuration on the extracted core at the three crossings of the corner ranges (ff at 1.1 V and 70 C, ss at 1.1 V and 0 C with low resistors and capacitors, ff at 1.3 V and 70 C with high resistors and capacitors) on 2026-12-25, and every row was met (Design review, "Crossings"). `make mismatch` ran the sfdr testbench with 30 fixed-seed mismatch samples at ss_cold on the extracted core on 2026-12-25, and the lowest SFDR was 87.16 dB, with a mean of 87.55 dB and a standard deviation of 0.24 dB.
+Two runs outside CI support the table. `make crossings` ran every testbench of every configuration on the extracted core, every leaf cell drawn, at the three crossings of the corner ranges (ff at 1.1 V and 70 C, ss at 1.1 V and 0 C with low resistors and capacitors, ff at 1.3 V and 70 C with high resistors and capacitors) on 2026-12-25, and every row was met (Design review, "Crossings"). `make mismatch` ran the sfdr testbench with 30 fixed-seed mismatch samples at ss_cold on the same extracted core on 2026-12-25, and the lowest SFDR was 86.21 dB, with a mean of 87.39 dB and a standard deviation of 0.57 dB.
 
 ## Timing characteristics
 
-The timing figures have no rows and are given for the integration of the macro. The testbenches print them at every corner, and the values below are from the final CI run of 2026-12-25 on the extracted core with the routed wake-up logic. `clk` and `pd` edges are taken at `vdd`/2 on the pin, after the 100 ohm of the testbench.
+The timing figures have no rows and are given for the integration of the macro. The testbenches print them at every corner, and the values below are from the final CI run of 2026-12-25 on the extracted core, every leaf cell drawn, with the routed wake-up logic. `clk` and `pd` edges are taken at `vdd`/2 on the pin, after the 100 ohm of the testbench.
 
 | Figure | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|
-| aperture delay, falling `clk` to the bottom switches off (`ge` below `vcm` + 0.3 V) | 7.8 ns | 17.3 ns | 4.9 ns | track |
-| hold settling, falling `clk` to the differential output within 0.1 mV of its final value | 27.7 ns | 67.2 ns | 17.3 ns | step |
-| output common mode in hold against `vcm` | -25.5 mV | -19.3 mV | -29.6 mV | step |
-| power-down entry, rising `pd` to every switch gate (`gt`, `ge`, `p2`) below 0.1 V | 16.1 ns | 31.1 ns | 10.7 ns | pd |
-| `ready` after release, falling `clk` at the end of the fourth track phase to `ready` high | 16.3 ns | 33.5 ns | 10.6 ns | wakeup |
-| `ready` ahead of `p2` of the fourth sample | 5.0 ns | 5.3 ns | 3.7 ns | wakeup |
+| aperture delay, falling `clk` to the bottom switches off (`ge` below `vcm` + 0.3 V) | 11.0 ns | 25.9 ns | 6.5 ns | track |
+| hold settling, falling `clk` to the differential output within 0.1 mV of its final value | 32.1 ns | 69.9 ns | 20.2 ns | step |
+| output common mode in hold against `vcm` | -24.4 mV | -18.6 mV | -27.6 mV | step |
+| power-down entry, rising `pd` to every switch gate (`gt`, `ge`, `p2`) below 0.1 V | 20.6 ns | 40.8 ns | 13.4 ns | pd |
+| `ready` after release, falling `clk` at the end of the fourth track phase to `ready` high | 21.3 ns | 45.4 ns | 13.4 ns | wakeup |
+| `ready` ahead of `p2` of the fourth sample | 7.1 ns | 9.9 ns | 4.9 ns | wakeup |
 
-The sampling instant follows the falling edge of `clk` by the aperture delay, which changes by 12.4 ns between the fast and the slow corner. Aperture jitter is not characterised, because the transient simulation makes no noise.
+The sampling instant follows the falling edge of `clk` by the aperture delay, which changes by 19.4 ns between the fast and the slow corner. Aperture jitter is not characterised, because the transient simulation makes no noise.
 
-Hold settling is the worst over the hold phases of the step testbench after the first, with full-scale steps in both directions, and the final value is the output read 3 ns before `p2` falls. It includes the non-overlap gap, since `p2` rises 21.3 ns after the falling edge of `clk` at tt, 38.8 ns at ss_cold and 14.2 ns at ff_hot (the step runs of the same CI run). The SAR ADC can start its conversion once the hold settling time has passed.
+Hold settling is the worst over the hold phases of the step testbench after the first, with full-scale steps in both directions, and the final value is the output read 10 ns before `p2` falls, ahead of the rising `clk`. It includes the non-overlap gap, since `p2` rises 28.4 ns after the falling edge of `clk` at tt, 55.2 ns at ss_cold and 18.3 ns at ff_hot (the step runs of the same CI run). The SAR ADC can start its conversion once the hold settling time has passed.
 
 The common mode of the outputs in hold lies below `vcm`, because the charge that the switches inject as they open has the same sign on both sides. It cancels in the differential output, but the SAR DAC must accept an input common mode up to about 30 mV below `vcm`. The table gives the value of largest magnitude over the hold phases.
 
-Power-down entry is the worst of the three cases of the pd testbench. With `clk` running (`pd` raised in track) and with `clk` stopped high, the switch gates are boosted when `pd` rises, and the phases unwind through the delay chain in their nested order. With `clk` stopped low only `p2` is high when `pd` rises, and it is below 0.1 V about 1.1 ns later at tt and 2.2 ns later at ss_cold (the pd runs of the same CI run, read on their saved time points).
+Power-down entry is the worst of the three cases of the pd testbench. With `clk` running (`pd` raised in track) and with `clk` stopped high, the switch gates are boosted when `pd` rises, and the phases unwind through the delay chain in their nested order. With `clk` stopped low only `p2` is high when `pd` rises, and it is below 0.1 V about 1.9 ns later at tt and 3.9 ns later at ss_cold (the pd runs of the same CI run, read on their saved time points).
 
 ## Wake-up logic
 
 `ready` is driven by `wake_control` (`rtl/wake_control.sv`), which contains three flip-flops with asynchronous reset: a two-bit saturating counter and the `ready` register. They are clocked on the falling edge of `track_drive`, the drive phase of the track booster, and are reset by `pd`. Each falling edge of `track_drive` ends one track phase, so it marks exactly one sample. The short hold phase that can follow a release while `clk` is low comes before any track phase and is not counted. `pd` holds `track_drive` low, so the logic is not clocked in power-down and adds only its leakage there.
 
-The block is placed and routed with the kit's stock OpenROAD flow for sky130hd (`make flow`) at the slow and fast corners, with a 5% derate and a 500 ns clock on `track_drive` whose shortest track phase is 220 ns. The flow constrains `ready` to be valid 50 ns after the end of a track phase. The hd standard cells have Liberty from 1.28 V upward only, so the flow times the logic with `ss_n40C_1v28` and `ff_100C_1v65`, and its slack covers a supply of 1.28 V and above. The rest of the supply range is covered by transistor simulation. The flow's final netlist is converted to SPICE on the kit's transistor netlists of the cells, and the pd, wakeup and power_on testbenches simulate it with the extracted core at every corner, ss_cold at 1.1 V included. In the final CI run the worst setup slack was 45.29 ns at the slow Liberty corner, the worst hold slack 0.242 ns at the fast one, and detailed routing left no violation. The routed block holds 13 cells of 148.9 um² (three dfrtn_1 flip-flops, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 16 tap cells on a 50 um by 50 um die. `ready` rises at the fourth sample in every release case at every corner, 33.5 ns after the falling `clk` at ss_cold and 5.3 ns before `p2` of that sample.
+The block is placed and routed with the kit's stock OpenROAD flow for sky130hd (`make flow`) at the slow and fast corners, with a 5% derate and a 500 ns clock on `track_drive` whose shortest track phase is 220 ns. The flow constrains `ready` to be valid 50 ns after the end of a track phase. The hd standard cells have Liberty from 1.28 V upward only, so the flow times the logic with `ss_n40C_1v28` and `ff_100C_1v65`, and its slack covers a supply of 1.28 V and above. The rest of the supply range is covered by transistor simulation. The flow's `write_cdl` writes the routed netlist with every placed cell, and the pd, wakeup and power_on testbenches simulate it on the kit's transistor netlists of the cells with the extracted core at every corner, ss_cold at 1.1 V included. In the final CI run the worst setup slack was 45.29 ns at the slow Liberty corner, the worst hold slack 0.242 ns at the fast one, and detailed routing left no violation. The routed block holds 13 cells of 148.9 um² (three dfrtn_1 flip-flops, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 16 tap cells on a 50 um by 50 um die. `ready` rises at the fourth sample in every release case at every corner, 45.4 ns after the falling `clk` at ss_cold and 9.9 ns before `p2` of that sample.
 
 ## Real-number model
 
 `model/sampler.sv` is a real-number SystemVerilog model of the whole macro, with the macro's ports (the analog ports as `real`) and the same `wake_control` RTL. It contains the release latch and the phase order of the clock generator, tracking of each input through the source resistance and the input switch's on-resistance into the hold capacitance, the sampling instant at the opening of the bottom switches with the charge injection as a gain and an offset, and the hold phase with the divider gain G and the droop of the held output. Seeded noise at the level of the sampled noise is added when the model's NOISE parameter is set.
 
-The parameters are not typed in. The model testbench measures them from the block testbenches on the same extracted core, at the corner of its own run: the boost factor from the boost testbench of the booster cell, the on-resistance at five input levels with the gate at the boosted level, the charge injection and phase delays from the track testbench, the hold capacitance and noise from the noise testbench, and the droop from a long hold. It then runs the transistor sfdr deck and the model, with noise off, on the same 64-point record at tt and gives the SFDR difference: 0.37 dB in the final CI run, with 95.45 dB from the transistors and 95.08 dB from the model, both set by the third harmonic (`model_agreement`). A 4096-point coherent record of the model alone, tone on bin 1967, with noise on, gives the long-record SNDR of 70.2 dB (`sndr_model`), which comes from the model only. At the corner crossings outside CI the SFDR difference was at most 1.84 dB.
+The parameters are not typed in. The model testbench measures them from the block testbenches on the same extracted core, at the corner of its own run: the boost factor from the boost testbench of the booster cell, the on-resistance at five input levels with the gate at the boosted level, the charge injection and phase delays from the track testbench, the hold capacitance and noise from the noise testbench, and the droop from a long hold. It then runs the transistor sfdr deck and the model, with noise off, on the same 64-point record at tt and gives the SFDR difference: 0.44 dB in the final CI run, with 94.64 dB from the transistors and 95.08 dB from the model, both set by the third harmonic (`model_agreement`). A 4096-point coherent record of the model alone, tone on bin 1967, with noise on, gives the long-record SNDR of 70.2 dB (`sndr_model`), which comes from the model only. At the corner crossings outside CI the SFDR difference was at most 0.81 dB.
 
 ## Layout
 
-The booster, the input switches and the hold capacitors are drawn in Magic from one Tcl script a cell in `layout/`, with the kit's device generators. The area and the extracted wiring capacitance of each come from its `signoff run` in the final CI run of 2026-12-25.
+Every leaf cell of the analog core is drawn in Magic from one Tcl script a cell in `layout/`, with the kit's device generators. The area and the extracted wiring capacitance of each come from its `signoff run` in the final CI run of 2026-12-25.
 
 | Cell | Contents | Area | Extracted wiring capacitance |
 |---|---|---|---|
 | booster (placed twice) | two inverters, charge switch M1, output pair M2 and M3 in one n-well on the boosted rail, boost capacitor of three 30 um cap_mim_m3_1 units in a row | 4977.2 um² | 377.1 fF |
 | input_switches | two nfet_g5v0d10v5 switches of 50 um by 0.5 um, fingers interleaved A B B A on one gate line, in a p-tap guard ring | 193.6 um² | 45.9 fF |
+| bottom_switches | two nfet_g5v0d10v5 switches of 10 um by 0.5 um, 5 um fingers interleaved A B B A on one gate line with `vcm` in the middle, in a p-tap guard ring | 75.7 um² | 14.1 fF |
+| hold_switch | one nfet_01v8 of 8 um by 0.15 um as two fingers in a p-tap guard ring, `sp` and `sn` on opposite sides | 33.1 um² | 5.7 fF |
 | hold_capacitors | four 1 pF cap_mim_m3_1 units a side in a 2 by 4 common-centroid array, a row of dummy units above and below, `outn` routed as the `outp` half turned by 180 degrees | 12306 um² | 621.0 fF |
+| clock_generator | 103 devices in signal order in two gate rows about one n-well on `vdd`, 65.9 um by 17.3 um, wired on metal1 and metal2 | 1141.4 um² | 197.9 fF |
 
-The clock generator, the bottom switches, the hold switch and the top-level wiring are not drawn, and `wake_control` has its own routed layout from the flow.
+The top-level wiring between the cells is not drawn yet and is simulated from estimated wire loads, and `wake_control` has its own routed layout from the flow.
 
 ![booster layout](layout_booster.png)
 
@@ -185,6 +191,10 @@ The input switch cell, from `build/layout/input_switches.gds` of the same `make 
 ![hold capacitors layout](layout_hold_capacitors.png)
 
 The hold capacitor cell, from `build/layout/hold_capacitors.gds` of the same `make layout`.
+
+![clock generator layout](layout_clock_generator.png)
+
+The clock generator cell, from `build/layout/clock_generator.gds` of the same `make layout`.
 
 ## Waveforms and spectra
 
@@ -206,4 +216,4 @@ The 4096-point record of the model with its noise on, at tt, from the same run. 
 
 ## Not signed off
 
-In the final CI run of 2026-12-25 every configuration ended SIGNOFF PASS, and the pending list `signoff/pending` is empty. The following limit what this datasheet states. The macro as a whole has no layout, so no outline, pin placement or total area is given, and the clock generator, the bottom switches, the hold switch and the top-level wiring are judged from their schematics with estimated wire loads. The noise figure is an estimate, and aperture jitter is not characterised. The timing of the logic below 1.28 V rests on transistor simulation only.
+In the final CI run of 2026-12-25 every configuration ended SIGNOFF PASS, and the pending list `signoff/pending` is empty. The following limit what this datasheet states. The macro as a whole has no layout, so no outline, pin placement or total area is given, and the top-level wiring between the drawn cells is judged from estimated wire loads. The noise figure is an estimate, and aperture jitter is not characterised. The timing of the logic below 1.28 V rests on transistor simulation only.
