@@ -68,7 +68,7 @@ The View column says where each figure comes from. "Extracted core" means all si
 
 The rows of the six drawn cells and the rows marked as own rows have the project's own limits. The four planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-28.8 ns at ss_cold, measured on the extracted clock generator with its layout patched) and by the clock generator's `plate_lead` (-26.5 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), and `ready` one sample early by `logic_bench` (8008 mismatches).
 
-The supply power at tt rose from 4.93 uW, with three cells drawn, to 5.46 uW with all six, mostly from the 198 fF of wiring inside the clock generator, which switches twice a cycle. The SFDR at tt reads 94.64 dB against 95.45 dB before, because the faster sfdr deck trades some of its numerical margin for time and the drawn cells moved the phases (Design review, "Third review", T2). Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high, and the rows are met with far larger margins.
+The supply power at tt rose from 4.93 uW in the final CI run at commit cf13d4d, with three cells drawn, to 5.46 uW with all six, mostly from the 198 fF of wiring inside the clock generator, which switches twice a cycle. The SFDR at tt reads 94.64 dB against 95.45 dB in that run, because the faster sfdr deck trades some of its numerical margin for time and the drawn cells moved the phases (Design review, "Third review", T2). Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high, and the rows are met with far larger margins.
 
 Drawn area of each cell, from the same run:
 
