@@ -4,11 +4,6 @@ snap internal
 
 source [file join [file dirname [info script]] paint.tcl]
 
-proc via {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.35}] [expr {$x + 0.16}] [expr {$y + 0.35}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
-}
-
 # device row, a b b a
 # each half switch is one 5 um finger, and its cell (1.08 by 5.88 um) is placed by the lower left corner
 set centers [list -2.4 -0.8 0.8 2.4]
@@ -37,7 +32,7 @@ rect metal2 -4.3 -0.4 3.195 0.4
 set columns [dict create a_left {vcm outp} b_left {outn vcm} b_right {vcm outn} a_right {outp vcm}]
 foreach name $names center $centers {
     foreach net [dict get $columns $name] side {-1 1} {
-        via [expr {$center + 0.395 * $side}] [dict get $track_y $net]
+        stripe_via [expr {$center + 0.395 * $side}] [dict get $track_y $net]
     }
 }
 

@@ -4,11 +4,6 @@ snap internal
 
 source [file join [file dirname [info script]] paint.tcl]
 
-proc via {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.35}] [expr {$x + 0.16}] [expr {$y + 0.35}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
-}
-
 # two 4 um fingers, each with sp on its left column and sn on its right
 # the cell (0.73 by 4.88 um) is placed by the lower left corner
 # the wiring of sn is that of sp turned by 180 degrees about the origin, so the two
@@ -24,8 +19,8 @@ identify right
 rect metal2 -2.3 0.4 0.83 1.2
 rect metal2 -0.83 -1.2 2.3 -0.4
 foreach x {-0.87 0.43} {
-    via $x 0.8
-    via [expr {-$x}] -0.8
+    stripe_via $x 0.8
+    stripe_via [expr {-$x}] -0.8
 }
 
 # gate straps above and below the row, each with a riser to the cell edge

@@ -41,8 +41,7 @@ foreach name $names center $centers {
         set x [expr {$center - 1.975 + 0.79 * $k}]
         set net [expr {($k % 2 == 0) == $drain_even ? $drain : $source}]
         set y [dict get $track_y $net]
-        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.35}] [expr {$x + 0.16}] [expr {$y + 0.35}]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+        stripe_via $x $y
     }
 }
 

@@ -43,3 +43,9 @@ proc guard_ring {tap x y} {
         rect viali $x1 $y1 $x2 $y2
     }
 }
+
+# source or drain stripe up to a metal2 track
+proc stripe_via {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.35}] [expr {$x + 0.16}] [expr {$y + 0.35}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+}
