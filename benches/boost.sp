@@ -2,7 +2,7 @@ boost: booster alone, boosted rail at the end of track with both input switch ga
 .include cells/input_switches.spice
 
 vsupply vdd 0 {vdd}
-xdut vdd 0 drive plate_b out booster
+xdut vdd 0 drive plate_b out vb booster
 
 * nested phases, 500 ns period
 * the plate phase lies one 4 ns delay stage inside the drive phase at both ends
@@ -25,10 +25,10 @@ cwire out 0 40f
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) v(xdut.vb)
+save v(vdd) v(vb)
 tran 0.1n 2.3u 0 1n
 * fifth track phase, 1 ns before plate_b starts to rise
-meas tran vb_end find v(xdut.vb) at=2255n
+meas tran vb_end find v(vb) at=2255n
 meas tran vdd_end find v(vdd) at=2255n
 let boost_ratio = vb_end / vdd_end
 print boost_ratio

@@ -25,15 +25,15 @@ vinn inn_source 0 0.5
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) v(clk) v(case) v(xbench.xdut.xtrack.vb) v(xbench.xdut.xearly.vb)
+save v(vdd) v(clk) v(case) v(xbench.xdut.vb_track) v(xbench.xdut.vb_early)
 + v(xbench.xdut.gt) v(xbench.xdut.ge) v(xbench.xdut.p2)
 tran 0.5n 1.0075m 0 10n
 set wr_singlescale
 set wr_vecnames
 let vdd = v(vdd)
 let clk = v(clk)
-let vb_track = v(xbench.xdut.xtrack.vb)
-let vb_early = v(xbench.xdut.xearly.vb)
+let vb_track = v(xbench.xdut.vb_track)
+let vb_early = v(xbench.xdut.vb_early)
 let gate_track = v(xbench.xdut.gt)
 let gate_early = v(xbench.xdut.ge)
 let p2 = v(xbench.xdut.p2)

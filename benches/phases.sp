@@ -14,8 +14,8 @@ vpd pd_source 0 pwl(0 {vdd} 0.6u {vdd} 0.601u 0)
 rpd pd_source pd 100
 
 * next stages as the core connects them
-xtrack vdd 0 track_drive track_plate_b gt booster
-xearly vdd 0 early_drive early_plate_b ge booster
+xtrack vdd 0 track_drive track_plate_b gt vb_track booster
+xearly vdd 0 early_drive early_plate_b ge vb_early booster
 xinput inp inn sp sn gt 0 input_switches
 xbottom outp outn vcm ge 0 bottom_switches
 xhold sp sn p2 0 hold_switch

@@ -18,7 +18,7 @@ vinn inn_source 0 pwl(0 0 2u 0.11)
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) i(vsupply) v(clk) v(pd) v(case) v(xbench.xdut.xcore.p2) v(xbench.xdut.xcore.gt) v(inp) v(inn) v(outp) v(outn) v(xbench.xdut.xcore.xtrack.vb) v(xbench.xdut.xcore.xearly.vb) v(ready)
+save v(vdd) i(vsupply) v(clk) v(pd) v(case) v(xbench.xdut.xcore.p2) v(xbench.xdut.xcore.gt) v(inp) v(inn) v(outp) v(outn) v(xbench.xdut.xcore.vb_track) v(xbench.xdut.xcore.vb_early) v(ready)
 tran 0.5n 10.5u 0 2n
 set wr_singlescale
 set wr_vecnames
@@ -30,8 +30,8 @@ let p2 = v(xbench.xdut.xcore.p2)
 let gate_track = v(xbench.xdut.xcore.gt)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-let vb_track = v(xbench.xdut.xcore.xtrack.vb)
-let vb_early = v(xbench.xdut.xcore.xearly.vb)
+let vb_track = v(xbench.xdut.xcore.vb_track)
+let vb_early = v(xbench.xdut.xcore.vb_early)
 let ready = v(ready)
 wrdata wave.txt vdd idd clk pd case p2 gate_track vin vout vb_track vb_early ready
 .endc

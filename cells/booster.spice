@@ -1,4 +1,4 @@
-.subckt booster vdd vss drive plate_b out
+.subckt booster vdd vss drive plate_b out vb
 
 * gate driver
 * l 0.25 on the pmos because the 0.15 bin leaks about 0.1 uA per 20 um at ff_hot

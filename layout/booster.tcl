@@ -209,7 +209,7 @@ port_label drive metal2 -1.0 [expr {$drive_track - 0.16}] -0.5 [expr {$drive_tra
 port_label plate_b metal2 -1.0 [expr {$plate_b_track - 0.16}] -0.5 [expr {$plate_b_track + 0.16}]
 set out_end [expr {[param m1 centre] + 1.0}]
 port_label out metal2 [expr {$out_end - 0.5}] [expr {$out_track - 0.16}] $out_end [expr {$out_track + 0.16}]
-net_label vb [expr {$vb_x - 0.5}] [expr {$vb - 0.16}] [expr {$vb_x + 0.5}] [expr {$vb + 0.16}]
+port_label vb metal2 [expr {$vb_x - 0.5}] [expr {$vb - 0.16}] [expr {$vb_x + 0.5}] [expr {$vb + 0.16}]
 net_label gate $gate_x [expr {$gate_track - 0.16}] [expr {$gate_x + 0.6}] [expr {$gate_track + 0.16}]
 net_label plate [column invb_n 1] [expr {$plate - 0.16}] [column invb_p 1] [expr {$plate + 0.16}]
 
