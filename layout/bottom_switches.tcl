@@ -5,15 +5,16 @@ snap internal
 source [file join [file dirname [info script]] paint.tcl]
 
 # device row, a b b a
-# each half switch is one 5 um finger, and its cell (1.08 by 5.88 um) is placed by the lower left corner
+# each half switch is one 5 um finger without gate contacts, and its cell
+# (1.08 by 5.26 um) is placed by the lower left corner
 set centers [list -2.4 -0.8 0.8 2.4]
 set names [list a_left b_left b_right a_right]
-box -2.94um -2.94um -2.94um -2.94um
-magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 a_left w 5 l 0.5 nf 1 guard 0
+box -2.94um -2.63um -2.94um -2.63um
+magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 a_left w 5 l 0.5 nf 1 guard 0 topc 0 botc 0
 set device [lindex [cellname list children bottom_switches] 0]
 foreach name [lrange $names 1 end] center [lrange $centers 1 end] {
     set x [expr {$center - 0.54}]
-    box ${x}um -2.94um ${x}um -2.94um
+    box ${x}um -2.63um ${x}um -2.63um
     getcell $device
     identify $name
 }
@@ -36,15 +37,23 @@ foreach name $names center $centers {
     }
 }
 
-# gate straps above and below the row, joined by a metal3 spine
-# crossing all three tracks alike
-foreach side {1 -1} {
-    rect metal1 -2.63 [expr {2.66 * $side}] 2.63 [expr {2.96 * $side}]
-    rect via1 -0.3 [expr {2.68 * $side}] 0.3 [expr {2.94 * $side}]
-    rect metal2 -0.4 [expr {2.6 * $side}] 0.4 [expr {4.4 * $side}]
-    rect via2 -0.25 [expr {3.8 * $side}] 0.25 [expr {4.3 * $side}]
+# gate strap above the row
+# the four gates are joined in poly and contacted once between the b halves,
+# so no gate metal runs along the output stripes or crosses the tracks
+foreach center $centers {
+    rect poly [expr {$center - 0.25}] 2.6 [expr {$center + 0.25}] 3.2
 }
-rect metal3 -0.4 -4.4 0.4 4.4
+rect poly -2.65 2.9 2.65 3.2
+rect polycont -0.085 2.965 0.085 3.135
+rect locali -0.165 2.965 0.165 3.135
+rect viali -0.085 2.965 0.085 3.135
+rect metal1 -0.4 2.905 0.4 3.195
+rect via1 -0.3 2.92 0.3 3.18
+
+# riser to the ge port
+rect metal2 -0.4 2.85 0.4 4.4
+rect via2 -0.25 3.8 0.25 4.3
+rect metal3 -0.4 3.7 0.4 4.4
 
 # p-tap guard ring on vss
 guard_ring mvpsubdiff 3.61 3.69

@@ -244,13 +244,15 @@ via metal2 metal3 $ge_x $ge_y
 vwire metal3 $ge_x $ge_y $y2 0.4
 
 # outputs
-# the array's buses come down to the bottom switches' tracks, and on to the
-# pins on metal2
+# the array's buses come down to the bottom switches' tracks between their
+# two western fingers, clear of the gates, so that no output metal runs over
+# the gate strap, and the tracks go on to the pins on metal2
+lassign [pin xbottom/vcm] bottom_west
 foreach net {outp outn} {
     set bus_y [pin_y xcap/$net]
     lassign [pin xbottom/$net] x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2.0}]
-    set x [expr {$x1 - 0.6}]
+    set x [expr {$bottom_west + 2.7}]
     hwire metal5 $bus_y [expr {-$bus_end - 1.6}] [expr {$x + 0.8}] 0.8
     vwire metal2 $x $bus_y $y 0.4
     via metal2 metal5 $x $bus_y
