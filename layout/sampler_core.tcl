@@ -71,7 +71,8 @@ place xearly booster v -48.43 -110.025
 place xinput input_switches 0 -90.0 -4.4
 place xhold hold_switch 90h -64.5 -2.3
 place xbottom bottom_switches v 57.3 -4.4
-place xclock clock_generator 90 -96.0 -80.0
+set clock_bottom -75.5
+place xclock clock_generator 90 -96.0 $clock_bottom
 
 set west -100.0
 set east 68.0
@@ -155,7 +156,7 @@ proc stub {name y} {
 
 # early phases to the early booster, short and on the side away from the lanes
 set early_x [dict create early_drive -49.4 early_plate_b -50.4]
-set early_y [dict create early_drive -80.6 early_plate_b -81.4]
+set early_y [dict create early_drive [expr {$clock_bottom - 0.6}] early_plate_b [expr {$clock_bottom - 1.4}]]
 dict for {net y} $early_y {
     set x [stub xclock/$net $y]
     set x_turn [dict get $early_x $net]
@@ -169,7 +170,7 @@ dict for {net y} $early_y {
 }
 
 # track phases out to the lanes and up to the track booster
-set track_y [dict create track_drive -82.2 track_plate_b -83.0]
+set track_y [dict create track_drive [expr {$clock_bottom - 2.2}] track_plate_b [expr {$clock_bottom - 3.0}]]
 dict for {net y} $track_y {
     set x [stub xclock/$net $y]
     set x_lane [dict get $lane $net]
@@ -311,9 +312,10 @@ foreach net {track_plate_b} {
     set x [dict get $lane $net]
     probe_label $net metal3 [expr {$x - 0.15}] 20.0 [expr {$x + 0.15}] 21.0
 }
-foreach net {early_drive early_plate_b} {
+foreach net {early_drive early_plate_b} pin_net {drive plate_b} {
     set x [dict get $early_x $net]
-    probe_label $net metal3 [expr {$x - 0.15}] -78.0 [expr {$x + 0.15}] -77.0
+    set y [pin_y xearly/$pin_net]
+    probe_label $net metal3 [expr {$x - 0.15}] [expr {$y - 1.5}] [expr {$x + 0.15}] [expr {$y - 0.5}]
 }
 
 select top cell

@@ -170,7 +170,7 @@ def main(argv=None):
     except MeasureError as error:
         sys.exit(f"{command.prog}: {' '.join(str(error).split())}")
     print(f"coupling_ff = {FARAD_TO_FF * value:.6g}")
-    print(f"worst pair: {source} to {target}")
+    print(f"worst pair: {source} to {target}" if value > 0 else "worst pair: none, no capacitance between the nets")
 
 
 if __name__ == "__main__":

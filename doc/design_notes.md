@@ -117,3 +117,17 @@ With the drawn clock generator the track bench at tt gave a fit residual of 0.12
 ## Held output read after the next input step
 
 The first step bench with every cell drawn missed the settling row at ss_cold with 1.545 mV (step bench at the three corners while building, 2026-12-25). The output was read 3 ns before `p2` falls, and at ss_cold `p2` now falls 4.1 ns after the rising `clk` (1.9 ns at tt and 1.1 ns at ff_hot). The bench changes its input with the rising `clk`, so the last sample before each step was read after the step had started, with its feedthrough across the input switches, which are off in hold. The output is now read 10 ns before `p2` falls, ahead of the rising `clk` at every corner, inside the hold phase that the SAR ADC sees.
+
+## Clock generator stubs short of via enclosure
+
+The first drawing of the analog core had 7 errors of KLayout's via.5a and 28 of Magic's via.5a - via.4a, all at the metal1 stubs that take the clock generator's ports out of its cell edge. Each stub was 0.26 um wide and ended in a via1 of the same width, so the metal1 did not enclose the cut. Each stub now ends in a 0.32 um square of metal1 around its via (`signoff run signoff/sampler_core.toml --only drc,lvs` while building, 2026-12-25).
+
+## Early gate coupled to the held outputs
+
+The core's row `clock_coupling` (largest capacitance from a clock net to `outp` or `outn` in the extracted core, at most 0.1 fF) is missed on `ge`, the gate of the bottom switches. No other clock net has any extracted capacitance to either output. The three attempts, each from `signoff run signoff/sampler_core.toml` while building on 2026-12-25, were as follows.
+
+1. The core as first drawn gave 1.050 fF from `ge` to `outp` and 1.041 fF to `outn`. The bottom switches alone gave 0.851 fF and 0.861 fF (`signoff extract signoff/bottom_switches.toml`), because their gate was strapped above and below the row and the two straps were joined by a metal3 spine across the `outp`, `vcm` and `outn` tracks. The rest came from the metal5 output buses, which ran over the whole cell to vias at its far end.
+2. The fingers of the bottom switches now have no gate contacts of their own. Their poly runs up into one poly strap above the row, contacted once between the two B fingers, and a metal2 riser takes it to the `ge` port, so no gate metal crosses the tracks or runs along a stripe. The cell alone then gives 0.500 fF to `outp`, 0.441 fF to `outn`, 0.841 fF to `vcm` (from 1.254 fF) and 1.95 fF to `vss` (from 3.21 fF), and its on-resistance is 459.5 ohm at ss_cold against 458.4 ohm before. The core gave 0.571 fF. `outp` sees 0.06 fF more than `outn`, because the strap and the riser lie on its side of the row, which gives an offset of about 11 uV. The poly strap puts about 0.6 kohm in series with each outer gate, a time constant of about 5 ps, which the capacitance-only extraction leaves out.
+3. The output buses now come down to the bottom switches' tracks between their two western fingers, clear of the gates, so that no output metal runs over the gate strap. The core gives 0.534 fF to `outp` and 0.467 fF to `outn`.
+
+A bare 5 um nfet_g5v0d10v5 from the kit's generator extracts 0.179 fF from its gate to each diffusion stripe, so the two fingers that each output carries give 0.357 fF whatever the wiring. The coupling scales with the width of the switch, and 0.1 fF would need less than 3 um a side, about four times the on-resistance, against the 1 kohm row of the bottom switches. The row therefore stays on the pending list with its best figure. The coupling from `ge` is the clock feedthrough of the bottom switches, which has the same sign on both outputs and is part of the output common-mode shift given in the datasheet.
