@@ -5,7 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the post scripts of the benches run python3 from PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-LAYOUT_CELLS := booster input_switches hold_capacitors bottom_switches hold_switch clock_generator
+LAYOUT_CELLS := booster input_switches hold_capacitors bottom_switches hold_switch clock_generator sampler_core sampler
+FLOW_NETLIST := build/flow/wake_control.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCH ?= track
 CORNER ?= tt
@@ -20,18 +21,26 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-test: pytest layout flow signoff
+test: pytest flow layout signoff
 
 # each script writes build/layout/CELL.gds; the gds is removed first so that a
 # script that stops early leaves nothing behind to be judged
-layout:
+# the macro places the routed wake-up logic, so the flow runs first where it
+# has not run yet; make flow runs it again after a change of its inputs
+layout: | $(FLOW_NETLIST)
 	@mkdir -p build/layout
+	@rm -f build/layout/sampler.lef
 	@for cell in $(LAYOUT_CELLS); do \
 		rm -f build/layout/$$cell.gds; \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
 		test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds not written, see build/layout/$$cell.log" >&2; exit 1; }; \
 		echo "layout: build/layout/$$cell.gds"; \
 	done
+	@test -s build/layout/sampler.lef || { echo "layout: sampler.lef not written, see build/layout/sampler.log" >&2; exit 1; }
+	@echo "layout: build/layout/sampler.lef"
+
+$(FLOW_NETLIST): | $(VENV)/done
+	@flow/run.sh
 
 # one bench at one corner, no mismatch samples
 sim: $(VENV)/done

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DPI = 100
 PERIOD = 500e-9
 LAYOUT_CELLS = ("booster", "input_switches", "hold_capacitors", "clock_generator")
+MACRO = "sampler"
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 LAYOUT_PIXELS = (900, 700)
 FLOOR = -160
@@ -178,9 +179,7 @@ def render_layout(gds, properties, png):
     view.save_image(str(png), *LAYOUT_PIXELS)
 
 
-def layouts(folder, output):
-    import matplotlib.image
-
+def layout_tools(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise PlotError(f"{folder}: no such run folder")
@@ -192,28 +191,38 @@ def layouts(folder, output):
     python = os.environ.get("PYTHON_EXE")
     if not python:
         raise PlotError("PYTHON_EXE is not set; it names the Python that has KLayout's module")
+    return properties, python
+
+
+def layout_image(gds, properties, python):
+    import matplotlib.image
 
     # klayout is imported only by a child process, in the Python that has it
+    if not gds.is_file():
+        raise PlotError(f"{gds}: no such file, run make layout first")
+    with tempfile.TemporaryDirectory() as scratch:
+        png = Path(scratch) / "cell.png"
+        result = subprocess.run([python, __file__, "--render", str(gds), str(properties), str(png)],
+                                capture_output=True, text=True)
+        if result.returncode != 0 or not png.is_file():
+            raise PlotError(f"{gds}: rendering failed: {result.stderr.strip()[-300:]}")
+        image = matplotlib.image.imread(png)[:, :, :3]
+
+    # crop the white margin that zoom_fit leaves around a cell of another aspect ratio
+    ink = image < 0.99
+    rows = np.flatnonzero(ink.any(axis=(1, 2)))
+    columns = np.flatnonzero(ink.any(axis=(0, 2)))
+    if rows.size == 0:
+        raise PlotError(f"{gds}: the rendered cell is empty")
+    return image[max(rows[0] - 10, 0):rows[-1] + 10, max(columns[0] - 10, 0):columns[-1] + 10]
+
+
+def layouts(folder, output):
+    properties, python = layout_tools(folder)
     written = []
     for cell in LAYOUT_CELLS:
-        gds = folder / f"{cell}.gds"
-        if not gds.is_file():
-            raise PlotError(f"{gds}: no such file, run make layout first")
-        with tempfile.TemporaryDirectory() as scratch:
-            png = Path(scratch) / "cell.png"
-            result = subprocess.run([python, __file__, "--render", str(gds), str(properties), str(png)],
-                                    capture_output=True, text=True)
-            if result.returncode != 0 or not png.is_file():
-                raise PlotError(f"{gds}: rendering failed: {result.stderr.strip()[-300:]}")
-            image = matplotlib.image.imread(png)[:, :, :3]
-
-        # crop the white margin that zoom_fit leaves around a cell of another aspect ratio
-        ink = image < 0.99
-        rows = np.flatnonzero(ink.any(axis=(1, 2)))
-        columns = np.flatnonzero(ink.any(axis=(0, 2)))
-        if rows.size == 0:
-            raise PlotError(f"{gds}: the rendered cell is empty")
-        image = image[max(rows[0] - 10, 0):rows[-1] + 10, max(columns[0] - 10, 0):columns[-1] + 10]
+        gds = Path(folder) / f"{cell}.gds"
+        image = layout_image(gds, properties, python)
         height = np.clip(6 * image.shape[0] / image.shape[1] + 0.8, 2.5, 6.5)
         fig, axis = figure(size=(6, height))
         axis.imshow(image, interpolation="antialiased")
@@ -221,6 +230,20 @@ def layouts(folder, output):
         axis.set_title(f"{cell}, drawn")
         written += save(fig, output / f"layout_{cell}.png", shown(gds), colors=128)
     return written
+
+
+def macro_layout(folder, output):
+    # the whole macro at a smaller scale than the leaf cells, with fewer colours
+    gds = Path(folder) / f"{MACRO}.gds"
+    if not gds.is_file():
+        raise PlotError(f"{gds}: no such file, run make layout first")
+    image = layout_image(gds, *layout_tools(folder))
+    height = np.clip(4.5 * image.shape[0] / image.shape[1] + 0.8, 2.5, 6.5)
+    fig, axis = figure(size=(4.5, height))
+    axis.imshow(image, interpolation="antialiased")
+    axis.set_axis_off()
+    axis.set_title(f"{MACRO}, the whole macro drawn")
+    return save(fig, output / f"layout_{MACRO}.png", shown(gds), colors=64)
 
 
 # spectra
@@ -294,6 +317,7 @@ def parser():
     parser.add_argument("--booster", metavar="RUN",
                         help="run folder of the booster bench of signoff/sampler.toml")
     parser.add_argument("--layout", metavar="FOLDER", help="folder holding the cells' GDS (build/layout)")
+    parser.add_argument("--macro", metavar="FOLDER", help="folder holding the macro's GDS (build/layout)")
     parser.add_argument("--spectrum-64", nargs=2, metavar=("TRANSISTORS", "MODEL"),
                         help="64-point records of the transistors and of the model, from a model bench run")
     parser.add_argument("--spectrum-4096", metavar="MODEL", help="4096-point record of the model, from a model bench run")
@@ -308,6 +332,7 @@ def main(argv=None):
 
     args = parser().parse_args(argv)
     jobs = [(args.step, step_response), (args.booster, booster_cycle), (args.layout, layouts),
+            (args.macro, macro_layout),
             (args.spectrum_64, lambda files, output: spectrum_pair(*files, output)),
             (args.spectrum_4096, model_spectrum)]
     jobs = [(source, plot) for source, plot in jobs if source]

@@ -16,9 +16,20 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v65.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-# one met4 and one met5 strap of the stock grid fall inside the 40 um core
-export DIE_AREA = 0 0 50 50
-export CORE_AREA = 5 5 45 45
+# the stock grid needs a core of at least 28.8 um each way for its vdd and vss
+# straps on metal4 and on metal5, 1.6 um wide and 13.6 um apart from an offset
+# of 13.6 um. 63 sites by 11 rows is the smallest core that holds them, and it
+# fills the die, so the macro places the logic with no empty margin around it
+export DIE_AREA = 0 0 28.98 29.92
+export CORE_AREA = 0 0 28.98 29.92
+
+# pins and routing
+# the macro meets the logic on its west side and feeds it from metal4 and
+# metal5 beside the stock straps, so signals stay on metal1 to metal3. The
+# clock's range must hold two layers, so it starts at metal2
+export PLACE_PINS_ARGS = -exclude top:* -exclude right:* -exclude bottom:* -min_distance 2
+export MAX_ROUTING_LAYER = met3
+export MIN_CLK_ROUTING_LAYER = met2
 
 export NUM_CORES = 2
 

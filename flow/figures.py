@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 STAGES = "logs/sky130hd/wake_control/base"
-INPUTS = ["rtl/wake_control.sv", "flow/config.mk", "flow/constraint.sdc", "flow/restore_clock.tcl"]
+INPUTS = ["rtl/wake_control.sv", "flow/config.mk", "flow/constraint.sdc", "flow/restore_clock.tcl", "flow/run.sh"]
 
 # name printed, metrics file, key
 FIGURES = [

@@ -76,3 +76,10 @@ def test_spectrum_of_wrong_length_fails(tmp_path):
     plots = load_plots()
     with pytest.raises(plots.PlotError):
         plots.read_spectrum(write_spectrum(tmp_path / "a.txt", 64, 31), 4096)
+
+
+def test_macro_layout_without_gds_fails(tmp_path):
+    plots = load_plots()
+    with pytest.raises(plots.PlotError, match="sampler.gds"):
+        plots.macro_layout(tmp_path, tmp_path)
+    assert not list(tmp_path.glob("*.png"))

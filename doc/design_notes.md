@@ -70,6 +70,8 @@ The noise bench took one side's hold capacitance from the names of the four cap_
 
 The first floorplan of `wake_control`, a 40 um die with a 30 um core, stopped the flow's power grid step with PDN-0185, because the stock metal4 and metal5 straps of the sky130hd platform did not fit inside the core. The die is 50 um square with a 40 um core, which holds one strap of each (`make flow` while building, 2026-12-25).
 
+When the macro was assembled, the die was fitted to the logic's 13 cells. The stock grid puts its `vdd` and `vss` straps 13.6 um apart from an offset of 13.6 um, so the core must be at least 28.8 um across for metal4 and as much upwards for metal5. A 30 um core snapped to 62 sites (28.52 um) and failed in the same way. The die is now 63 sites by 11 rows, 28.98 um by 29.92 um, with the core filling it, and the cells and 13 tap cells cover 19% of it (`make flow` while building, 2026-12-25).
+
 ## Track phase of the logic's clock lost after global routing
 
 The stock flow writes the clock again after global routing with a 50% duty cycle, so the 220 ns high time of `track_drive` silently became 250 ns and the falling edge moved by 30 ns. `flow/restore_clock.tcl` reads the constraints again at that step, from a variable of its own, because the flow no longer sets the name of the constraints file there.
