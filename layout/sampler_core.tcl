@@ -154,33 +154,29 @@ proc stub {name y} {
     return $x
 }
 
+# one phase from its stub across to a metal3 column at x and up or down to
+# the booster's pin
+proc phase {net y x booster pin_net} {
+    set x_stub [stub xclock/$net $y]
+    set y_pin [pin_y $booster/$pin_net]
+    hwire metal2 $y $x_stub $x 0.16
+    via metal2 metal3 $x $y
+    vwire metal3 $x $y $y_pin 0.15
+    via metal2 metal3 $x $y_pin
+    hwire metal2 $y_pin $x [lindex [pin $booster/$pin_net] 2] 0.16
+}
+
 # early phases to the early booster, short and on the side away from the lanes
 set early_x [dict create early_drive -49.4 early_plate_b -50.4]
 set early_y [dict create early_drive [expr {$clock_bottom - 0.6}] early_plate_b [expr {$clock_bottom - 1.4}]]
-dict for {net y} $early_y {
-    set x [stub xclock/$net $y]
-    set x_turn [dict get $early_x $net]
-    set pin_net [dict get {early_drive drive early_plate_b plate_b} $net]
-    set y_pin [pin_y xearly/$pin_net]
-    hwire metal2 $y $x $x_turn 0.16
-    via metal2 metal3 $x_turn $y
-    vwire metal3 $x_turn $y $y_pin 0.15
-    via metal2 metal3 $x_turn $y_pin
-    hwire metal2 $y_pin $x_turn [lindex [pin xearly/$pin_net] 2] 0.16
+foreach net {early_drive early_plate_b} pin_net {drive plate_b} {
+    phase $net [dict get $early_y $net] [dict get $early_x $net] xearly $pin_net
 }
 
 # track phases out to the lanes and up to the track booster
 set track_y [dict create track_drive [expr {$clock_bottom - 2.2}] track_plate_b [expr {$clock_bottom - 3.0}]]
-dict for {net y} $track_y {
-    set x [stub xclock/$net $y]
-    set x_lane [dict get $lane $net]
-    set pin_net [dict get {track_drive drive track_plate_b plate_b} $net]
-    set y_pin [pin_y xtrack/$pin_net]
-    hwire metal2 $y $x_lane $x 0.16
-    via metal2 metal3 $x_lane $y
-    vwire metal3 $x_lane $y $y_pin 0.15
-    via metal2 metal3 $x_lane $y_pin
-    hwire metal2 $y_pin $x_lane [lindex [pin xtrack/$pin_net] 2] 0.16
+foreach net {track_drive track_plate_b} pin_net {drive plate_b} {
+    phase $net [dict get $track_y $net] [dict get $lane $net] xtrack $pin_net
 }
 
 # track_drive on to the pin for the wake-up logic
