@@ -82,7 +82,7 @@ The plan was reviewed before any circuit was built, by reading only, in three in
 Third review
 ------------
 
-The plan's sections on drawing the whole macro and on the quadrature pair were reviewed by reading, in one pass, after every row of the specification had been met on the extracted core. Its findings T1 to T5 follow. The clock generator, the bottom switches and the hold switch are now drawn, each with its own configuration, and the sampler simulates all six leaf cells from their extracted capacitance. The analog core as one drawn cell, the macro with its abstract view and the quadrature pair are not built yet. Figures of rows in this table are from the final CI run of 2026-12-25 at commit 2df15b6, on a clean clone with an empty HOME.
+The plan's sections on drawing the whole macro and on the quadrature pair were reviewed by reading, in one pass, after every row of the specification had been met on the extracted core. Its findings T1 to T5 follow. Every leaf cell is drawn, the analog core is drawn as one cell and simulated from the extraction of the whole drawing, and the macro is drawn from the core and the routed wake-up logic with its abstract view. The quadrature pair is not built yet. Figures of rows in this table are from the final CI run of 2026-12-25 at commit d041156, on a clean clone with an empty HOME, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -96,13 +96,13 @@ The plan's sections on drawing the whole macro and on the quadrature pair were r
    * - T1
      - A flat drawing of the macro hides the inner nets that rows and faults probe. Once the clock generator is simulated from its layout, a schematic patch of the phase-swap fault no longer reaches the simulation, and a layout fault could only be seen on nets labelled in the top cell.
      - Blocks CI and sign-off
-     - The phase-swap patch exchanges the early and track outputs in the clock generator's layout script as well as in its schematic, and its fault entry rebuilds the layout, so LVS still matches and the row measures the swap. The core as a drawn cell with every probed net labelled is not built yet.
-     - Track bench, row ``bottom_plate_lead``: 4.57 ns at tt, 6.34 ns at ss_cold and 3.17 ns at ff_hot with the drawn clock generator. The fault ``swapped_phases`` is caught by this row with a measured lead of -15.8 ns (tt), -28.8 ns (ss_cold) and -10.6 ns (ff_hot), and by the clock generator's own row ``plate_lead`` (-26.5 ns at ss_cold). LVS of the patched cell matches, so the catch is the measured figure. The core cell is not built yet.
+     - The core ``sampler_core`` is a drawn cell whose top cell labels every net that a bench probes under its schematic name (``gt``, ``ge``, ``p2``, ``sp``, ``sn``, ``track_plate_b``, ``early_drive``, ``early_plate_b``, and the boosted rails ``vb_track`` and ``vb_early``, for which the booster gained a ``vb`` port). The core's script finds every leaf port by its label, so its wires follow the clock generator's outputs. The phase-swap patch exchanges the early and track outputs in the clock generator's schematic and in the port labels of its layout script, and its fault entry rebuilds the layout, so the core's drawing carries the swap and LVS still matches.
+     - Track bench, row ``bottom_plate_lead`` on the extracted core: 5.63 ns at tt, 9.90 ns at ss_cold and 3.63 ns at ff_hot. The fault ``swapped_phases`` is caught by this row with measured leads from -25.65 ns (ss_cold) to -10.21 ns, and by the clock generator's own row ``plate_lead`` (-26.47 ns at ss_cold). The new layout fault ``outputs_exchanged`` (``outp`` and ``outn`` exchanged at the core's output pins) is caught by LVS of ``signoff/sampler_core.toml``.
    * - T2
      - CI time would grow past its aim, because the sfdr deck was three quarters of a 35-minute CI on 8 cores and a later machine may have 2 cores.
      - Blocks CI
      - The sfdr deck bypasses settled devices, takes a truncation tolerance of 12 and a largest step of 8 ns, with its record, tone, input and sampling unchanged. ``make precision`` halves every tolerance of the deck and its largest step. The benches keep their split, and no locked row lost a corner or a sample.
-     - One sfdr run at tt of the deck before this change and of the new deck, side by side on one core each with every leaf drawn: 146.8 s and 89.5 s of CPU time, a ratio of 1.64, with SFDR 94.99 dB and 94.64 dB. ``make precision``: 94.64 dB as committed and 94.86 dB with every tolerance and the largest step halved, a difference of 0.22 dB. Twice as fast needed a truncation tolerance of 14 or a relative tolerance of 2e-5, with which the third harmonic of the record moved by 0.3 to 1.3 uV against a run with halved tolerances, up to 0.7 dB of SFDR, so the precision does not allow it. The final CI run took 688 s on 8 cores and 3456 s of CPU time. See the records below.
+     - One sfdr run at tt of the deck before this change and of the new deck, side by side on one core each with every leaf drawn: 146.8 s and 89.5 s of CPU time, a ratio of 1.64, with SFDR 94.99 dB and 94.64 dB. ``make precision``: 94.64 dB as committed and 94.86 dB with every tolerance and the largest step halved, a difference of 0.22 dB. Twice as fast needed a truncation tolerance of 14 or a relative tolerance of 2e-5, with which the third harmonic of the record moved by 0.3 to 1.3 uV against a run with halved tolerances, up to 0.7 dB of SFDR, so the precision does not allow it. The final CI run with the leaf cells drawn took 688 s on 8 cores and 3456 s of CPU time. The flat extraction of the whole core did not slow the deck: one sfdr run at tt of the core with estimated wiring (commit c1c6ebc) and of the drawn core, side by side on one core each on 2026-12-25, took 93.2 s and 92.1 s of CPU time. The final CI run with the core and the macro drawn took 877 s on 8 cores and 4307 s of CPU time. See the records below.
    * - T3
      - The skew row of the quadrature pair would fail across mismatch, because the bottom switches' resistance mismatch gives 20 to 40 ps of skew at ss_cold.
      - Blocks a row of the pair
@@ -117,7 +117,7 @@ The plan's sections on drawing the whole macro and on the quadrature pair were r
      - An area goal that summed the cells would pass a macro whose bounding box is larger.
      - Risks a goal
      - The goal is the bounding box, 0.04 mm^2.
-     - Not built yet (the macro). The drawn clock generator is 65.9 um by 17.3 um (1141 um^2), small enough to sit beside a booster in the planned floorplan.
+     - Goal on ``sampler.area_um2`` in ``signoff/macro.toml``: 37073 um^2 (168.000 um by 220.675 um) against 40000 um^2. The boosters lie above and below the hold array rather than beside it, the clock generator stands on end beside the array, and the logic's die is fitted to the stock power grid (28.98 um by 29.92 um) and fills a corner of the core's bounding box.
 
 Records
 -------
@@ -147,13 +147,17 @@ R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extract
      - SFDR 94.64 dB as committed and 94.86 dB with every tolerance of the option line (reltol, abstol, vntol, trtol) and the largest step halved, a difference of 0.22 dB
    * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, every leaf cell drawn, 2026-12-25, at commit 2df15b6 (the final CI run)
      - 688 s wall time and 3456 s of CPU time, about 29 minutes on 2 cores by that CPU time (not run on 2 cores); all seven configurations SIGNOFF PASS, the sampler's rows taking 406 s and its three faults 140 s; one sfdr run at tt took 92 s of wall time with seven other runs beside it
+   * - sfdr deck on the core with estimated wiring (commit c1c6ebc) and on the drawn core (commit 0125bba), one ``signoff sim`` run each at tt, side by side on one core each, 2026-12-25
+     - 93.2 s and 92.1 s of CPU time; SFDR 94.64 dB and 94.96 dB
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, the core and the macro drawn, 2026-12-25, at commit d041156 (the final CI run)
+     - 877 s wall time and 4307 s of CPU time, about 36 minutes on 2 cores by that CPU time (not run on 2 cores); eight configurations SIGNOFF PASS and ``signoff/sampler_core.toml`` SIGNOFF OPEN with its coupling row pending, the sampler's rows taking 479 s and its three faults 167 s
 
 Crossings
 ---------
 
 ``make crossings`` runs every bench of every configuration once at the three crossings of the corner ranges that the CI corners leave out. ss_cold, slow and cold at 1.1 V, is a CI corner. Its first run, on 2026-12-25 with the booster, input switches and hold capacitors drawn, found two faults of the new benches and none of the circuit. The wakeup measurement counted ``ready`` one sample early at the fast crossings, and the model's fit of its sampling instant failed at ff_hot_passive_high. Both were mended (design notes "Ready counted one sample early at the fast corners" and "Model sampling instant ahead of its reference phase").
 
-The figures below are from the run of 2026-12-25 with all six leaf cells drawn and the routed wake-up logic, at commit 687b96d (7 cores, 347 s wall time). Every row was met at every crossing, and no case was added as a row. The noise row is stated at tt only, and the model rows at tt only, so their figures here are for information. The logic and flow benches have no corner and gave the same figures as in CI.
+The figures below are from the run of 2026-12-25 with the analog core drawn as one cell, the macro drawn and the routed wake-up logic, at commit 3b62936 (7 cores, 442 s wall time). Every row was met at every crossing except the core's own coupling row, which is missed at every corner with the same 0.534 fF as in CI and stands on the pending list, so the target ended with a failure. No case was added as a row. The noise row is stated at tt only, and the model rows at tt only, so their figures here are for information. The logic and flow benches have no corner and gave the same figures as in CI. The run before it, with every leaf cell drawn and the wiring between them estimated, at commit 687b96d, met every row.
 
 .. list-table::
    :header-rows: 1
@@ -163,73 +167,85 @@ The figures below are from the run of 2026-12-25 with all six leaf cells drawn a
      - ss_cold_passive_low (ss, 1.1 V, 0 C, res and cap low)
      - ff_hot_passive_high (ff, 1.3 V, 70 C, res and cap high)
    * - gain (0.5 to 0.95 V/V)
+     - 0.6708
+     - 0.6707
      - 0.6699
-     - 0.6698
-     - 0.6692
    * - SFDR (at least 62 dB)
-     - 92.70 dB
-     - 88.21 dB
-     - 99.86 dB
+     - 91.76 dB
+     - 87.39 dB
+     - 99.67 dB
    * - settling error (at most 0.4 mV)
-     - 5.7e-5 mV
-     - 5.1e-5 mV
-     - 5.5e-5 mV
+     - 2.0e-5 mV
+     - 1.4e-4 mV
+     - 8.0e-5 mV
    * - sampled noise (at most 120 uV, at tt)
-     - 99.3 uV
-     - 88.2 uV
+     - 99.4 uV
+     - 88.3 uV
      - 88.9 uV
    * - fourth sample after release (at most 0.4 mV)
-     - 4.0e-5 mV
-     - 1.4e-4 mV
+     - 4.3e-5 mV
      - 1.6e-4 mV
+     - 2.7e-5 mV
    * - power-down current, with the routed wake-up logic (at most 100 nA)
-     - 0.84 nA
-     - 0.18 nA
+     - 0.88 nA
+     - 0.29 nA
      - 1.01 nA
    * - supply power (at most 30 uW)
-     - 4.65 uW
-     - 4.64 uW
-     - 6.68 uW
+     - 4.84 uW
+     - 4.96 uW
+     - 6.94 uW
    * - boost ratio, whole sampler (at least 1.8)
-     - 1.899
-     - 1.904
-     - 1.916
+     - 1.897
+     - 1.902
+     - 1.915
    * - lowest ``vb`` below ``vdd``: running, ``pd`` in track, ``clk`` high 1 ms (at most 0.3 V)
-     - 0.058, 0.057, 0.122 V
-     - 0.083, 0.083, 0.083 V
-     - 0.058, 0.058, 0.121 V
+     - 0.057, 0.057, 0.123 V
+     - 0.094, 0.094, 0.093 V
+     - 0.058, 0.058, 0.123 V
    * - ``vb`` error at end of hold (at most 10 mV)
-     - 6.3e-4 mV
-     - 5.7e-3 mV
-     - 3.0e-4 mV
+     - 4.3e-4 mV
+     - 7.0e-3 mV
+     - 4.2e-4 mV
    * - highest switch gate in power-down (at most 0.1 V)
-     - 8.4e-6 V
-     - 2.2e-5 V
-     - 7.2e-6 V
+     - 4.9e-5 V
+     - 7.1e-5 V
+     - 4.0e-5 V
    * - power-on: fourth sample, lowest ``vb`` (at most 0.4 mV, at least -0.1 V)
-     - 4.3e-5 mV, -2.3e-18 V
-     - 5.2e-5 mV, 1.2e-80 V
-     - 2.5e-5 mV, -2.3e-18 V
+     - 1.0e-5 mV, -1.7e-51 V
+     - 2.2e-4 mV, -2.5e-80 V
+     - 1.1e-4 mV, -1.7e-51 V
    * - bottom-plate lead (at least 1 ns)
-     - 4.57 ns
-     - 6.34 ns
-     - 3.17 ns
+     - 5.45 ns
+     - 9.91 ns
+     - 3.62 ns
    * - sample at which ``ready`` rises, wakeup and power_on benches (exactly the fourth)
      - 4, 4
      - 4, 4
      - 4, 4
    * - ``ready`` ahead of the fourth hold phase (at least 0 ns)
-     - 7.51 ns
-     - 9.94 ns
-     - 4.92 ns
+     - 7.62 ns
+     - 10.35 ns
+     - 5.01 ns
    * - model against transistors, SFDR difference (at most 3 dB, at tt)
-     - 0.81 dB
-     - 0.39 dB
-     - 0.44 dB
+     - 0.14 dB
+     - 1.21 dB
+     - 0.25 dB
    * - boost factor of the model (at least 1.8, at tt)
      - 1.888
-     - 1.893
+     - 1.892
      - 1.908
+   * - core alone, gain of the track bench (0.5 to 0.95 V/V)
+     - 0.6708
+     - 0.6707
+     - 0.6699
+   * - core alone, coupling from a clock net to the outputs (at most 0.1 fF, pending)
+     - 0.534 fF, missed
+     - 0.534 fF, missed
+     - 0.534 fF, missed
+   * - macro alone, sample at which ``ready`` rises (exactly the fourth)
+     - 4
+     - 4
+     - 4
    * - booster cell alone, boost ratio (at least 1.8)
      - 1.895
      - 1.899
@@ -239,9 +255,9 @@ The figures below are from the run of 2026-12-25 with all six leaf cells drawn a
      - 133.0 ohm
      - 86.9 ohm
    * - bottom switch on-resistance, each side (at most 1 kohm)
-     - 477.9 ohm
-     - 458.4 ohm
-     - 368.9 ohm
+     - 477.2 ohm
+     - 459.5 ohm
+     - 368.4 ohm
    * - hold switch on-resistance (at most 5 kohm)
      - 944.2 ohm
      - 3057.3 ohm
@@ -258,4 +274,4 @@ The figures below are from the run of 2026-12-25 with all six leaf cells drawn a
 Mismatch
 --------
 
-``make mismatch`` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold on 2026-12-25. With the booster, input switches and hold capacitors drawn (8 cores, 399 s) the SFDR was 87.16 dB at its lowest (sample 22), 87.55 dB on average, with a standard deviation of 0.24 dB. With every leaf cell drawn and the faster sfdr deck, at commit 2df15b6 (8 cores, 326 s), it was 86.21 dB at its lowest (sample 28), 87.39 dB on average, with a standard deviation of 0.57 dB. The limit is 62 dB.
+``make mismatch`` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold on 2026-12-25. With the booster, input switches and hold capacitors drawn (8 cores, 399 s) the SFDR was 87.16 dB at its lowest (sample 22), 87.55 dB on average, with a standard deviation of 0.24 dB. With every leaf cell drawn and the faster sfdr deck, at commit 2df15b6 (8 cores, 326 s), it was 86.21 dB at its lowest (sample 28), 87.39 dB on average, with a standard deviation of 0.57 dB. With the core and the macro drawn, at commit d041156 (8 cores, 431 s with the layout), it was 86.43 dB at its lowest (sample 8), 87.65 dB on average, with a standard deviation of 0.79 dB. The limit is 62 dB.

@@ -1,6 +1,6 @@
 # AkeBoostSampler
 
-AkeBoostSampler is a differential track-and-hold hard macro for SKY130 that samples at 2 MS/s ahead of a 10-bit SAR ADC. It runs from a 1.1 to 1.3 V supply over 0 to 70 C, with no trim. Bottom-plate sampling sets the sampling instant, and two supply and clock boosters drive the sampling switches to about twice the supply while the circuit tracks. The boosted rail of each booster returns to `vdd` in hold, so there is no continuous charge pump. The held charge is read out by shorting the two input-side plates, so the output is referred to the common-mode input `vcm` and drives the SAR DAC directly. The macro contains no amplifier and no bias circuit.
+AkeBoostSampler is a differential track-and-hold hard macro for SKY130 that samples at 2 MS/s ahead of a 10-bit SAR ADC. It runs from a 1.1 to 1.3 V supply over 0 to 70 C, with no trim. Bottom-plate sampling sets the sampling instant, and two supply and clock boosters drive the sampling switches to about twice the supply while the circuit tracks. The boosted rail of each booster returns to `vdd` in hold, so there is no continuous charge pump. The held charge is read out by shorting the two input-side plates, so the output is referred to the common-mode input `vcm` and drives the SAR DAC directly. The macro contains no amplifier and no bias circuit. It is drawn whole, 168 um by 221 um, with an abstract view for placement.
 
 ```
               clk  pd
@@ -21,73 +21,81 @@ The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - i
 
 ## Results
 
-Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit 2df15b6, called the final CI run below. Each of the seven configurations ended SIGNOFF PASS, and the pending list `signoff/pending` is empty.
+Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit d041156, called the final CI run below. Eight of the nine configurations ended SIGNOFF PASS. `signoff/sampler_core.toml` ended SIGNOFF OPEN, because its own row `clock_coupling` is missed, and that row stands in `signoff/pending` with its best figure after three recorded attempts.
 
-The View column says where each figure comes from. "Extracted core" means all six leaf cells (clock generator, two boosters, input switches, bottom switches, hold switch and hold capacitors) simulated from the capacitance extracted from their layout, with the top-level wiring between them from the estimated loads in `cells/sampler.spice`. "Routed logic" is the wake-up logic from the routed netlist that the flow's `write_cdl` writes, on the kit's cell netlists, which `signoff` reports as schematics of the kit's cells. The drawn cells' own rows come from their extracted layout alone.
+The View column says where each figure comes from. "Extracted core" means the drawn analog core `sampler_core`, extracted as one cell: the six leaf cells (clock generator, two boosters, input switches, bottom switches, hold switch and hold capacitors) and the wiring between them, with its coupling, from the capacitance extracted from the drawing. `cells/sampler_core.spice` carries no wire loads. In the final CI run every bench of `signoff/sampler.toml` that instantiates the core read the core's extracted netlist, as each run folder's `cells.spice` shows (read by searching every run folder of that run for the extraction's title line). "Routed logic" is the wake-up logic from the routed netlist that the flow's `write_cdl` writes, on the kit's cell netlists, which `signoff` reports as schematics of the kit's cells ("met on the schematic" in its table). "Extracted macro" is the whole drawn macro, the logic's cells included, extracted as one cell. The drawn cells' own rows come from their extracted layout alone.
 
 | Row | Figure | Limit | Worst | Corner | View |
 |---|---|---|---|---|---|
-| function_tt | gain, held output over input | 0.5 to 0.95 V/V | 0.6695 V/V | tt | extracted core |
-| function | gain, every corner | 0.5 to 0.95 V/V | 0.6691 V/V (0.6691 to 0.6699 over the corners) | ss_cold | extracted core |
-| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 86.57 dB | ss_cold | extracted core |
-| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 86.88 dB | ss_cold, sample 6 | extracted core |
-| settling | full-scale step, error at end of track | at most 0.4 mV | 9.3e-5 mV | tt | extracted core |
+| function_tt | gain, held output over input | 0.5 to 0.95 V/V | 0.6703 V/V | tt | extracted core |
+| function | gain, every corner | 0.5 to 0.95 V/V | 0.6699 V/V (0.6699 to 0.6708 over the corners) | ss_cold | extracted core |
+| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 88.25 dB | ss_cold | extracted core |
+| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 86.73 dB | ss_cold, sample 5 | extracted core |
+| settling | full-scale step, error at end of track | at most 0.4 mV | 2.7e-4 mV | ff_hot | extracted core |
 | noise | sampled noise, input-referred (estimate) | at most 120 uV | 87.5 uV | tt | extracted core |
-| wakeup | fourth sample after release | at most 0.4 mV | 8.6e-5 mV | ss_cold | extracted core and routed logic |
+| wakeup | fourth sample after release | at most 0.4 mV | 1.4e-4 mV | ss_cold | extracted core and routed logic |
 | pd_current | supply current in power-down | at most 100 nA | 1.01 nA | ff_hot | extracted core and routed logic |
-| active_power | supply power at 2 MS/s | at most 30 uW | 5.46 uW | tt | extracted core |
-| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 94.64 dB | tt | extracted core |
-| model_agreement | model against transistors, SFDR difference, model noise off | at most 3 dB | 0.44 dB (94.64 dB against 95.08 dB) | tt | model and extracted core |
+| active_power | supply power at 2 MS/s | at most 30 uW | 5.69 uW | tt | extracted core |
+| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 94.96 dB | tt | extracted core |
+| model_agreement | model against transistors, SFDR difference, model noise off | at most 3 dB | 0.11 dB (94.96 dB against 95.08 dB) | tt | model and extracted core |
 | sndr_model | SNDR of a 4096-point record, model with noise (stretch, stated only) | none | 70.2 dB | tt | model |
 | logic_bench | self-checking bench of the wake-up logic, mismatches | 0 | 0 (203786 checks) | none | RTL in the model |
 | logic_reset | outputs unknown after reset | 0 | 0 | none | RTL and model |
 | logic_setup_slack | worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 45.29 ns | slow Liberty | routed logic |
-| logic_hold_slack | worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.242 ns | fast Liberty | routed logic |
+| logic_hold_slack | worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.237 ns | fast Liberty | routed logic |
 | logic_route | violations after detailed routing | 0 | 0 | none | routed logic |
-| boost_ratio | boosted rail over `vdd` (own row) | at least 1.8 | 1.896 | ff_hot | extracted core |
+| boost_ratio | boosted rail over `vdd` (own row) | at least 1.8 | 1.895 | ff_hot | extracted core |
 | model_boost_factor | boost factor that the model takes from the booster bench (own row) | at least 1.8 | 1.900 | tt | extracted booster cell |
-| rail_drop | lowest `vb` below `vdd` (own row) | at most 0.3 V | 0.079 V | ss_cold | extracted core |
-| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.028 mV | ss_cold | extracted core |
-| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.079 V | ss_cold | extracted core |
-| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.146 V | ff_hot | extracted core |
-| pd_gates_low | highest switch gate in power-down (own row) | at most 0.1 V | 2.2e-5 V | ss_cold | extracted core and routed logic |
-| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 7.6e-5 mV | ff_hot | extracted core and routed logic |
-| power_on_rail | lowest `vb` over a supply ramp (own row) | at least -0.1 V | -1.3e-64 V | tt | extracted core and routed logic |
+| rail_drop | lowest `vb` below `vdd` (own row) | at most 0.3 V | 0.091 V | ss_cold | extracted core |
+| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.032 mV | ss_cold | extracted core |
+| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.091 V | ss_cold | extracted core |
+| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.147 V | ff_hot | extracted core |
+| pd_gates_low | highest switch gate in power-down (own row) | at most 0.1 V | 7.0e-5 V | ss_cold | extracted core and routed logic |
+| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 2.0e-4 mV | ss_cold | extracted core and routed logic |
+| power_on_rail | lowest `vb` over a supply ramp (own row) | at least -0.1 V | -4.4e-14 V | tt | extracted core and routed logic |
 | ready_not_early, ready_not_late | sample after release at which `ready` rises, every release case (own rows) | exactly 4 | 4 | every corner | extracted core and routed logic |
-| ready_before_hold | `ready` ahead of the fourth hold phase (own row) | at least 0 ns | 4.92 ns | ff_hot | extracted core and routed logic |
+| ready_before_hold | `ready` ahead of the fourth hold phase (own row) | at least 0 ns | 5.03 ns | ff_hot | extracted core and routed logic |
 | power_on_ready_not_early, power_on_ready_not_late | sample after release from a supply ramp at which `ready` rises (own rows) | exactly 4 | 4 | every corner | extracted core and routed logic |
-| bottom_plate_lead | bottom switches off before the input switches start to open (own row) | at least 1 ns | 3.17 ns | ff_hot | extracted core |
+| bottom_plate_lead | bottom switches off before the input switches start to open (own row) | at least 1 ns | 3.63 ns | ff_hot | extracted core |
+| sampler_core: gain | gain of the track bench, the core alone | 0.5 to 0.95 V/V | 0.6699 V/V | ss_cold | extracted core |
+| sampler_core: clock_coupling | largest coupling from a clock net to `outp` or `outn` | at most 0.1 fF | 0.534 fF, from `ge` to `outp`, missed | every corner | extracted core |
+| macro: ready_sample | sample after one release in mid-track at which `ready` rises, the macro alone | exactly 4 | 4 | every corner | extracted macro |
+| macro: area goal | bounding box of the macro | at most 0.04 mm² | 0.0371 mm² (168.000 um by 220.675 um) | none | drawn macro |
 | booster: boost_ratio | booster alone, loaded by both input switch gates | at least 1.8 | 1.893 | ff_hot | extracted layout |
 | input_switches: ron_p, ron_n | on-resistance, gate at 1.8 `vdd`, source at 0.5 V | at most 375 ohm | 133.0 ohm each | ss_cold | extracted layout |
-| bottom_switches: ron_p, ron_n | on-resistance, gate at 1.8 `vdd`, at 0.3 V | at most 1 kohm | 458.4 ohm each | ss_cold | extracted layout |
+| bottom_switches: ron_p, ron_n | on-resistance, gate at 1.8 `vdd`, at 0.3 V | at most 1 kohm | 459.5 ohm and 459.1 ohm | ss_cold | extracted layout |
 | hold_switch: ron | on-resistance, gate at `vdd`, at 0.3 V | at most 5 kohm | 3057 ohm | ss_cold | extracted layout |
 | clock_generator: plate_lead | rise of `track_plate_b` after the fall of `early_drive` | at least 2 ns | 3.62 ns | ff_hot | extracted layout |
 | hold_capacitors: side_p, side_n | load on each output, four MIM units and wiring | at least 1 pF | 3.741 pF each (up to 4.709 pF) | ff_hot | extracted layout |
 | hold_capacitors: side_mismatch | difference of the two sides over their mean | at most 1% | 0% | every corner | extracted layout |
 | hold_capacitors: side_mismatch_random | the same with 30 fixed-seed mismatch samples | at most 1% | 0.030% | tt, sample 17 | extracted layout |
 
-The rows of the six drawn cells and the rows marked as own rows have the project's own limits. The four planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-28.8 ns at ss_cold, measured on the extracted clock generator with its layout patched) and by the clock generator's `plate_lead` (-26.5 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), and `ready` one sample early by `logic_bench` (8008 mismatches).
+The rows of the drawn cells, the core and the macro, and the rows marked as own rows, have the project's own limits. The core, the macro and every leaf cell had no DRC error and an LVS match in the same run, and the macro's abstract passed the LEF check. The five planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-25.65 ns at ss_cold, measured on the extracted core rebuilt from the patched clock generator) and by the clock generator's `plate_lead` (-26.47 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), `ready` one sample early by `logic_bench` (8008 mismatches), and the exchanged outputs of the core by its LVS.
 
-The supply power at tt rose from 4.93 uW in the final CI run at commit cf13d4d, with three cells drawn, to 5.46 uW with all six, mostly from the 198 fF of wiring inside the clock generator, which switches twice a cycle. The SFDR at tt reads 94.64 dB against 95.45 dB in that run, because the faster sfdr deck trades some of its numerical margin for time and the drawn cells moved the phases (Design review, "Third review", T2). Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high, and the rows are met with far larger margins.
+The coupling row of the core is missed on `ge`, the gate of the bottom switches, and no other clock net has any extracted capacitance to either output. Of the 0.534 fF, 0.357 fF a side is the fringe from the gate fingers of the bottom switches to their own drain contacts, which scales with the width of the switch, so a switch that met 0.1 fF would miss its on-resistance row (Design notes, "Early gate coupled to the held outputs"). The coupling is the clock feedthrough of the bottom switches, common to both outputs.
+
+The supply power at tt rose from 5.46 uW in the final CI run at commit 2df15b6, with the wiring between the cells estimated, to 5.69 uW with the core drawn, mostly from the wiring of the track phases and of `gt`, which run about 150 um from the clock generator to the track booster and from the booster to the input switches. The core's extraction gives 58.1 fF on `track_drive`, 50.1 fF on `track_plate_b` and 48.8 fF on `gt`, the wiring inside the cells included. The SFDR at tt reads 94.96 dB against 94.64 dB in that run. Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high, and the rows are met with far larger margins.
 
 Drawn area of each cell, from the same run:
 
 | Cell | Area | Extracted wiring capacitance |
 |---|---|---|
+| sampler (the macro, 168.000 um by 220.675 um) | 37073 um² | 1892.1 fF |
+| sampler_core (168.0 um by 220.05 um) | 36968 um² | 1729.4 fF |
 | booster (one of two) | 4977.2 um² | 377.1 fF |
 | input_switches | 193.6 um² | 45.9 fF |
 | hold_capacitors | 12306 um² | 621.0 fF |
-| bottom_switches | 75.7 um² | 14.1 fF |
+| bottom_switches | 71.9 um² | 11.9 fF |
 | hold_switch | 33.1 um² | 5.7 fF |
 | clock_generator | 1141.4 um² (65.9 um by 17.3 um) | 197.9 fF |
 
-The routed wake-up logic holds 13 cells of 148.9 um² (three dfrtn_1, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 16 tap cells on a 50 um by 50 um die (`make flow` of the same run).
+The wiring capacitance of the core and the macro includes that of the leaf cells inside them. The routed wake-up logic holds 13 cells (three dfrtn_1, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 13 tap cells on a die of 28.98 um by 29.92 um, the smallest that holds the stock power grid, placed in the south-west corner of the core (`make flow` of the same run). The datasheet gives the pin map.
 
 ### Outside CI
 
-`make crossings` runs every bench of every configuration once at the crossings of the corner ranges: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). Its first run, with three cells drawn, found a miscount of `ready` in the wakeup measurement at the fast crossings and a failed fit of the model at ff_hot_passive_high, both mended. It ran again on 2026-12-25 with every leaf cell drawn and the routed wake-up logic, at commit 687b96d (7 cores, 347 s), and every row was met at every crossing, the own rows of the six drawn cells included. The figures are in the crossings record of the design review.
+`make crossings` runs every bench of every configuration once at the crossings of the corner ranges: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). Its first run, with three cells drawn, found a miscount of `ready` in the wakeup measurement at the fast crossings and a failed fit of the model at ff_hot_passive_high, both mended. It ran again on 2026-12-25 with every leaf cell drawn and the routed wake-up logic, at commit 687b96d (7 cores, 347 s), and every row was met at every crossing. Its last run, with the core and the macro drawn, at commit 3b62936 (7 cores, 442 s), met every row at every crossing except the core's own coupling row, which is missed there with the same 0.534 fF as in CI, so the target ended with a failure. The lowest SFDR of that run was 87.39 dB (ss_cold_passive_low). The figures are in the crossings record of the design review.
 
-`make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on 2026-12-25 with every leaf cell drawn, at commit 2df15b6 (8 cores, 326 s). SFDR was 86.21 dB at its lowest (sample 28), 87.39 dB on average, with a standard deviation of 0.57 dB, against the limit of 62 dB. Its first run, with three cells drawn, gave 87.16 dB at its lowest.
+`make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on 2026-12-25 with the core and the macro drawn, at commit d041156 (8 cores, 431 s with the layout). SFDR was 86.43 dB at its lowest (sample 8), 87.65 dB on average, with a standard deviation of 0.79 dB, against the limit of 62 dB. Its run with every leaf cell drawn and the wiring between them estimated, at commit 2df15b6, gave 86.21 dB at its lowest, and its first run, with three cells drawn, 87.16 dB.
 
 The datasheet, `doc/datasheet.md`, gives the timing figures of the benches at every corner and the plots of the final CI run.
 
@@ -125,14 +133,15 @@ The wake-up logic counts the falling edges of the track booster's drive phase, o
 
 | Cell | File | Contents |
 |---|---|---|
-| booster | `cells/booster.spice`, `layout/booster.tcl` | inverters A and B, charge switch M1, output pair M2 and M3 in one n-well on `vb`, boost capacitor of three 30 um cap_mim_m3_1 units (about 5.5 pF) in a row beside them |
+| booster | `cells/booster.spice`, `layout/booster.tcl` | inverters A and B, charge switch M1, output pair M2 and M3 in one n-well on `vb`, boost capacitor of three 30 um cap_mim_m3_1 units (about 5.5 pF) in a row beside them; `vb` is a port, so that the core can label each boosted rail |
 | input_switches | `cells/input_switches.spice`, `layout/input_switches.tcl` | two nfet_g5v0d10v5 switches of 50 um by 0.5 um, each drawn as two halves of five fingers in the order A B B A on one gate line `gt`, inside a p-tap guard ring on `vss` |
-| bottom_switches | `cells/bottom_switches.spice`, `layout/bottom_switches.tcl` | two nfet_g5v0d10v5 of 10 um by 0.5 um from the outputs to `vcm`, each drawn as two 5 um fingers in the order A B B A on one gate line `ge`, with `vcm` in the middle, inside a p-tap guard ring on `vss` |
+| bottom_switches | `cells/bottom_switches.spice`, `layout/bottom_switches.tcl` | two nfet_g5v0d10v5 of 10 um by 0.5 um from the outputs to `vcm`, each drawn as two 5 um fingers in the order A B B A, with `vcm` in the middle, inside a p-tap guard ring on `vss`; the four gates are joined by one poly strap above the row and contacted once, so no gate metal crosses the output tracks |
 | hold_switch | `cells/hold_switch.spice`, `layout/hold_switch.tcl` | one nfet_01v8 of 8 um by 0.15 um from `sp` to `sn`, gate `p2`, drawn as two 4 um fingers inside a p-tap guard ring, with `sp` and `sn` leaving on opposite sides |
 | hold_capacitors | `cells/hold_capacitors.spice`, `layout/hold_capacitors.tcl` | four 1 pF cap_mim_m3_1 units a side in a 2 by 4 common-centroid array, with a row of four dummy units above and below tied to the `vss` port; the `outn` half of the routing is the `outp` half turned by 180 degrees |
 | clock_generator | `cells/clock_generator.spice`, `layout/clock_generator.tcl` | input gate, release latch, delay chain, the drive and plate phases of both boosters, and `p2`, drawn in signal order in two gate rows about one n-well on `vdd`, with the NMOS over the p-tap and the wiring on metal1 and metal2 |
 | wake_control | `rtl/wake_control.sv`, `flow/` | two-bit saturating counter and the `ready` register, three flip-flops on the falling edge of the track booster's drive phase, reset by `pd`; placed and routed with the kit's stock OpenROAD flow for sky130hd, and simulated from the routed netlist that the flow's `write_cdl` writes, with the kit's cell netlists |
-| sampler | `cells/sampler.spice` | the analog core `sampler_core` with the estimated loads of the top-level nets between blocks, and the macro `sampler`, which adds the wake-up logic; the wiring inside every leaf cell comes from its extraction |
+| sampler_core | `cells/sampler_core.spice`, `layout/sampler_core.tcl` | the analog core: the six leaf cells placed from their layouts and the top-level wiring between them painted as straight wires, with every net that a testbench probes labelled under its schematic name; the schematic has no wire loads, so all wiring comes from the extraction of the drawing |
+| sampler | `cells/sampler.spice`, `layout/sampler.tcl` | the macro: the core and the routed `wake_control` from the flow's GDS, with `track_drive`, `pd` and `ready` joined, the logic fed from the core's supply trunks on metal4 and metal5, and the ten pins on the macro's edge; `make layout` also writes its abstract `build/layout/sampler.lef` with Magic's `lef write` |
 
 Every node that can exceed 1.8 V uses g5v0d10v5 devices, and the rest use the 1.8 V devices. The hold switch sees both plates near 0.3 V, so one NMOS is enough and no complementary `p2b` phase is generated.
 
@@ -172,32 +181,37 @@ Each drawn cell has its own configuration of kind analog (`signoff/CELL.toml`), 
 | ron | hold_switch | on-resistance at 0.3 V with the gate at `vdd` |
 | capacitance | hold_capacitors | the load on each output with the opposite input-side plate at ac ground, and the difference of the two sides, also with 30 mismatch samples |
 | phases | clock_generator | rise of `track_plate_b` after the fall of `early_drive` at the end of track, the edge pair that sets the bottom-plate lead, with the outputs loaded by both boosters, their switches and the hold switch (from their schematics) |
+| track, coupling | sampler_core | the gain of the track bench on the extracted core alone, and the largest coupling capacitance from a clock net (`track_plate_b`, `early_plate_b`, `early_drive`, `track_drive`, `p2`, `gt`, `ge`) to `outp` or `outn`, read from the core's extracted netlist by `measure/coupling.py` |
+| ready | sampler | the sample at which `ready` rises after one release in mid-track, on the macro extracted whole, its routed logic included; `signoff/macro.toml` also checks the abstract against the layout and holds the bounding box to a goal of 0.04 mm² |
 
-Four planted faults check that the rows can fail. Each is a patch in `tests/faults/` that `signoff` applies to a copy of the project:
+In `signoff/sampler.toml` the core is listed with its layout, so every bench that instantiates it simulates the capacitance extracted from the whole drawing of the core, the wiring between the blocks and its couplings included. The leaf cells stay listed for the benches that instantiate them alone (the model bench's block benches and the noise bench's capacitance instance).
+
+Five planted faults check that the rows can fail. Each is a patch in `tests/faults/` that `signoff` applies to a copy of the project:
 
 | Fault | Must fail |
 |---|---|
-| early and track phases exchanged at the clock generator's outputs, in its schematic and its layout script | row `bottom_plate_lead`, and row `plate_lead` of `signoff/clock_generator.toml` |
+| early and track phases exchanged at the clock generator's outputs, in its schematic and its layout script; the core's wires follow the clock generator's port labels, so the fault reaches the core through its drawing | row `bottom_plate_lead`, and row `plate_lead` of `signoff/clock_generator.toml` |
 | n-well of the booster's M1 and M2 tied to `vdd` in its layout script | LVS of `signoff/booster.toml` |
 | boost capacitor of one unit instead of three, in the booster's schematic and layout script | row `model_boost_factor` of the model bench, and row `boost_ratio` of `signoff/booster.toml` |
 | `ready` one sample early in the wake-up logic | row `logic_bench` |
+| `outp` and `outn` exchanged at the core's output pins in its layout script | LVS of `signoff/sampler_core.toml` |
 
 ## Build and test
 
 | Command | Action |
 |---|---|
 | `make` | one sfdr run at tt |
-| `make test` | the measurement tests, the layout, the flow, then `signoff run` on each configuration in `signoff/` |
-| `make layout` | runs each cell's script in `layout/` in Magic, with the painting procedures that some share in `layout/paint.tcl`, and writes `build/layout/CELL.gds` for the six leaf cells |
+| `make test` | the measurement tests, the flow, the layout, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | runs each cell's script in `layout/` in Magic, with the painting procedures that some share in `layout/paint.tcl`, and writes `build/layout/CELL.gds` for the six leaf cells, the core `sampler_core` and the macro `sampler`, and the macro's abstract `build/layout/sampler.lef`; the macro places the flow's GDS, so the flow runs first where it has not run yet |
 | `make sim BENCH=step CORNER=ss_cold` | one bench of `signoff/sampler.toml` at one corner, with the Python measurements on the path; the runs are in `build/sim/BENCH_CORNER` |
 | `make crossings` | every bench of every configuration once at the corner crossings, outside CI; the runs are in `build/crossings` |
 | `make mismatch` | the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, outside CI, and the lowest, mean and standard deviation of its SFDR |
 | `make flow` | the wake-up logic through the stock OpenROAD flow in `build/flow`, its slack and route figures, and `build/flow/wake_control.spice`, the routed netlist from the flow's `write_cdl` behind an include of the kit's cell netlists |
 | `make logic-params` | runs the model bench at tt and writes its parameters to `benches/logic/typical.params`, which the logic bench uses; CI does not rebuild or compare this file, so it must be written again after a change of the circuit |
 | `make precision` | the sfdr testbench at tt as committed and with every tolerance of its option line and its largest step halved, failing on a difference of 0.5 dB or more |
-| `build/venv/bin/python doc/plots.py --step RUN --booster RUN --layout build/layout --spectrum-64 T M --spectrum-4096 M` | the datasheet's plots in `doc/`, from the run folders named, each plot naming its run |
+| `build/venv/bin/python doc/plots.py --step RUN --booster RUN --layout build/layout --macro build/layout --spectrum-64 T M --spectrum-4096 M` | the datasheet's plots in `doc/`, from the run folders named, each plot naming its run |
 | `.ci/run` | installs what CI needs, prints the open items and runs `make test` |
 
 The Python packages (numpy, scipy, pytest, and matplotlib for `doc/plots.py`) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, Netgen and KLayout, the wake-up logic needs Yosys and OpenROAD with the flow under `$FLOW_HOME`, and the model and the logic bench need Icarus Verilog. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
 
-The final CI run, on a clean clone with an empty HOME on 8 cores, took 688 s of wall time and 3456 s of CPU time, under the aim of 30 minutes. Its CPU time spread over 2 cores is about 29 minutes, so a machine with 2 cores should finish well inside the two-hour limit; that estimate was not run on 2 cores. One sfdr run at tt took 92 s in it, with seven other runs beside it. The `signoff run` of `signoff/sampler.toml` spent 406 s on its rows and 140 s on its three faults, and the six drawn cells took 5 to 25 s each with DRC, LVS, their row and their faults.
+The final CI run, on a clean clone with an empty HOME on 8 cores, took 877 s of wall time and 4307 s of CPU time, under the aim of 30 minutes. Its CPU time spread over 2 cores is about 36 minutes, so a machine with 2 cores should finish well inside the two-hour limit; that estimate was not run on 2 cores. One sfdr run at tt took 100 s in it, with seven other runs beside it. The `signoff run` of `signoff/sampler.toml` spent 479 s on its rows and 167 s on its three faults, the macro took about 45 s with DRC, LVS, the LEF check and its row, the core about 35 s with its rows and its fault, and the six drawn leaf cells 5 to 25 s each. The run before it at commit 2df15b6, with the wiring between the cells estimated, took 688 s and 3456 s of CPU time.
