@@ -235,8 +235,6 @@ def layouts(folder, output):
 def macro_layout(folder, output):
     # the whole macro at a smaller scale than the leaf cells, with fewer colours
     gds = Path(folder) / f"{MACRO}.gds"
-    if not gds.is_file():
-        raise PlotError(f"{gds}: no such file, run make layout first")
     image = layout_image(gds, *layout_tools(folder))
     height = np.clip(4.5 * image.shape[0] / image.shape[1] + 0.8, 2.5, 6.5)
     fig, axis = figure(size=(4.5, height))
