@@ -17,7 +17,7 @@ x4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 * without the wake-up logic, whose clock input and wire would add about 7 ff
 * to track_drive
 .subckt harness vdd vss inp_source inn_source clk_source pd_source inp inn outp outn clk pd
-xdut vdd vss inp inn vcm outp outn clk pd track_drive sampler_core
+xdut vdd vss inp inn vcm outp outn clk pd track_drive stopped sampler_core
 xdacp outp vss dac_standin
 xdacn outn vss dac_standin
 xvcm vcm vss vcm_source

@@ -5,7 +5,7 @@ phases: clock generator driving both boosters, their switches and the hold switc
 .include cells/hold_switch.spice
 
 vsupply vdd 0 {vdd}
-xdut vdd 0 clk pd track_drive track_plate_b early_drive early_plate_b p2 clock_generator
+xdut vdd 0 clk pd track_drive track_plate_b early_drive early_plate_b p2 stopped clock_generator
 
 * pd released during a track phase, so the first whole track phase starts at 1 us
 vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 249n 500n)

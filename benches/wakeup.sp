@@ -1,4 +1,4 @@
-wakeup: power-down released mid-track, mid-hold and just before a track phase
+wakeup: power-down released mid-track, mid-hold, just before a track phase, and after short pulses in and at the end of track
 .include cells/sampler.spice
 .include benches/fixture.spice
 .include build/flow/wake_control.spice
@@ -7,9 +7,13 @@ vsupply vdd 0 {vdd}
 xbench vdd 0 inp_source inn_source clk_source pd_source inp inn outp outn clk pd ready harness_ready
 
 vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
-* releases at 0.6 us, 8.875 us and 16.995 us, each followed by 13 cycles
+* releases at 0.6 us, 8.875 us and 16.995 us, each followed by at least 13
+* cycles, then a 3 ns pulse 100 ns into the track phase at 25 us and a 15 ns
+* pulse from 5 ns before the clk fall at 32.25 us, each followed by 13 more
 vpd pd_source 0 pwl(0 {vdd} 0.6u {vdd} 0.601u 0 7.6u 0 7.601u {vdd}
-+ 8.875u {vdd} 8.876u 0 15.6u 0 15.601u {vdd} 16.995u {vdd} 16.996u 0)
++ 8.875u {vdd} 8.876u 0 15.6u 0 15.601u {vdd} 16.995u {vdd} 16.996u 0
++ 25.1u 0 25.101u {vdd} 25.103u {vdd} 25.104u 0
++ 32.244u 0 32.245u {vdd} 32.259u {vdd} 32.26u 0)
 
 * near full scale, 0.38 v differential
 vinp inp_source 0 0.49
@@ -19,7 +23,7 @@ vinn inn_source 0 0.11
 set num_threads=1
 option reltol=1e-4
 save v(vdd) i(vsupply) v(clk) v(pd) v(xbench.xdut.xcore.p2) v(xbench.xdut.xcore.gt) v(inp) v(inn) v(outp) v(outn) v(ready)
-tran 0.5n 23.6u 0 2n
+tran 0.5n 39.1u 0 2n
 set wr_singlescale
 set wr_vecnames
 let vdd = v(vdd)

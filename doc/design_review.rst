@@ -119,6 +119,56 @@ The plan's sections on drawing the whole macro and on the quadrature pair were r
      - The goal is the bounding box, 0.04 mm^2.
      - Goal on ``sampler.area_um2`` in ``signoff/macro.toml``: 37073 um^2 (168.000 um by 220.675 um) against 40000 um^2. The boosters lie above and below the hold array rather than beside it, the clock generator stands on end beside the array, and the logic's die is fitted to the stock power grid (28.98 um by 29.92 um) and fills a corner of the core's bounding box.
 
+Fourth review
+-------------
+
+The plan's review "Fourth review: the sampling edge and the quadrature pair" read the quadrature pair again (U1 to U5) and ran the landed macro under cases that no bench covered (U6, U7). U1, U6 and U7 are answered in the drawn core and its macro. U2 to U5 belong to the quadrature pair, which is not built yet. Figures of rows in this table are from the final CI run of this change, named in the README, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and result
+   * - U1
+     - At the end of track the early plate fell a whole delay stage before M3 turned on, so ``ge`` rested near ``vdd`` for about 3 ns at ff_hot, where the bottom switches still conduct. In the quadrature pair their threshold mismatch would then move each channel's sampling instant.
+     - Risks the skew row of the pair
+     - M3 now turns on one short delay stage (nfets 1.4 um long) after the track request falls instead of one whole stage, and the early plate falls from ``clk`` through one gate (Design notes, "Sampling instant moved with the supply").
+     - In a ramp testbench on the extracted core at ff_hot, the early plate phase rises 0.41 ns and ``early_drive`` falls 2.69 ns after ``clk``, against a whole delay stage of 2.9 ns before. The booster's order holds: ``rail_drop`` {rail_drop}. The 30-sample skew runs belong to the quadrature pair, not built yet.
+   * - U2
+     - The crosstalk row could not see crosstalk on a schematic pair.
+     - Wrong measurement
+     - The row judged on the drawn pair with a coupling rule.
+     - Not built yet (the quadrature pair).
+   * - U3
+     - A capacitance-only extraction hides the route resistance that sets the pair's skew.
+     - Wrong measurement
+     - Channel Q drawn as the mirror image of channel I, and ``ge`` as a tree of mirrored branches, with each route's resistance in a design note.
+     - Not built yet (the quadrature pair).
+   * - U4
+     - The pair's budgets used a mismatch model other than the one simulated.
+     - Wrong measurement
+     - Each budget names its model, and a make target perturbs one hold unit by the libs.ref sigma.
+     - Not built yet (the quadrature pair).
+   * - U5
+     - The pair bench's ideal DAC load broke the rule on the kit's capacitors.
+     - Wrong measurement
+     - Both channels loaded by the fixture's cap_mim_m3_1 stand-in.
+     - Not built yet (the quadrature pair).
+   * - U6
+     - A 3 ns ``pd`` pulse raised 100 ns into a track phase made ``ready`` rise one sample early at every corner, because the count's reset ended before the clock generator had unwound.
+     - Breaks the wake-up contract
+     - The count is reset by ``stopped``, high while the release latch is reset, and the latch sets only once the track drive phase has unwound, which also covers a pulse late in track (Design notes, "Ready one sample early after a short pd pulse").
+     - Wakeup testbench with the 3 ns pulse in mid-track and a 15 ns pulse from 5 ns before the falling ``clk`` as release cases, rows ``ready_not_early`` and ``ready_not_late``: {ready} at every corner. Logic testbench with ``pd`` pulses of 1 to 20 ns: {logic}.
+   * - U7
+     - The sampling instant moved with the supply. At ss_cold 10 mV of ripple on ``vdd`` gave sidebands near -51 dBc.
+     - Risks the SFDR on a real rail
+     - The early plate falls from ``clk`` through one gate with six 2 um pfets, so the instant no longer waits for a chain of minimum gates (Design notes, "Sampling instant moved with the supply").
+     - Own row ``sfdr_ripple`` (at least 62 dB): {ripple}. The supply coefficient of the sampling instant is {coefficient}. The landed core gave 50.84 dB and -94.3 ns/V at ss_cold in the same testbench.
+
 Records
 -------
 

@@ -11,13 +11,13 @@ set_timing_derate -late 1.05
 
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports track_drive]
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports pd]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports stopped]
 set_load 0.02 [get_ports ready]
 
-# release comes before the first track phase starts, so pd is timed from the
-# rising edge to the first falling edge
-set_input_delay -clock track_drive -max 10 [get_ports pd]
-set_input_delay -clock track_drive -min 0 [get_ports pd]
+# the release latch sets in hold, before the first track phase starts, so
+# stopped is timed from the rising edge to the first falling edge
+set_input_delay -clock track_drive -max 10 [get_ports stopped]
+set_input_delay -clock track_drive -min 0 [get_ports stopped]
 
 # the SAR logic reads ready 50 ns into the hold phase
 set_output_delay -clock track_drive -clock_fall -max 450 [get_ports ready]

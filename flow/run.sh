@@ -18,7 +18,7 @@ if ! { "${orfs[@]}" finish && "${orfs[@]}" "$results/6_final.cdl"; } > "$work/fl
 fi
 
 # cells/sampler.spice connects the block by this port order
-ports=".SUBCKT wake_control pd ready track_drive VSS VDD"
+ports=".SUBCKT wake_control ready stopped track_drive VSS VDD"
 if ! grep -qxF "$ports" "$results/6_final.cdl"; then
     echo "flow: $results/6_final.cdl has no line '$ports'" >&2
     exit 1

@@ -209,6 +209,71 @@ proc nor2 {name a b y} {
     return 2.4
 }
 
+# two inverter columns in parallel, their gates joined in poly under the
+# output strip
+proc inverter4 {name a y} {
+    global nmos_bottom pmos_top gate_y
+    set c1 0.6
+    set c2 1.8
+    nfet ${name}_n1 $c1 0.84 0.15
+    nfet ${name}_n2 $c2 0.84 0.15
+    pfet ${name}_p1 $c1 2
+    pfet ${name}_p2 $c2 2
+    vss_strap [expr {$c1 - 0.22}] 0.84
+    vss_strap [expr {$c2 + 0.22}] 0.84
+    vdd_strap [expr {$c1 - 0.245}] 2
+    vdd_strap [expr {$c2 + 0.245}] 2
+    nmos_bar [expr {$c1 + 0.22}] [expr {$c2 - 0.22}] 0.84
+    pmos_bar [expr {$c1 + 0.245}] [expr {$c2 - 0.245}] 2
+    set middle [expr {($c1 + $c2) / 2.0}]
+    vstrip $middle $nmos_bottom $pmos_top
+    pin $a [gate $c1 0.84 2 0.15 -1] $gate_y
+    lrect poly [expr {$c2 - 0.075}] [expr {$nmos_bottom + 0.89}] [expr {$c2 + 0.075}] [expr {$pmos_top - 2.05}]
+    lrect poly $c1 [expr {$gate_y - 0.165}] [expr {$c2 + 0.075}] [expr {$gate_y + 0.165}]
+    out_pin $y $middle
+    return 2.4
+}
+
+# nand3 whose input a drives six 2 um pfets in parallel, their gates joined
+# in poly across the band
+proc nand3_plate {name a b c y} {
+    global nmos_bottom pmos_top gate_y join_y
+    set cc 0.6
+    set cb 1.8
+    set ca 3.0
+    nfet ${name}_nc $cc 1.26 0.15
+    nfet ${name}_nb $cb 1.26 0.15
+    nfet ${name}_na $ca 1.26 0.15
+    pfet ${name}_pc $cc 1
+    pfet ${name}_pb $cb 1
+    vss_strap [expr {$cc - 0.22}] 1.26
+    nmos_bar [expr {$cc + 0.22}] [expr {$cb - 0.22}] 1.26
+    nmos_bar [expr {$cb + 0.22}] [expr {$ca - 0.22}] 1.26
+    vdd_strap [expr {$cc - 0.245}] 1
+    vdd_strap [expr {$cb + 0.245}] 1
+    pmos_bar [expr {$cc + 0.245}] [expr {$cb - 0.245}] 1
+    set last $ca
+    for {set k 0} {$k < 6} {incr k} {
+        set x [expr {$ca + 1.2 * $k}]
+        pfet ${name}_pa$k $x 2
+        vdd_strap [expr {$x - 0.245}] 2
+        vstrip [expr {$x + 0.23}] [expr {$k == 0 ? $nmos_bottom : $join_y - 0.13}] $pmos_top
+        if {$k > 0} {
+            lrect poly [expr {$x - 0.1}] [expr {$gate_y - 0.165}] [expr {$x + 0.1}] [expr {$pmos_top - 2.05}]
+        }
+        set last $x
+    }
+    lrect poly $ca [expr {$gate_y - 0.165}] [expr {$last + 0.1}] [expr {$gate_y + 0.165}]
+    set middle [expr {($cc + $cb) / 2.0}]
+    vstrip $middle [expr {$join_y - 0.13}] [expr {$pmos_top - 0.5}]
+    hbar $join_y [expr {$middle - 0.13}] [expr {$last + 0.36}]
+    pin $c [gate $cc 1.26 1 0.15 -1] $gate_y
+    pin $b [gate $cb 1.26 1 0.15 -1] $gate_y
+    pin $a [gate $ca 1.26 2 0.15 -1] $gate_y
+    out_pin $y [expr {$ca + 0.23}]
+    return [expr {$last + 0.6}]
+}
+
 # two slow inverting stages on long nfets, a dummy long gate on the slow node,
 # then two plain inverters
 proc delay {name l in out} {
@@ -268,17 +333,22 @@ proc place_row {number gates} {
 
 set width1 [place_row 1 {
     {nor2 xin pd clk hold_request}
-    {nor2 xset hold_request run run_b}
+    {nor2 xset set run run_b}
     {nor2 xreset pd run_b run}
-    {inverter xinv hold_request track_request}
-    {nand3 xa run track_request p2_idle a_b}
+    {inverter xstop run stopped}
+    {nand3 xa clk run p2_idle a_b}
     {inverter xab a_b a}
     {delay xd1 3.3 a a1}
+    {delay xes 1.4 a a_short}
+    {nor2 xesi a a_short early_stop}
+    {inverter4 xedo early_stop early_drive}
+    {nand3_plate xepb clk run a1 early_plate_b}
     {nor2 xed a a1 early_idle}
-    {nand2 xepb a a1 early_plate_b}
-    {inverter xedo early_idle early_drive}
     {delay xd2 3.3 a1 a2}
 }]
+
+
+
 
 # row 2 runs from right to left
 set width2 [place_row 2 {
@@ -287,6 +357,8 @@ set width2 [place_row 2 {
     {inverter xp2o p2_b p2}
     {nand3 xp2b run hold_request track_idle p2_b}
     {nor2 xtdbusy track_drive track_delayed track_idle}
+    {nand2 xsetg hold_request track_idle set_b}
+    {inverter xseti set_b set}
     {delay xtdd 4.3 track_drive track_delayed}
     {nand2 xtdo early_idle late_idle track_drive}
     {inverter xtpb a2 track_plate_b}
@@ -318,18 +390,20 @@ rect nwell $left $well_bottom $right [expr {$vss_top - $well_bottom}]
 # metal2 feedthroughs over both rows for the nets that change rows, placed
 # where neither row has a pin
 set tracks [dict create \
-    1 {pd 0 track_request 0 a_b 0 a 0 a2 0
-       clk 1 hold_request 1 a1 1
-       run 2 early_idle 2
-       run_b 3 p2_idle 3 early_plate_b 3
-       early_drive 4} \
-    2 {p2 0 track_idle 0 early_idle 0 a2 0
+    1 {clk 0 early_plate_b 0
+       pd 1 p2_idle 1 a1 1 a2 1
+       stopped 2 a_b 2 early_idle 2
+       hold_request 3 a_short 3 early_stop 3 early_drive 3
+       run 4
+       run_b 5 a 5
+       set 6} \
+    2 {p2 0 track_idle 0 set_b 0 early_idle 0 a2 0
        p2_delayed 1 p2_b 1 track_delayed 1 late_idle 1
-       p2_idle 2 hold_request 2 track_drive 2
-       run 3 track_plate_b 3
-       a3 4}]
-set feedthroughs [dict create p2_idle 15.45 hold_request 15.9 run 16.35 early_idle 38.0 a2 51.5]
-set edge_ports [dict create pd {1 left} clk {1 left} p2 {2 left} \
+       p2_idle 2 hold_request 2 a3 2
+       run 3 set 3 track_plate_b 3
+       track_drive 4}]
+set feedthroughs [dict create p2_idle 15.45 hold_request 15.9 run 16.35 set 28.6 early_idle 33.0 a2 60.0]
+set edge_ports [dict create pd {1 left} clk {1 left} stopped {1 left} p2 {2 left} \
     early_drive {1 right} early_plate_b {1 right} track_drive {2 right} track_plate_b {2 right}]
 
 proc track_y {number index} {
@@ -425,6 +499,7 @@ edge_label track_plate_b track_plate_b
 edge_label early_drive early_drive
 edge_label early_plate_b early_plate_b
 edge_label p2 p2
+edge_label stopped stopped
 
 select clear
 gds write build/layout/clock_generator.gds

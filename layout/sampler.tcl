@@ -45,7 +45,7 @@ proc cell_box {} {
 load sampler_core
 box 0 0 0 0
 lassign [cell_box] core_x1 core_y1 core_x2 core_y2
-foreach net {vdd vss inp inn vcm outp outn clk pd track_drive} {
+foreach net {vdd vss inp inn vcm outp outn clk pd track_drive stopped} {
     set core($net) [label_of $net]
 }
 
@@ -53,7 +53,7 @@ foreach net {vdd vss inp inn vcm outp outn clk pd track_drive} {
 load wake_control
 box 0 0 0 0
 lassign [cell_box] logic_x1 logic_y1 logic_x2 logic_y2
-foreach net {track_drive pd ready} {
+foreach net {track_drive stopped ready} {
     set logic($net) [label_of $net metal3]
     if {[lindex $logic($net) 1] > $logic_x1 + 0.5} {
         error "pin $net of wake_control is not on its west edge, see PLACE_PINS_ARGS in flow/config.mk"
@@ -64,12 +64,13 @@ foreach net {VDD VSS} {
 }
 
 # floorplan in the core's frame
-# the logic stands east of the lanes of clk, pd and track_drive, with a channel
-# between for ready and the via pads of pd and track_drive. It is placed as high
-# as the core's shapes above it allow, and below the core's lowest metal2 over
-# the lanes, which the metal2 of pd and track_drive crosses
+# the logic stands east of the lanes of clk, pd, track_drive and stopped, with a
+# channel between for ready and the via pads of track_drive and stopped. It is
+# placed as high as the core's shapes above it allow, and below the core's
+# lowest metal2 over the lanes, which the metal2 of track_drive and stopped
+# crosses
 set halo 1.4
-set ready_x [expr {[lindex $core(pd) 3] + 0.75}]
+set ready_x [expr {[lindex $core(stopped) 3] + 0.75}]
 set pad_x [expr {$ready_x + 1.0}]
 set west [expr {$pad_x + 1.0}]
 set x0 [expr {$west - $logic_x1}]
@@ -142,12 +143,12 @@ box [um [expr {$x0 + $dx}]] [um [expr {$y0 + $dy}]] [um [expr {$x0 + $dx}]] [um 
 getcell wake_control child 0 0
 identify xwake
 
-# track_drive and pd
+# track_drive and stopped
 # each leaves its core lane in metal2 and meets the logic's pin on a metal3
 # stub from outside the logic, clear of the logic's own metal2. The flow draws
 # a pin on the pin purpose alone, so every stub covers the whole pin to reach
 # the routed metal
-foreach net {track_drive pd} {
+foreach net {track_drive stopped} {
     set lane_x [centre_x $core($net)]
     set y [centre_y $logic($net)]
     set pin_x2 [lindex $logic($net) 3]

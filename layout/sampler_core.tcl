@@ -71,19 +71,19 @@ place xearly booster v -48.43 -110.025
 place xinput input_switches 0 -90.0 -4.4
 place xhold hold_switch 90h -64.5 -2.3
 place xbottom bottom_switches v 57.3 -4.4
-set clock_bottom -75.5
+set clock_bottom -81.2
 place xclock clock_generator 90 -96.0 $clock_bottom
 
-set west -100.0
+set west -101.0
 set east 68.0
 set south -110.025
 
 # supply trunks and lanes on the input side
 # vss on metal4 and vdd on metal5 run over the metal3 lanes of the clock
 # phases that leave the clock generator for the track booster and the pins
-set vss_x -99.4
-set vdd_x -97.5
-set lane [dict create track_drive -99.6 track_plate_b -98.6 clk -97.6 pd -96.6]
+set vss_x -100.4
+set vdd_x -98.5
+set lane [dict create track_drive -100.6 track_plate_b -99.6 clk -98.6 pd -97.6 stopped -96.6]
 vwire metal4 $vss_x $south 110.025 0.6
 vwire metal5 $vdd_x $south 110.025 0.8
 
@@ -182,8 +182,8 @@ foreach net {track_drive track_plate_b} pin_net {drive plate_b} {
 # track_drive on to the pin for the wake-up logic
 vwire metal3 [dict get $lane track_drive] $south [dict get $track_y track_drive] 0.15
 
-# clk and pd from their lanes
-foreach net {clk pd} y [list [expr {$top + 1.1}] [expr {$top + 1.9}]] {
+# clk, pd and stopped on their lanes
+foreach net {clk pd stopped} y [list [expr {$top + 1.1}] [expr {$top + 1.9}] [expr {$top + 3.7}]] {
     set x [stub xclock/$net $y]
     set x_lane [dict get $lane $net]
     hwire metal2 $y $x_lane $x 0.16
@@ -291,7 +291,7 @@ set output_y [dict create outp [pin_y xbottom/outp] outn [pin_y xbottom/outn]]
 dict for {net y} $output_y {
     port_label $net metal2 [expr {$east - 0.5}] [expr {$y - 0.4}] $east [expr {$y + 0.4}]
 }
-foreach net {clk pd track_drive} {
+foreach net {clk pd track_drive stopped} {
     set x [dict get $lane $net]
     port_label $net metal3 [expr {$x - 0.15}] $south [expr {$x + 0.15}] [expr {$south + 0.5}]
 }

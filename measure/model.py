@@ -141,13 +141,13 @@ def phase_delays(wave):
     late = _delay(clk_fall, track_off, "gt falling after clk")
     hold = _delay(clk_fall, p2_rise, "p2 rising after clk")
 
-    # the early phase falls one delay stage after the gated request, the track phase three
-    stage = (late - early) / 2
+    # the early phase falls with the gated request, the track phase three delay stages later
+    stage = (late - early) / 3
     delays = {
         "gate_delay": gate,
         "stage_delay": stage,
         "long_delay": hold - 2 * gate - 3 * stage,
-        "switch_delay": early - gate - stage,
+        "switch_delay": early - gate,
     }
     negative = [name for name, value in delays.items() if value <= 0]
     if negative:
@@ -190,13 +190,11 @@ def lag(parameters, level):
 
 
 # delay from the clk fall to the model's sampling instant, chosen so that the model, lagging by its own
-# time constant, samples the ramp where the transistors did
+# time constant, samples the ramp where the transistors did. The model's lag leaves out the bottom
+# switches' share, so the delay can be negative
 def sampling_delay(parameters, delays, sides):
     lags = [(lag(parameters, p)["p"] + lag(parameters, n)["n"]) / 2 for p, n in sides]
-    delay = float(np.mean(np.asarray(delays) + lags))
-    if delay <= 0:
-        raise MeasureError(f"the sampling instant lies {1e9 * -delay:.3g} ns ahead of the clk fall")
-    return delay
+    return float(np.mean(np.asarray(delays) + lags))
 
 
 def fixture_resistance(path):

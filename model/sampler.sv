@@ -92,47 +92,60 @@ module sampler #(
         gain = hold_capacitance / output_capacitance;
     end
 
-    // release latch, set by clk low and reset by pd
-    logic run;
-    always_latch
-        if (pd)
-            run = 1'b0;
-        else if (!clk)
-            run = 1'b1;
-
     // phases
-    // every delay is a transport delay, and run lowers every phase at once
+    // run gates the request alone, so after pd in track the phases unwind
+    // through their delays as in the circuit, and every delay but that of
+    // p2_late is a transport delay. The early drive falls with the request,
+    // its short stage counted in the switch delay
+    logic run;
     logic request = 1'b0, request_1 = 1'b0, request_2 = 1'b0, request_3 = 1'b0;
-    logic p2_gate = 1'b0, p2_late = 1'b0, track_late = 1'b0;
-    logic p2, p2_idle, early_drive, early_plate, track_drive, track_idle;
+    logic p2_gate = 1'b0, track_late = 1'b0;
+    logic p2, p2_late, p2_idle, early_drive, track_drive, track_idle;
 
     assign p2 = run && p2_gate;
     assign p2_idle = !p2 && !p2_late;
-    assign early_drive = run && (request || request_1);
-    assign early_plate = run && request && request_1;
-    assign track_drive = run && (request || request_3);
+    assign early_drive = request;
+    assign track_drive = request || request_1 || request_2 || request_3;
     assign track_idle = !track_drive && !track_late;
+
+    // release latch, reset by pd and set by clk low once track_drive has
+    // unwound; the wake-up count is held reset while it is
+    always_latch
+        if (pd)
+            run = 1'b0;
+        else if (!clk && track_idle)
+            run = 1'b1;
+
+    logic stopped;
+    assign stopped = !run;
 
     always @(run, clk, p2_idle) request <= #(gate_delay) run && clk && p2_idle;
     always @(request) request_1 <= #(stage_delay) request;
     always @(request_1) request_2 <= #(stage_delay) request_1;
     always @(request_2) request_3 <= #(stage_delay) request_2;
-    always @(p2) p2_late <= #(stage_delay) p2;
     always @(track_drive) track_late <= #(long_delay) track_drive;
     always @(clk, track_idle) p2_gate <= #(gate_delay) !clk && track_idle;
+
+    // p2_late is an inertial copy, because a hold phase shorter than one stage
+    // (pd released just before clk rises) dies in the circuit's delay stage.
+    // A transport copy would notch the request
+    assign #(stage_delay) p2_late = p2;
 
     // switches
     // the bottom switches stop conducting soon after the early plate falls, long before their gate
     // passes vcm, so the sampling instant is timed from the clk fall by the ramp fit; pd opens them
-    // with the early drive phase
+    // with the early drive phase. An instant fitted ahead of the clk fall is taken at the fall, with
+    // the plates run back along their slope
     logic bottom_on = 1'b0, track_on = 1'b0;
+    real lead;
+    assign lead = sampling_delay < 0.0 ? -sampling_delay : 0.0;
     always @(early_drive) bottom_on <= #(switch_delay) early_drive;
-    always @(negedge clk) if (run) bottom_on <= #(sampling_delay) 1'b0;
+    always @(negedge clk) if (run) bottom_on <= #(sampling_delay + lead) 1'b0;
     always @(track_drive) track_on <= #(switch_delay) track_drive;
 
     wake_control wake (
         .track_drive(track_drive),
-        .pd(pd),
+        .stopped(stopped),
         .ready(ready)
     );
 
@@ -202,7 +215,7 @@ module sampler #(
 
     always @(negedge bottom_on) begin
         advance($realtime, input_p + slope_p * ($realtime - last_step), input_n + slope_n * ($realtime - last_step));
-        sample = gain * (1.0 + injection_gain) * (plate_p - plate_n) + injection_offset;
+        sample = gain * (1.0 + injection_gain) * (plate_p - plate_n - lead * (slope_p - slope_n)) + injection_offset;
         if (NOISE)
             sample = sample + gain * noise_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
         sampled_vcm = vcm;

@@ -14,12 +14,14 @@ CASES = Path(__file__).parent / "cases" / "model"
 ROOT = Path(__file__).parent.parent
 LEVELS = (0.1, 0.2, 0.3, 0.4, 0.5)
 
-# the answers that the files in cases/model were built with
+# the answers that the files in cases/model were built with; the track case has
+# ge off 8 ns, gt off 16 ns and p2 up 20 ns after each clk fall, and p2 down
+# 1 ns after each clk rise
 CONDUCTANCE_P = (0.02, -0.01, -0.005)
 CONDUCTANCE_N = (0.018, -0.008, 0.002)
 GAIN = 0.66
 OFFSET = 1.5e-3
-DELAYS_NS = {"gate_delay": 1.0, "stage_delay": 4.0, "long_delay": 6.0, "switch_delay": 3.0}
+DELAYS_NS = {"gate_delay": 1.0, "stage_delay": 8.0 / 3, "long_delay": 10.0, "switch_delay": 7.0}
 DROOP_OFFSET = 0.02
 DROOP_RATE = -0.4
 OUTPUT_PF = 6.0

@@ -140,3 +140,50 @@ def test_missing_ready(write_wave, refuse):
     data = wake({}, releases=[2], asserts=[])
     del data["ready"]
     assert "ready" in refuse("wakeup", write_wave(data))
+
+
+# short pd pulse in track
+
+PULSE = 18
+
+
+def short_pulse(samples, errors_at=()):
+    # released in period 2, then pd high from 440 ns to 443 ns of period
+    # PULSE, in its track phase, whose gate falls early at 450 ns; ready rises
+    # 20 ns after the clk fall that ends the given track phase after the pulse
+    def ramp(time, before, after):
+        return [(time - 0.5e-9, before), (time + 0.5e-9, after)]
+
+    pd = [(0, VDD)] + ramp(at(2, 20), VDD, 0) + ramp(at(PULSE, 440), 0, VDD) + ramp(at(PULSE, 443), VDD, 0)
+    gate_track = [(0, 0)]
+    for n in range(2, PERIODS):
+        fall = 450 if n == PULSE else 480
+        gate_track += [(at(n, 419.5), 0), (at(n, 420.5), 2 * VDD), (at(n, fall - 0.5), 2 * VDD), (at(n, fall + 0.5), 0)]
+    ready = [(0, 0)] + ramp(at(5, 490), 0, VDD) + ramp(at(PULSE, 440), VDD, 0) + ramp(at(PULSE + samples, 490), 0, VDD)
+
+    vout = [GAIN * VIN] * PERIODS
+    for first in (2, PULSE + 1):
+        for number, error in ((3, 5e-3), (5, 5e-3), (11, 7e-3), (13, 7e-3)):
+            if first + number < PERIODS:
+                vout[first + number] += error
+    for n, error in errors_at:
+        vout[n] += error
+    end = at(PERIODS, 0)
+    return sampler([VIN] * PERIODS, vout, pd=pd + [(end, 0)], gate_track=gate_track + [(end, 0)],
+                   clk=clock(), ready=ready + [(end, VDD)])
+
+
+@pytest.mark.parametrize("samples", [3, 4])
+def test_short_pulse_counts_from_its_end(write_wave, measure, samples):
+    # the track phase that the pulse cuts short started before it, so it is
+    # not counted
+    figures = measure("wakeup", write_wave(short_pulse(samples)))
+    assert figures["ready_sample_min"] == samples
+    assert figures["ready_sample_max"] == 4
+    assert figures["ready_delay_ns"] == pytest.approx(20, abs=0.05)
+
+
+def test_short_pulse_fourth_sample(write_wave, measure):
+    # the fourth sample after the pulse is in period PULSE + 5
+    figures = measure("wakeup", write_wave(short_pulse(4, [(PULSE + 5, 2.5e-3)])))
+    assert figures["wake_error_mv"] == pytest.approx(2.5 / GAIN, abs=1e-3)

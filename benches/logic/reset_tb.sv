@@ -6,7 +6,7 @@
 module reset_tb;
 
     logic track_drive;
-    logic pd;
+    logic stopped;
     logic ready_logic;
 
     real vdd = 1.2;
@@ -16,12 +16,13 @@ module reset_tb;
     real vcm = 0.3;
     real outp, outn;
     logic clk;
+    logic pd;
     logic ready_model;
 
     int unknowns = 0;
     int checks = 0;
 
-    wake_control logic_only (.track_drive(track_drive), .pd(pd), .ready(ready_logic));
+    wake_control logic_only (.track_drive(track_drive), .stopped(stopped), .ready(ready_logic));
 
     sampler model (
         .vdd(vdd), .vss(vss), .inp(inp), .inn(inn), .vcm(vcm),
@@ -47,9 +48,11 @@ module reset_tb;
 
     initial begin
         track_drive = 1'bx;
+        stopped = 1'bx;
         clk = 1'bx;
         pd = 1'bx;
         #10;
+        stopped = 1'b1;
         pd = 1'b1;
         #10;
         check("inputs unknown");

@@ -120,13 +120,34 @@ module sampler_tb;
         cycle_with_pd(1'b0);
     endtask
 
+    // pd raised for 1 to 20 ns at a random point of one cycle, mostly in its
+    // track phase, with clk left low until the pulse has ended
+    task automatic short_pd();
+        real start;
+        real width;
+        start = $urandom(seed) % 250;
+        if ($urandom(seed) % 4 == 0)
+            start = $urandom(seed) % 500;
+        start = start + ($urandom(seed) % 1000) / 1000.0;
+        width = 1.0 + ($urandom(seed) % 19000) / 1000.0;
+        fork
+            run_cycles(1);
+            begin
+                #(start);
+                pd = 1'b1;
+                #(width);
+                pd = 1'b0;
+            end
+        join
+    endtask
+
     initial begin
         void'($value$plusargs("seed=%d", seed));
         #1000;
         pd = 1'b0;
 
         for (episode = 0; episode < EPISODES; episode++) begin
-            action = $urandom(seed) % 4;
+            action = $urandom(seed) % 5;
             cycles = $urandom(seed) % 8;
             run_cycles(cycles);
             case (action)
@@ -146,6 +167,7 @@ module sampler_tb;
                     #(stop);
                 end
                 3: run_cycles(1);
+                4: short_pd();
             endcase
         end
         run_cycles(8);

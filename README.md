@@ -115,19 +115,19 @@ The datasheet, `doc/datasheet.md`, gives the timing figures of the benches at ev
 
 `clk` may stay high with `pd` low for at most 1 ms. The boosted rails droop by leakage while the circuit tracks (83.5 V/s at ff_hot, from a booster bench run on the schematic while building, 2026-12-24), and after about 2.8 ms the input switches would no longer be fully on. To stop the clock high for longer, `pd` must be raised first. Raising `pd` at any point of the cycle stops every phase, and `clk` may then stay high or low for any time.
 
-Release takes effect at the next low phase of `clk`, so the first track phase after release has its full length. The first hold phase after release holds no sample, because no track phase has run ahead of it. The fourth sample after release meets the steady-state accuracy, and `ready` rises at the end of the fourth track phase, ahead of that sample's hold phase.
+Release takes effect at the next low phase of `clk`, once the phases have unwound, so the first track phase after release has its full length. The first hold phase after release holds no sample, because no track phase has run ahead of it. The fourth sample after release meets the steady-state accuracy, and `ready` rises at the end of the fourth track phase, ahead of that sample's hold phase.
 
 ## Operation
 
-With `clk` high the input switches connect `inp` and `inn` to the input-side plates `sp` and `sn`, and the bottom switches hold `outp` and `outn` at `vcm`. At the falling edge of `clk` the early booster opens the bottom switches first, which fixes the charge on the outputs. The input switches open a few nanoseconds later, and their charge injection only moves the floating input-side plates. After a gap `p2` shorts `sp` to `sn`, and each output settles to `vcm` plus its share of the held differential input.
+With `clk` high the input switches connect `inp` and `inn` to the input-side plates `sp` and `sn`, and the bottom switches hold `outp` and `outn` at `vcm`. At the falling edge of `clk` the early booster opens the bottom switches first, which fixes the charge on the outputs. `clk` drops the early booster's plate through one gate, so `ge` falls to about `vdd` within about a nanosecond. There the bottom switches are off at ss_cold and conduct only weakly at the other corners, and M3 pulls `ge` to ground one short delay later. The input switches open a few nanoseconds later, and their charge injection only moves the floating input-side plates. After a gap `p2` shorts `sp` to `sn`, and each output settles to `vcm` plus its share of the held differential input.
 
 The booster follows the supply and clock booster of S. U. Ay, "A sub-1 Volt 10-bit supply boosted SAR ADC design in standard CMOS" (Analog Integrated Circuits and Signal Processing, 2011), section 3.1. It is built from two inverters, three transistors and a cap_mim_m3_1 boost capacitor, with the PMOS wells on the boosted rail `vb`.
 
-Each booster takes two nested phases from the clock generator. The drive phase switches the output pair M2 and M3 through inverter A. The plate phase lifts the bottom plate of the boost capacitor through inverter B and lies inside the drive phase by one delay stage at each end. At the end of track the plate falls first, so `vb` is back near `vdd` before M3 pulls the switch gates down. The charge switch M1 then restores `vb` to `vdd` during hold.
+Each booster takes two nested phases from the clock generator. The drive phase switches the output pair M2 and M3 through inverter A. The plate phase lifts the bottom plate of the boost capacitor through inverter B and rises one delay stage after the drive phase. At the end of track the plate falls first, so `vb` is back near `vdd` before M3 pulls the switch gates down. The early booster's drive phase falls one short delay stage after its plate phase, enough for that order at the fast corner, and the track booster's a whole stage after. The charge switch M1 then restores `vb` to `vdd` during hold.
 
-`clk` enters one gate, NOR(`clk`, `pd`), and nothing else sees the raw clock. A release latch reset by `pd` gates the track request ahead of the delay chain, so power-down at any point of the cycle unwinds the phases in their nested order and leaves every switch open.
+`clk` enters the input gate NOR(`clk`, `pd`), which sets the release latch and times `p2`, and two gates that the release latch holds off in power-down: the track request and the early plate phase, which sets the sampling instant. A release latch reset by `pd` gates the track request ahead of the delay chain, so power-down at any point of the cycle unwinds the phases in their nested order and leaves every switch open. The latch sets again in a low phase of `clk` once the track drive phase has unwound.
 
-The wake-up logic counts the falling edges of the track booster's drive phase, one for each sample, and is held in reset by `pd`. `pd` forces the drive phase low, so the logic sees no clock in power-down. A hold phase that follows release without a track phase ahead of it, as a runt `p2` pulse when `clk` rises soon after the release, is not counted.
+The wake-up logic counts the falling edges of the track booster's drive phase, one for each sample, and is held in reset while the release latch is reset (the clock generator's output `stopped`). A short `pd` pulse in track therefore cannot end the reset before the fall of the drive phase that it forces. `pd` forces the drive phase low, so the logic sees no clock in power-down. A hold phase that follows release without a track phase ahead of it, as a runt `p2` pulse when `clk` rises soon after the release, is not counted.
 
 ## Blocks
 
@@ -138,10 +138,10 @@ The wake-up logic counts the falling edges of the track booster's drive phase, o
 | bottom_switches | `cells/bottom_switches.spice`, `layout/bottom_switches.tcl` | two nfet_g5v0d10v5 of 10 um by 0.5 um from the outputs to `vcm`, each drawn as two 5 um fingers in the order A B B A, with `vcm` in the middle, inside a p-tap guard ring on `vss`; the four gates are joined by one poly strap above the row and contacted once, so no gate metal crosses the output tracks |
 | hold_switch | `cells/hold_switch.spice`, `layout/hold_switch.tcl` | one nfet_01v8 of 8 um by 0.15 um from `sp` to `sn`, gate `p2`, drawn as two 4 um fingers inside a p-tap guard ring, with `sp` and `sn` leaving on opposite sides |
 | hold_capacitors | `cells/hold_capacitors.spice`, `layout/hold_capacitors.tcl` | four 1 pF cap_mim_m3_1 units a side in a 2 by 4 common-centroid array, with a row of four dummy units above and below tied to the `vss` port; the `outn` half of the routing is the `outp` half turned by 180 degrees |
-| clock_generator | `cells/clock_generator.spice`, `layout/clock_generator.tcl` | input gate, release latch, delay chain, the drive and plate phases of both boosters, and `p2`, drawn in signal order in two gate rows about one n-well on `vdd`, with the NMOS over the p-tap and the wiring on metal1 and metal2 |
-| wake_control | `rtl/wake_control.sv`, `flow/` | two-bit saturating counter and the `ready` register, three flip-flops on the falling edge of the track booster's drive phase, reset by `pd`; placed and routed with the kit's stock OpenROAD flow for sky130hd, and simulated from the routed netlist that the flow's `write_cdl` writes, with the kit's cell netlists |
+| clock_generator | `cells/clock_generator.spice`, `layout/clock_generator.tcl` | input gate, release latch with its output `stopped`, delay chain with a short stage for the early booster, the drive and plate phases of both boosters (the early plate phase from `clk` through six 2 um pfets), and `p2`, drawn in signal order in two gate rows about one n-well on `vdd`, with the NMOS over the p-tap and the wiring on metal1 and metal2 |
+| wake_control | `rtl/wake_control.sv`, `flow/` | two-bit saturating counter and the `ready` register, three flip-flops on the falling edge of the track booster's drive phase, reset by `stopped` from the release latch; placed and routed with the kit's stock OpenROAD flow for sky130hd, and simulated from the routed netlist that the flow's `write_cdl` writes, with the kit's cell netlists |
 | sampler_core | `cells/sampler_core.spice`, `layout/sampler_core.tcl` | the analog core: the six leaf cells placed from their layouts and the top-level wiring between them painted as straight wires, with every net that a testbench probes labelled under its schematic name; the schematic has no wire loads, so all wiring comes from the extraction of the drawing |
-| sampler | `cells/sampler.spice`, `layout/sampler.tcl` | the macro: the core and the routed `wake_control` from the flow's GDS, with `track_drive`, `pd` and `ready` joined, the logic fed from the core's supply trunks on metal4 and metal5, and the ten pins on the macro's edge; `make layout` also writes its abstract `build/layout/sampler.lef` with Magic's `lef write` |
+| sampler | `cells/sampler.spice`, `layout/sampler.tcl` | the macro: the core and the routed `wake_control` from the flow's GDS, with `track_drive`, `stopped` and `ready` joined, the logic fed from the core's supply trunks on metal4 and metal5, and the ten pins on the macro's edge; `make layout` also writes its abstract `build/layout/sampler.lef` with Magic's `lef write` |
 
 Every node that can exceed 1.8 V uses g5v0d10v5 devices, and the rest use the 1.8 V devices. The hold switch sees both plates near 0.3 V, so one NMOS is enough and no complementary `p2b` phase is generated.
 

@@ -8,9 +8,9 @@ AkeBoostSampler is a differential passive track-and-hold for SKY130 (sky130A) th
         +------v----v------+   track phases -> booster (track) -> gt
         | clock_generator  |   early phases -> booster (early) -> ge
         +------------------+   p2 -> hold switch
-               |            pd
-               | track_drive |
-        +------v-------------v-+
+               |              |
+               | track_drive  | stopped
+        +------v--------------v+
         |     wake_control     |--> ready
         +----------------------+
 
@@ -27,7 +27,7 @@ AkeBoostSampler is a differential passive track-and-hold for SKY130 (sky130A) th
 
 While `clk` is high the macro tracks. The input switches connect `inp` and `inn` to the input-side plates `sp` and `sn` of the hold capacitors, and the bottom switches hold `outp` and `outn` at `vcm`. Both switch pairs are NMOS devices whose gates (`gt`, `ge`) are driven from the boosted rails.
 
-The falling edge of `clk` is the sampling instant. The early booster opens the bottom switches first, which fixes the charge on the outputs. The input switches open a few nanoseconds later, and their charge injection only moves the floating input-side plates. After a non-overlap gap `p2` closes the hold switch, which shorts `sp` to `sn`. The input common mode, with any charge that is nonlinear in the input, then cancels between the two sides.
+The falling edge of `clk` sets the sampling instant. The early booster opens the bottom switches first, which fixes the charge on the outputs. `clk` drops the early booster's plate through one gate, so `ge` falls from about 2 `vdd` to about `vdd` within about a nanosecond, and M3 pulls it to ground one short delay stage later. On that plateau the bottom switches are off at ss_cold and conduct only weakly at the other corners, so the instant follows the falling `clk` closely and moves little with the supply. The input switches open a few nanoseconds later, and their charge injection only moves the floating input-side plates. After a non-overlap gap `p2` closes the hold switch, which shorts `sp` to `sn`. The input common mode, with any charge that is nonlinear in the input, then cancels between the two sides.
 
 In hold each output settles to `vcm` plus or minus half of the held differential voltage. The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - inn` with the gain
 
@@ -67,7 +67,7 @@ The ports must be used as follows:
 - `pd` must be high while the supply ramps. The boost capacitors then charge with their plates at ground, and the first release starts from a defined state. A ramp with `clk` high and `pd` low can take a boosted rail below ground at the first falling edge.
 - `clk` may stay high with `pd` low for at most 1 ms. The boosted rails droop by leakage while the circuit tracks (83.5 V/s at ff_hot, from a booster testbench run on the schematic while building, 2026-12-24), and after about 2.8 ms the input switches would no longer be fully on. To stop the clock high for longer, `pd` must be raised first.
 - `pd` may be raised and released at any phase of `clk`. Raising it unwinds the internal phases in their nested order and opens every switch, with `clk` running or stopped at either level, and `clk` may then stay high or low for any time.
-- Release takes effect at the next low phase of `clk`, so the first track phase after release has its full length.
+- Release takes effect at the next low phase of `clk` once the internal phases have unwound, so the first track phase after release has its full length. A `pd` pulse of any width counts as a power-down, and `ready` then rises at the fourth sample after its end.
 - The first hold phase after release holds no sample. In power-down every switch is open and the outputs float, and when `pd` is released while `clk` is low, `p2` rises within a few gate delays, before any track phase.
 - `ready` marks the fourth sample after release, which the `wakeup` row holds to the steady-state accuracy. Samples taken while `ready` is low are not characterised and should be discarded.
 
@@ -158,7 +158,7 @@ Power-down entry is the worst of the three cases of the pd testbench. With `clk`
 
 ## Wake-up logic
 
-`ready` is driven by `wake_control` (`rtl/wake_control.sv`), which contains three flip-flops with asynchronous reset: a two-bit saturating counter and the `ready` register. They are clocked on the falling edge of `track_drive`, the drive phase of the track booster, and are reset by `pd`. Each falling edge of `track_drive` ends one track phase, so it marks exactly one sample. The short hold phase that can follow a release while `clk` is low comes before any track phase and is not counted. `pd` holds `track_drive` low, so the logic is not clocked in power-down and adds only its leakage there.
+`ready` is driven by `wake_control` (`rtl/wake_control.sv`), which contains three flip-flops with asynchronous reset: a two-bit saturating counter and the `ready` register. They are clocked on the falling edge of `track_drive`, the drive phase of the track booster, and are reset by `stopped`, which the clock generator drives high while its release latch is reset. Each falling edge of `track_drive` ends one track phase, so it marks exactly one sample. The latch is reset by `pd` and sets again only in a low phase of `clk` once `track_drive` has unwound, so the fall of `track_drive` that a short `pd` pulse forces in a track phase comes while the count is held reset. The short hold phase that can follow a release while `clk` is low comes before any track phase and is not counted. `pd` holds `track_drive` low, so the logic is not clocked in power-down and adds only its leakage there.
 
 The block is placed and routed with the kit's stock OpenROAD flow for sky130hd (`make flow`) at the slow and fast corners, with a 5% derate and a 500 ns clock on `track_drive` whose shortest track phase is 220 ns. The flow constrains `ready` to be valid 50 ns after the end of a track phase. The hd standard cells have Liberty from 1.28 V upward only, so the flow times the logic with `ss_n40C_1v28` and `ff_100C_1v65`, and its slack covers a supply of 1.28 V and above. The rest of the supply range is covered by transistor simulation. The flow's `write_cdl` writes the routed netlist with every placed cell, and the pd, wakeup and power_on testbenches simulate it on the kit's transistor netlists of the cells with the extracted core at every corner, ss_cold at 1.1 V included. In the final CI run the worst setup slack was 45.29 ns at the slow Liberty corner, the worst hold slack 0.237 ns at the fast one, and detailed routing left no violation. The routed block holds 13 cells (three dfrtn_1 flip-flops, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 13 tap cells on a die of 28.98 um by 29.92 um, fitted to the stock power grid, with every pin on its west side and the signal routing on metal1 to metal3, so that the macro feeds it on metal4 and metal5. `ready` rises at the fourth sample in every release case at every corner, 46.4 ns after the falling `clk` at ss_cold and 10.5 ns before `p2` of that sample.
 

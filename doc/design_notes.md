@@ -133,3 +133,20 @@ The core's row `clock_coupling` (largest capacitance from a clock net to `outp` 
 3. The output buses now come down to the bottom switches' tracks between their two western fingers, clear of the gates, so that no output metal runs over the gate strap. The core gives 0.534 fF to `outp` and 0.467 fF to `outn`.
 
 A bare 5 um nfet_g5v0d10v5 from the kit's generator extracts 0.179 fF from its gate to each diffusion stripe, so the two fingers that each output carries give 0.357 fF whatever the wiring. The coupling scales with the width of the switch, and 0.1 fF would need less than 3 um a side, about four times the on-resistance, against the 1 kohm row of the bottom switches. The row therefore stays on the pending list with its best figure. The coupling from `ge` is the clock feedthrough of the bottom switches, which has the same sign on both outputs and is part of the output common-mode shift given in the datasheet.
+
+## Sampling instant moved with the supply
+
+The ripple testbench (the sfdr record with a 10 mV peak sine in bin 7 on `vdd`) showed that the sampling instant of the landed core followed the supply. The attempts below were each run with `signoff sim signoff/sampler.toml ripple` on the extracted core while building, on 2026-12-25, and the aperture delay is the track bench's (falling `clk` to `ge` below `vcm` + 0.3 V).
+
+1. As landed, the SFDR with ripple was 50.84 dB at ss_cold, 67.82 dB at tt and 79.71 dB at ff_hot, with a supply coefficient of the sampling instant of -94.3 ns/V at ss_cold, and the aperture delay at ss_cold was 24.58 ns at 1.11 V and 27.96 ns at 1.09 V. At ss_cold the early plate's fall sets the instant, because the plateau of `ge` at about `vdd` lies near the bottom switches' threshold above `vcm`. That fall came through six gates from `clk` (the input gate, two inverters, the track request's nand3, the early plate's nand2 and the booster's plate inverter), all of minimum width against their wiring. A schematic run with estimated wire loads put the plate's fall 10.3 ns after `clk` at ss_cold, moving by 67 ns/V.
+2. `clk` now drives the nand3 of the early plate phase directly, through six 2 um pfets, and the track request is gated from `clk` itself rather than from the input gate. M3 now turns on one short delay stage (nfets 1.4 um long) after the track request falls, rather than one whole delay stage. In a testbench of ramps through each falling `clk` on the extracted core, the early plate phase rises 0.94 ns after `clk` at ss_cold. The SFDR with ripple is 81.88 dB at ss_cold, 78.39 dB at tt and 83.39 dB at ff_hot, and the coefficient is -2.6 ns/V at ss_cold, 3.9 ns/V at tt and 2.2 ns/V at ff_hot. The aperture delay at ss_cold is 13.26 ns at 1.11 V and 15.24 ns at 1.09 V. It still moves with the supply, but it now measures the fall of `ge` through M3, which comes after the instant.
+
+At tt and ff_hot the remaining coefficient is positive, so a higher `vdd` samples later. The bottom switches' on-resistance falls as their boosted gate rises, and the track lag shrinks with it. That gate was charged from `vdd` in the hold phase before, so the sidebands follow the supply with a lag of about 400 ns, as the measurement prints.
+
+The booster's order holds with the shorter gap. In the same ramp testbench at ff_hot, `early_drive` falls 2.69 ns after `clk` while the early plate phase rises 0.41 ns after it, and in the schematic run M3's gate follows `early_drive` by about 0.2 ns. The lowest boosted rail is 0.068 V below `vdd` at ff_hot in the booster testbench, against 0.3 V.
+
+## Ready one sample early after a short pd pulse
+
+After a release, a 3 ns `pd` pulse raised 100 ns into a track phase made `ready` fall and rise again at the end of the third track phase after the pulse, at every corner. The count was reset by `pd` alone, and the reset ended with the pulse, before the clock generator had unwound, so the fall of `track_drive` that the pulse forces was counted as a sample. The count is now reset by the clock generator's new output `stopped`, which is high while the release latch is reset.
+
+That alone left a shorter window. A pulse that rises in the last stretch of a track phase and ends before `track_drive` has fallen lets the latch set again at the falling `clk`, before the forced fall. The self-checking logic testbench, with a new action of `pd` pulses of 1 to 20 ns, counted 134 early mismatches with seed 1 (6041 with the count reset by `pd`), and a schematic run at ss_cold of a 15 ns pulse raised 5 ns before `clk` falls showed `stopped` falling 5.9 ns ahead of `track_drive` (both while building, 2026-12-25). The release latch now sets only once `track_drive` has unwound (`track_idle`, the same condition that gates `p2`), so the forced fall always comes while the count is held reset. The logic testbench then counts no mismatch, and the wakeup testbench has the 3 ns pulse in mid-track as its fourth release case.
