@@ -158,7 +158,9 @@ proc nand2 {name a b y} {
     return 2.4
 }
 
-proc nand3 {name a b c y} {
+# input a may drive several pfets in parallel, their gates joined in poly
+# across the band
+proc nand3 {name a b c y {fingers 1} {wa 1}} {
     global nmos_bottom pmos_top gate_y join_y
     set cc 0.6
     set cb 1.8
@@ -168,23 +170,34 @@ proc nand3 {name a b c y} {
     nfet ${name}_na $ca 1.26 0.15
     pfet ${name}_pc $cc 1
     pfet ${name}_pb $cb 1
-    pfet ${name}_pa $ca 1
     vss_strap [expr {$cc - 0.22}] 1.26
     nmos_bar [expr {$cc + 0.22}] [expr {$cb - 0.22}] 1.26
     nmos_bar [expr {$cb + 0.22}] [expr {$ca - 0.22}] 1.26
     vdd_strap [expr {$cc - 0.245}] 1
     vdd_strap [expr {$cb + 0.245}] 1
-    vdd_strap [expr {$ca - 0.245}] 1
     pmos_bar [expr {$cc + 0.245}] [expr {$cb - 0.245}] 1
-    vstrip [expr {$ca + 0.23}] $nmos_bottom $pmos_top
+    set last $ca
+    for {set k 0} {$k < $fingers} {incr k} {
+        set x [expr {$ca + 1.2 * $k}]
+        pfet ${name}_pa[expr {$fingers > 1 ? $k : ""}] $x $wa
+        vdd_strap [expr {$x - 0.245}] $wa
+        vstrip [expr {$x + 0.23}] [expr {$k == 0 ? $nmos_bottom : $join_y - 0.13}] $pmos_top
+        if {$k > 0} {
+            lrect poly [expr {$x - 0.1}] [expr {$gate_y - 0.165}] [expr {$x + 0.1}] [expr {$pmos_top - $wa - 0.05}]
+        }
+        set last $x
+    }
+    if {$fingers > 1} {
+        lrect poly $ca [expr {$gate_y - 0.165}] [expr {$last + 0.1}] [expr {$gate_y + 0.165}]
+    }
     set middle [expr {($cc + $cb) / 2.0}]
     vstrip $middle [expr {$join_y - 0.13}] [expr {$pmos_top - 0.5}]
-    hbar $join_y [expr {$middle - 0.13}] [expr {$ca + 0.36}]
+    hbar $join_y [expr {$middle - 0.13}] [expr {$last + 0.36}]
     pin $c [gate $cc 1.26 1 0.15 -1] $gate_y
     pin $b [gate $cb 1.26 1 0.15 -1] $gate_y
-    pin $a [gate $ca 1.26 1 0.15 -1] $gate_y
+    pin $a [gate $ca 1.26 $wa 0.15 -1] $gate_y
     out_pin $y [expr {$ca + 0.23}]
-    return 3.6
+    return [expr {$last + 0.6}]
 }
 
 # input a drives the pfet next to vdd
@@ -232,46 +245,6 @@ proc inverter4 {name a y} {
     lrect poly $c1 [expr {$gate_y - 0.165}] [expr {$c2 + 0.075}] [expr {$gate_y + 0.165}]
     out_pin $y $middle
     return 2.4
-}
-
-# nand3 whose input a drives six 2 um pfets in parallel, their gates joined
-# in poly across the band
-proc nand3_plate {name a b c y} {
-    global nmos_bottom pmos_top gate_y join_y
-    set cc 0.6
-    set cb 1.8
-    set ca 3.0
-    nfet ${name}_nc $cc 1.26 0.15
-    nfet ${name}_nb $cb 1.26 0.15
-    nfet ${name}_na $ca 1.26 0.15
-    pfet ${name}_pc $cc 1
-    pfet ${name}_pb $cb 1
-    vss_strap [expr {$cc - 0.22}] 1.26
-    nmos_bar [expr {$cc + 0.22}] [expr {$cb - 0.22}] 1.26
-    nmos_bar [expr {$cb + 0.22}] [expr {$ca - 0.22}] 1.26
-    vdd_strap [expr {$cc - 0.245}] 1
-    vdd_strap [expr {$cb + 0.245}] 1
-    pmos_bar [expr {$cc + 0.245}] [expr {$cb - 0.245}] 1
-    set last $ca
-    for {set k 0} {$k < 6} {incr k} {
-        set x [expr {$ca + 1.2 * $k}]
-        pfet ${name}_pa$k $x 2
-        vdd_strap [expr {$x - 0.245}] 2
-        vstrip [expr {$x + 0.23}] [expr {$k == 0 ? $nmos_bottom : $join_y - 0.13}] $pmos_top
-        if {$k > 0} {
-            lrect poly [expr {$x - 0.1}] [expr {$gate_y - 0.165}] [expr {$x + 0.1}] [expr {$pmos_top - 2.05}]
-        }
-        set last $x
-    }
-    lrect poly $ca [expr {$gate_y - 0.165}] [expr {$last + 0.1}] [expr {$gate_y + 0.165}]
-    set middle [expr {($cc + $cb) / 2.0}]
-    vstrip $middle [expr {$join_y - 0.13}] [expr {$pmos_top - 0.5}]
-    hbar $join_y [expr {$middle - 0.13}] [expr {$last + 0.36}]
-    pin $c [gate $cc 1.26 1 0.15 -1] $gate_y
-    pin $b [gate $cb 1.26 1 0.15 -1] $gate_y
-    pin $a [gate $ca 1.26 2 0.15 -1] $gate_y
-    out_pin $y [expr {$ca + 0.23}]
-    return [expr {$last + 0.6}]
 }
 
 # two slow inverting stages on long nfets, a dummy long gate on the slow node,
@@ -342,7 +315,7 @@ set width1 [place_row 1 {
     {delay xes 1.4 a a_short}
     {nor2 xesi a a_short early_stop}
     {inverter4 xedo early_stop early_drive}
-    {nand3_plate xepb clk run a1 early_plate_b}
+    {nand3 xepb clk run a1 early_plate_b 6 2}
     {nor2 xed a a1 early_idle}
     {delay xd2 3.3 a1 a2}
 }]
