@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two further cases, also found by reading, held for the plan and are added as P1 and P2; each was then simulated on the first circuit. The findings S1 to S3 of the plan's review "Second review: layout, wake-up logic, model and faults", made by reading before the core was drawn, are added at the end, and the findings T1 to T5 of its third review have a table of their own. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-25 at commit cf13d4d, on the extracted core (booster, input switches and hold capacitors from their layout, the rest from the schematic) with the routed wake-up logic in the pd, wakeup and power_on benches, at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run on the schematic while building on 2026-12-24, as in the design notes.
+The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two further cases, also found by reading, held for the plan and are added as P1 and P2; each was then simulated on the first circuit. The findings S1 to S3 of the plan's review "Second review: layout, wake-up logic, model and faults", made by reading before the core was drawn, are added at the end, and the findings T1 to T5 of its third review and U1 to U7 of its fourth review have tables of their own. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-25 at commit cf13d4d, on the extracted core (booster, input switches and hold capacitors from their layout, the rest from the schematic) with the routed wake-up logic in the pd, wakeup and power_on benches, at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run on the schematic while building on 2026-12-24, as in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ The plan's sections on drawing the whole macro and on the quadrature pair were r
 Fourth review
 -------------
 
-The plan's review "Fourth review: the sampling edge and the quadrature pair" read the quadrature pair again (U1 to U5) and ran the landed macro under cases that no bench covered (U6, U7). U1, U6 and U7 are answered in the drawn core and its macro. U2 to U5 belong to the quadrature pair, which is not built yet. Figures of rows in this table are from the final CI run of this change, named in the README, unless the entry names another run.
+The plan's review "Fourth review: the sampling edge and the quadrature pair" read the quadrature pair again (U1 to U5) and ran the landed macro under cases that no bench covered (U6, U7). U1, U6 and U7 are answered in the drawn core and its macro. U2 to U5 belong to the quadrature pair, which is not built yet. Figures of rows in this table are from the final CI run of 2026-12-25 at commit 261a519, on a clean clone with an empty HOME, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +137,7 @@ The plan's review "Fourth review: the sampling edge and the quadrature pair" rea
      - At the end of track the early plate fell a whole delay stage before M3 turned on, so ``ge`` rested near ``vdd`` for about 3 ns at ff_hot, where the bottom switches still conduct. In the quadrature pair their threshold mismatch would then move each channel's sampling instant.
      - Risks the skew row of the pair
      - M3 now turns on one short delay stage (nfets 1.4 um long) after the track request falls instead of one whole stage, and the early plate falls from ``clk`` through one gate (Design notes, "Sampling instant moved with the supply").
-     - In a ramp testbench on the extracted core at ff_hot, the early plate phase rises 0.41 ns and ``early_drive`` falls 2.69 ns after ``clk``, against a whole delay stage of 2.9 ns before. The booster's order holds: ``rail_drop`` {rail_drop}. The 30-sample skew runs belong to the quadrature pair, not built yet.
+     - In a ramp testbench on the extracted core at ff_hot, the early plate phase rises 0.41 ns and ``early_drive`` falls 2.69 ns after ``clk``, against a whole delay stage of 2.9 ns before. The booster's order holds: ``rail_drop`` 0.068 V below ``vdd`` at ff_hot and 0.092 V at worst (ss_cold), against 0.3 V. The 30-sample skew runs belong to the quadrature pair, not built yet.
    * - U2
      - The crosstalk row could not see crosstalk on a schematic pair.
      - Wrong measurement
@@ -162,12 +162,12 @@ The plan's review "Fourth review: the sampling edge and the quadrature pair" rea
      - A 3 ns ``pd`` pulse raised 100 ns into a track phase made ``ready`` rise one sample early at every corner, because the count's reset ended before the clock generator had unwound.
      - Breaks the wake-up contract
      - The count is reset by ``stopped``, high while the release latch is reset, and the latch sets only once the track drive phase has unwound, which also covers a pulse late in track (Design notes, "Ready one sample early after a short pd pulse").
-     - Wakeup testbench with the 3 ns pulse in mid-track and a 15 ns pulse from 5 ns before the falling ``clk`` as release cases, rows ``ready_not_early`` and ``ready_not_late``: {ready} at every corner. Logic testbench with ``pd`` pulses of 1 to 20 ns: {logic}.
+     - Wakeup testbench with the 3 ns pulse in mid-track and a 15 ns pulse from 5 ns before the falling ``clk`` as release cases, rows ``ready_not_early`` and ``ready_not_late``: 4 at every corner. Logic testbench with ``pd`` pulses of 1 to 20 ns: no mismatch in 186270 checks, against 6041 early ones on a copy with the count reset by ``pd`` (while building, 2026-12-25).
    * - U7
      - The sampling instant moved with the supply. At ss_cold 10 mV of ripple on ``vdd`` gave sidebands near -51 dBc.
      - Risks the SFDR on a real rail
      - The early plate falls from ``clk`` through one gate with six 2 um pfets, so the instant no longer waits for a chain of minimum gates (Design notes, "Sampling instant moved with the supply").
-     - Own row ``sfdr_ripple`` (at least 62 dB): {ripple}. The supply coefficient of the sampling instant is {coefficient}. The landed core gave 50.84 dB and -94.3 ns/V at ss_cold in the same testbench.
+     - Own row ``sfdr_ripple`` (at least 62 dB): 78.37 dB at tt, 81.85 dB at ss_cold and 83.41 dB at ff_hot. The supply coefficient of the sampling instant is 3.9 ns/V at tt, -2.6 ns/V at ss_cold and 2.2 ns/V at ff_hot, in the datasheet beside the time at which the bottom switches are fully off. The landed core gave 50.84 dB and -94.3 ns/V at ss_cold in the same testbench.
 
 Records
 -------
@@ -195,19 +195,21 @@ R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extract
      - 146.8 s and 89.5 s of CPU time, a ratio of 1.64; SFDR 94.99 dB and 94.64 dB
    * - ``make precision`` at tt, every leaf cell drawn, the same run
      - SFDR 94.64 dB as committed and 94.86 dB with every tolerance of the option line (reltol, abstol, vntol, trtol) and the largest step halved, a difference of 0.22 dB
-   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, every leaf cell drawn, 2026-12-25, at commit 2df15b6 (the final CI run)
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, every leaf cell drawn, 2026-12-25, at commit 2df15b6 (the final CI run of that stage)
      - 688 s wall time and 3456 s of CPU time, about 29 minutes on 2 cores by that CPU time (not run on 2 cores); all seven configurations SIGNOFF PASS, the sampler's rows taking 406 s and its three faults 140 s; one sfdr run at tt took 92 s of wall time with seven other runs beside it
    * - sfdr deck on the core with estimated wiring (commit c1c6ebc) and on the drawn core (commit 0125bba), one ``signoff sim`` run each at tt, side by side on one core each, 2026-12-25
      - 93.2 s and 92.1 s of CPU time; SFDR 94.64 dB and 94.96 dB
-   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, the core and the macro drawn, 2026-12-25, at commit d041156 (the final CI run)
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, the core and the macro drawn, 2026-12-25, at commit d041156 (the final CI run of that stage)
      - 877 s wall time and 4307 s of CPU time, about 36 minutes on 2 cores by that CPU time (not run on 2 cores); eight configurations SIGNOFF PASS and ``signoff/sampler_core.toml`` SIGNOFF OPEN with its coupling row pending, the sampler's rows taking 479 s and its three faults 167 s
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the ripple bench and the two short ``pd`` pulses of the wakeup bench, 2026-12-25, at commit 261a519 (the final CI run)
+     - 1192 s wall time and 6178 s of CPU time, about 52 minutes on 2 cores by that CPU time (not run on 2 cores); eight configurations SIGNOFF PASS and ``signoff/sampler_core.toml`` SIGNOFF OPEN with its coupling row pending, the sampler's rows taking 750 s and its three faults 200 s. Each ripple run took about 130 s and each sfdr run about 144 s beside seven others, and each wakeup run, now 39.1 us long, about 270 s
 
 Crossings
 ---------
 
 ``make crossings`` runs every bench of every configuration once at the three crossings of the corner ranges that the CI corners leave out. ss_cold, slow and cold at 1.1 V, is a CI corner. Its first run, on 2026-12-25 with the booster, input switches and hold capacitors drawn, found two faults of the new benches and none of the circuit. The wakeup measurement counted ``ready`` one sample early at the fast crossings, and the model's fit of its sampling instant failed at ff_hot_passive_high. Both were mended (design notes "Ready counted one sample early at the fast corners" and "Model sampling instant ahead of its reference phase").
 
-The figures below are from the run of 2026-12-25 with the analog core drawn as one cell, the macro drawn and the routed wake-up logic, at commit 3b62936 (7 cores, 442 s wall time). Every row was met at every crossing except the core's own coupling row, which is missed at every corner with the same 0.534 fF as in CI and stands on the pending list, so the target ended with a failure. No case was added as a row. The noise row is stated at tt only, and the model rows at tt only, so their figures here are for information. The logic and flow benches have no corner and gave the same figures as in CI. The run before it, with every leaf cell drawn and the wiring between them estimated, at commit 687b96d, met every row.
+The figures below are from the run of 2026-12-25 with the early plate phase from ``clk`` through one gate, the release latch that waits for the phases to unwind, and the supply-ripple row, at commit f68ca5b (7 cores, 697 s wall time). Every row was met at every crossing except the core's own coupling row, which is missed at every corner with the same 0.534 fF as in CI and stands on the pending list, so the target ended with a failure. No case was added as a row. The noise row is stated at tt only, and the model rows at tt only, so their figures here are for information. The logic and flow benches have no corner and gave the same figures as in CI. The run before it, with the core and the macro drawn as landed, at commit 3b62936, had the same result, and the one before that, with every leaf cell drawn and the wiring between them estimated, at commit 687b96d, met every row.
 
 .. list-table::
    :header-rows: 1
@@ -221,65 +223,69 @@ The figures below are from the run of 2026-12-25 with the analog core drawn as o
      - 0.6707
      - 0.6699
    * - SFDR (at least 62 dB)
-     - 91.76 dB
-     - 87.39 dB
-     - 99.67 dB
+     - 92.21 dB
+     - 88.19 dB
+     - 100.86 dB
+   * - SFDR with 10 mV of supply ripple (at least 62 dB)
+     - 77.18 dB
+     - 79.89 dB
+     - 81.96 dB
    * - settling error (at most 0.4 mV)
-     - 2.0e-5 mV
-     - 1.4e-4 mV
-     - 8.0e-5 mV
+     - 3.1e-5 mV
+     - 3.4e-5 mV
+     - 7.6e-5 mV
    * - sampled noise (at most 120 uV, at tt)
      - 99.4 uV
      - 88.3 uV
      - 88.9 uV
    * - fourth sample after release (at most 0.4 mV)
-     - 4.3e-5 mV
-     - 1.6e-4 mV
-     - 2.7e-5 mV
+     - 4.8e-5 mV
+     - 1.2e-4 mV
+     - 1.8e-4 mV
    * - power-down current, with the routed wake-up logic (at most 100 nA)
-     - 0.88 nA
-     - 0.29 nA
-     - 1.01 nA
+     - 1.51 nA
+     - 0.31 nA
+     - 1.83 nA
    * - supply power (at most 30 uW)
-     - 4.84 uW
-     - 4.96 uW
-     - 6.94 uW
+     - 5.12 uW
+     - 5.18 uW
+     - 7.34 uW
    * - boost ratio, whole sampler (at least 1.8)
      - 1.897
      - 1.902
      - 1.915
    * - lowest ``vb`` below ``vdd``: running, ``pd`` in track, ``clk`` high 1 ms (at most 0.3 V)
      - 0.057, 0.057, 0.123 V
-     - 0.094, 0.094, 0.093 V
+     - 0.094, 0.093, 0.093 V
      - 0.058, 0.058, 0.123 V
    * - ``vb`` error at end of hold (at most 10 mV)
-     - 4.3e-4 mV
-     - 7.0e-3 mV
-     - 4.2e-4 mV
+     - 3.6e-4 mV
+     - 6.1e-3 mV
+     - 9.1e-4 mV
    * - highest switch gate in power-down (at most 0.1 V)
-     - 4.9e-5 V
-     - 7.1e-5 V
-     - 4.0e-5 V
+     - 1.3e-4 V
+     - 2.1e-4 V
+     - 1.1e-4 V
    * - power-on: fourth sample, lowest ``vb`` (at most 0.4 mV, at least -0.1 V)
-     - 1.0e-5 mV, -1.7e-51 V
-     - 2.2e-4 mV, -2.5e-80 V
-     - 1.1e-4 mV, -1.7e-51 V
+     - 5.7e-5 mV, -1.0e-13 V
+     - 4.8e-5 mV, -2.4e-14 V
+     - 9.9e-5 mV, -1.0e-13 V
    * - bottom-plate lead (at least 1 ns)
-     - 5.45 ns
-     - 9.91 ns
-     - 3.62 ns
+     - 9.65 ns
+     - 18.15 ns
+     - 6.43 ns
    * - sample at which ``ready`` rises, wakeup and power_on benches (exactly the fourth)
      - 4, 4
      - 4, 4
      - 4, 4
    * - ``ready`` ahead of the fourth hold phase (at least 0 ns)
-     - 7.62 ns
-     - 10.35 ns
-     - 5.01 ns
+     - 7.79 ns
+     - 11.01 ns
+     - 5.11 ns
    * - model against transistors, SFDR difference (at most 3 dB, at tt)
-     - 0.14 dB
-     - 1.21 dB
-     - 0.25 dB
+     - 0.31 dB
+     - 0.41 dB
+     - 1.44 dB
    * - boost factor of the model (at least 1.8, at tt)
      - 1.888
      - 1.892
@@ -313,9 +319,9 @@ The figures below are from the run of 2026-12-25 with the analog core drawn as o
      - 3057.3 ohm
      - 285.2 ohm
    * - clock generator, ``track_plate_b`` rise after ``early_drive`` fall (at least 2 ns)
-     - 5.29 ns
-     - 8.69 ns
-     - 3.62 ns
+     - 9.11 ns
+     - 15.81 ns
+     - 6.16 ns
    * - hold capacitor side, each (at least 1 pF), and side difference (at most 1%)
      - 3.741 pF, 0%
      - 3.741 pF, 0%
@@ -324,4 +330,4 @@ The figures below are from the run of 2026-12-25 with the analog core drawn as o
 Mismatch
 --------
 
-``make mismatch`` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold on 2026-12-25. With the booster, input switches and hold capacitors drawn (8 cores, 399 s) the SFDR was 87.16 dB at its lowest (sample 22), 87.55 dB on average, with a standard deviation of 0.24 dB. With every leaf cell drawn and the faster sfdr deck, at commit 2df15b6 (8 cores, 326 s), it was 86.21 dB at its lowest (sample 28), 87.39 dB on average, with a standard deviation of 0.57 dB. With the core and the macro drawn, at commit d041156 (8 cores, 431 s with the layout), it was 86.43 dB at its lowest (sample 8), 87.65 dB on average, with a standard deviation of 0.79 dB. The limit is 62 dB.
+``make mismatch`` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold on 2026-12-25. With the booster, input switches and hold capacitors drawn (8 cores, 399 s) the SFDR was 87.16 dB at its lowest (sample 22), 87.55 dB on average, with a standard deviation of 0.24 dB. With every leaf cell drawn and the faster sfdr deck, at commit 2df15b6 (8 cores, 326 s), it was 86.21 dB at its lowest (sample 28), 87.39 dB on average, with a standard deviation of 0.57 dB. With the core and the macro drawn, at commit d041156 (8 cores, 431 s with the layout), it was 86.43 dB at its lowest (sample 8), 87.65 dB on average, with a standard deviation of 0.79 dB. With the early plate phase from ``clk`` through one gate, at commit 261a519 (8 cores, 515 s with the layout), it was 86.98 dB at its lowest (sample 2), 87.23 dB on average, with a standard deviation of 0.12 dB. The limit is 62 dB.

@@ -1,6 +1,6 @@
 # AkeBoostSampler
 
-AkeBoostSampler is a differential track-and-hold hard macro for SKY130 that samples at 2 MS/s ahead of a 10-bit SAR ADC. It runs from a 1.1 to 1.3 V supply over 0 to 70 C, with no trim. Bottom-plate sampling sets the sampling instant, and two supply and clock boosters drive the sampling switches to about twice the supply while the circuit tracks. The boosted rail of each booster returns to `vdd` in hold, so there is no continuous charge pump. The held charge is read out by shorting the two input-side plates, so the output is referred to the common-mode input `vcm` and drives the SAR DAC directly. The macro contains no amplifier and no bias circuit. It is drawn whole, 168 um by 221 um, with an abstract view for placement.
+AkeBoostSampler is a differential track-and-hold hard macro for SKY130 that samples at 2 MS/s ahead of a 10-bit SAR ADC. It runs from a 1.1 to 1.3 V supply over 0 to 70 C, with no trim. Bottom-plate sampling sets the sampling instant, and two supply and clock boosters drive the sampling switches to about twice the supply while the circuit tracks. The boosted rail of each booster returns to `vdd` in hold, so there is no continuous charge pump. The held charge is read out by shorting the two input-side plates, so the output is referred to the common-mode input `vcm` and drives the SAR DAC directly. The macro contains no amplifier and no bias circuit. It is drawn whole, 169 um by 226 um, with an abstract view for placement.
 
 ```
               clk  pd
@@ -21,7 +21,7 @@ The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - i
 
 ## Results
 
-Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit d041156, called the final CI run below. Eight of the nine configurations ended SIGNOFF PASS. `signoff/sampler_core.toml` ended SIGNOFF OPEN, because its own row `clock_coupling` is missed, and that row stands in `signoff/pending` with its best figure after three recorded attempts.
+Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit 261a519, called the final CI run below. It took 1192 s of wall time on 8 cores and 6178 s of CPU time, about 52 minutes on 2 cores by that CPU time (not run on 2 cores). Eight of the nine configurations ended SIGNOFF PASS. `signoff/sampler_core.toml` ended SIGNOFF OPEN, because its own row `clock_coupling` is missed, and that row stands in `signoff/pending` with its best figure after three recorded attempts.
 
 The View column says where each figure comes from. "Extracted core" means the drawn analog core `sampler_core`, extracted as one cell: the six leaf cells (clock generator, two boosters, input switches, bottom switches, hold switch and hold capacitors) and the wiring between them, with its coupling, from the capacitance extracted from the drawing. `cells/sampler_core.spice` carries no wire loads. In the final CI run every bench of `signoff/sampler.toml` that instantiates the core read the core's extracted netlist, as each run folder's `cells.spice` shows (read by searching every run folder of that run for the extraction's title line). "Routed logic" is the wake-up logic from the routed netlist that the flow's `write_cdl` writes, on the kit's cell netlists, which `signoff` reports as schematics of the kit's cells ("met on the schematic" in its table). "Extracted macro" is the whole drawn macro, the logic's cells included, extracted as one cell. The drawn cells' own rows come from their extracted layout alone.
 
@@ -29,17 +29,17 @@ The View column says where each figure comes from. "Extracted core" means the dr
 |---|---|---|---|---|---|
 | function_tt | gain, held output over input | 0.5 to 0.95 V/V | 0.6703 V/V | tt | extracted core |
 | function | gain, every corner | 0.5 to 0.95 V/V | 0.6699 V/V (0.6699 to 0.6708 over the corners) | ss_cold | extracted core |
-| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 88.25 dB | ss_cold | extracted core |
-| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 86.73 dB | ss_cold, sample 5 | extracted core |
-| settling | full-scale step, error at end of track | at most 0.4 mV | 2.7e-4 mV | ff_hot | extracted core |
+| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 87.23 dB | ss_cold | extracted core |
+| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 86.98 dB | ss_cold, sample 2 | extracted core |
+| settling | full-scale step, error at end of track | at most 0.4 mV | 2.1e-4 mV | ff_hot | extracted core |
 | noise | sampled noise, input-referred (estimate) | at most 120 uV | 87.5 uV | tt | extracted core |
-| wakeup | fourth sample after release | at most 0.4 mV | 1.4e-4 mV | ss_cold | extracted core and routed logic |
-| pd_current | supply current in power-down | at most 100 nA | 1.01 nA | ff_hot | extracted core and routed logic |
-| active_power | supply power at 2 MS/s | at most 30 uW | 5.69 uW | tt | extracted core |
-| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 94.96 dB | tt | extracted core |
-| model_agreement | model against transistors, SFDR difference, model noise off | at most 3 dB | 0.11 dB (94.96 dB against 95.08 dB) | tt | model and extracted core |
+| wakeup | fourth sample after release, every release case | at most 0.4 mV | 1.6e-4 mV | ff_hot | extracted core and routed logic |
+| pd_current | supply current in power-down | at most 100 nA | 1.43 nA | ff_hot | extracted core and routed logic |
+| active_power | supply power at 2 MS/s | at most 30 uW | 6.02 uW | tt | extracted core |
+| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 94.87 dB | tt | extracted core |
+| model_agreement | model against transistors, SFDR difference, model noise off | at most 3 dB | 0.20 dB (94.87 dB against 95.08 dB) | tt | model and extracted core |
 | sndr_model | SNDR of a 4096-point record, model with noise (stretch, stated only) | none | 70.2 dB | tt | model |
-| logic_bench | self-checking bench of the wake-up logic, mismatches | 0 | 0 (203786 checks) | none | RTL in the model |
+| logic_bench | self-checking bench of the wake-up logic, mismatches | 0 | 0 (186270 checks) | none | RTL in the model |
 | logic_reset | outputs unknown after reset | 0 | 0 | none | RTL and model |
 | logic_setup_slack | worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 45.29 ns | slow Liberty | routed logic |
 | logic_hold_slack | worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.237 ns | fast Liberty | routed logic |
@@ -47,55 +47,56 @@ The View column says where each figure comes from. "Extracted core" means the dr
 | boost_ratio | boosted rail over `vdd` (own row) | at least 1.8 | 1.895 | ff_hot | extracted core |
 | model_boost_factor | boost factor that the model takes from the booster bench (own row) | at least 1.8 | 1.900 | tt | extracted booster cell |
 | rail_drop | lowest `vb` below `vdd` (own row) | at most 0.3 V | 0.091 V | ss_cold | extracted core |
-| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.032 mV | ss_cold | extracted core |
-| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.091 V | ss_cold | extracted core |
-| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.147 V | ff_hot | extracted core |
-| pd_gates_low | highest switch gate in power-down (own row) | at most 0.1 V | 7.0e-5 V | ss_cold | extracted core and routed logic |
-| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 2.0e-4 mV | ss_cold | extracted core and routed logic |
-| power_on_rail | lowest `vb` over a supply ramp (own row) | at least -0.1 V | -4.4e-14 V | tt | extracted core and routed logic |
-| ready_not_early, ready_not_late | sample after release at which `ready` rises, every release case (own rows) | exactly 4 | 4 | every corner | extracted core and routed logic |
-| ready_before_hold | `ready` ahead of the fourth hold phase (own row) | at least 0 ns | 5.03 ns | ff_hot | extracted core and routed logic |
+| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.028 mV | ss_cold | extracted core |
+| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.090 V | ss_cold | extracted core |
+| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.148 V | ff_hot | extracted core |
+| pd_gates_low | highest switch gate in power-down (own row) | at most 0.1 V | 2.1e-4 V | ss_cold | extracted core and routed logic |
+| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 1.6e-4 mV | ff_hot | extracted core and routed logic |
+| power_on_rail | lowest `vb` over a supply ramp (own row) | at least -0.1 V | -1.0e-13 V | ff_hot | extracted core and routed logic |
+| ready_not_early, ready_not_late | sample after release at which `ready` rises, every release case, short `pd` pulses included (own rows) | exactly 4 | 4 | every corner | extracted core and routed logic |
+| ready_before_hold | `ready` ahead of the fourth hold phase (own row) | at least 0 ns | 5.13 ns | ff_hot | extracted core and routed logic |
 | power_on_ready_not_early, power_on_ready_not_late | sample after release from a supply ramp at which `ready` rises (own rows) | exactly 4 | 4 | every corner | extracted core and routed logic |
-| bottom_plate_lead | bottom switches off before the input switches start to open (own row) | at least 1 ns | 3.63 ns | ff_hot | extracted core |
+| bottom_plate_lead | bottom switches off before the input switches start to open (own row) | at least 1 ns | 6.42 ns | ff_hot | extracted core |
+| sfdr_ripple | SFDR with a 10 mV peak ripple on `vdd` at 7/64 fs, supply sidebands counted (own row) | at least 62 dB | 78.37 dB | tt | extracted core |
 | sampler_core: gain | gain of the track bench, the core alone | 0.5 to 0.95 V/V | 0.6699 V/V | ss_cold | extracted core |
 | sampler_core: clock_coupling | largest coupling from a clock net to `outp` or `outn` | at most 0.1 fF | 0.534 fF, from `ge` to `outp`, missed | every corner | extracted core |
 | macro: ready_sample | sample after one release in mid-track at which `ready` rises, the macro alone | exactly 4 | 4 | every corner | extracted macro |
-| macro: area goal | bounding box of the macro | at most 0.04 mm² | 0.0371 mm² (168.000 um by 220.675 um) | none | drawn macro |
+| macro: area goal | bounding box of the macro | at most 0.04 mm² | 0.0383 mm² (169.000 um by 226.375 um) | none | drawn macro |
 | booster: boost_ratio | booster alone, loaded by both input switch gates | at least 1.8 | 1.893 | ff_hot | extracted layout |
 | input_switches: ron_p, ron_n | on-resistance, gate at 1.8 `vdd`, source at 0.5 V | at most 375 ohm | 133.0 ohm each | ss_cold | extracted layout |
 | bottom_switches: ron_p, ron_n | on-resistance, gate at 1.8 `vdd`, at 0.3 V | at most 1 kohm | 459.5 ohm and 459.1 ohm | ss_cold | extracted layout |
 | hold_switch: ron | on-resistance, gate at `vdd`, at 0.3 V | at most 5 kohm | 3057 ohm | ss_cold | extracted layout |
-| clock_generator: plate_lead | rise of `track_plate_b` after the fall of `early_drive` | at least 2 ns | 3.62 ns | ff_hot | extracted layout |
+| clock_generator: plate_lead | rise of `track_plate_b` after the fall of `early_drive` | at least 2 ns | 6.16 ns | ff_hot | extracted layout |
 | hold_capacitors: side_p, side_n | load on each output, four MIM units and wiring | at least 1 pF | 3.741 pF each (up to 4.709 pF) | ff_hot | extracted layout |
 | hold_capacitors: side_mismatch | difference of the two sides over their mean | at most 1% | 0% | every corner | extracted layout |
 | hold_capacitors: side_mismatch_random | the same with 30 fixed-seed mismatch samples | at most 1% | 0.030% | tt, sample 17 | extracted layout |
 
-The rows of the drawn cells, the core and the macro, and the rows marked as own rows, have the project's own limits. The core, the macro and every leaf cell had no DRC error and an LVS match in the same run, and the macro's abstract passed the LEF check. The five planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-25.65 ns at ss_cold, measured on the extracted core rebuilt from the patched clock generator) and by the clock generator's `plate_lead` (-26.47 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), `ready` one sample early by `logic_bench` (8008 mismatches), and the exchanged outputs of the core by its LVS.
+The rows of the drawn cells, the core and the macro, and the rows marked as own rows, have the project's own limits. The core, the macro and every leaf cell had no DRC error and an LVS match in the same run, and the macro's abstract passed the LEF check. The five planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-37.28 ns at ss_cold, measured on the extracted core rebuilt from the patched clock generator) and by the clock generator's `plate_lead` (-32.78 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), `ready` one sample early by `logic_bench` (13962 mismatches), and the exchanged outputs of the core by its LVS.
 
 The coupling row of the core is missed on `ge`, the gate of the bottom switches, and no other clock net has any extracted capacitance to either output. Of the 0.534 fF, 0.357 fF a side is the fringe from the gate fingers of the bottom switches to their own drain contacts, which scales with the width of the switch, so a switch that met 0.1 fF would miss its on-resistance row (Design notes, "Early gate coupled to the held outputs"). The coupling is the clock feedthrough of the bottom switches, common to both outputs.
 
-The supply power at tt rose from 5.46 uW in the final CI run at commit 2df15b6, with the wiring between the cells estimated, to 5.69 uW with the core drawn, mostly from the wiring of the track phases and of `gt`, which run about 150 um from the clock generator to the track booster and from the booster to the input switches. The core's extraction gives 58.1 fF on `track_drive`, 50.1 fF on `track_plate_b` and 48.8 fF on `gt`, the wiring inside the cells included. The SFDR at tt reads 94.96 dB against 94.64 dB in that run. Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high, and the rows are met with far larger margins.
+The supply power at tt rose from 5.46 uW in the final CI run at commit 2df15b6, with the wiring between the cells estimated, to 5.69 uW with the core drawn (commit d041156), mostly from the wiring of the track phases and of `gt`, which run about 150 um from the clock generator to the track booster and from the booster to the input switches. The core's extraction gives 58.1 fF on `track_drive`, 50.1 fF on `track_plate_b` and 48.8 fF on `gt`, the wiring inside the cells included. The SFDR at tt read 94.96 dB against 94.64 dB in that run. The early plate phase, now driven from `clk` through six 2 um pfets, and the early drive phase's inverter of four times the minimum width raised the power to 6.02 uW in the final CI run, against 30 uW. Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high, and the rows are met with far larger margins.
 
 Drawn area of each cell, from the same run:
 
 | Cell | Area | Extracted wiring capacitance |
 |---|---|---|
-| sampler (the macro, 168.000 um by 220.675 um) | 37073 um² | 1892.1 fF |
-| sampler_core (168.0 um by 220.05 um) | 36968 um² | 1729.4 fF |
+| sampler (the macro, 169.000 um by 226.375 um) | 38257 um² | 1960.9 fF |
+| sampler_core (169.0 um by 220.05 um) | 37188 um² | 1796.0 fF |
 | booster (one of two) | 4977.2 um² | 377.1 fF |
 | input_switches | 193.6 um² | 45.9 fF |
 | hold_capacitors | 12306 um² | 621.0 fF |
 | bottom_switches | 71.9 um² | 11.9 fF |
 | hold_switch | 33.1 um² | 5.7 fF |
-| clock_generator | 1141.4 um² (65.9 um by 17.3 um) | 197.9 fF |
+| clock_generator | 1311.7 um² (71.6 um by 18.3 um) | 251.0 fF |
 
 The wiring capacitance of the core and the macro includes that of the leaf cells inside them. The routed wake-up logic holds 13 cells (three dfrtn_1, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 13 tap cells on a die of 28.98 um by 29.92 um, the smallest that holds the stock power grid, placed in the south-west corner of the core (`make flow` of the same run). The datasheet gives the pin map.
 
 ### Outside CI
 
-`make crossings` runs every bench of every configuration once at the crossings of the corner ranges: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). Its first run, with three cells drawn, found a miscount of `ready` in the wakeup measurement at the fast crossings and a failed fit of the model at ff_hot_passive_high, both mended. It ran again on 2026-12-25 with every leaf cell drawn and the routed wake-up logic, at commit 687b96d (7 cores, 347 s), and every row was met at every crossing. Its last run, with the core and the macro drawn, at commit 3b62936 (7 cores, 442 s), met every row at every crossing except the core's own coupling row, which is missed there with the same 0.534 fF as in CI, so the target ended with a failure. The lowest SFDR of that run was 87.39 dB (ss_cold_passive_low). The figures are in the crossings record of the design review.
+`make crossings` runs every bench of every configuration once at the crossings of the corner ranges: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). Its first run, with three cells drawn, found a miscount of `ready` in the wakeup measurement at the fast crossings and a failed fit of the model at ff_hot_passive_high, both mended. It ran again on 2026-12-25 with every leaf cell drawn and the routed wake-up logic, at commit 687b96d (7 cores, 347 s), and every row was met at every crossing. With the core and the macro drawn, at commit 3b62936 (7 cores, 442 s), it met every row at every crossing except the core's own coupling row, which is missed there with the same 0.534 fF as in CI, so the target ended with a failure. Its last run, with the sampling edge from `clk` through one gate and the ripple row, at commit f68ca5b (7 cores, 697 s), had the same result: every row met except that coupling row. The lowest SFDR of that run was 88.19 dB (ss_cold_passive_low) and the lowest SFDR with supply ripple 77.18 dB (ff_hot_low). The figures are in the crossings record of the design review.
 
-`make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on 2026-12-25 with the core and the macro drawn, at commit d041156 (8 cores, 431 s with the layout). SFDR was 86.43 dB at its lowest (sample 8), 87.65 dB on average, with a standard deviation of 0.79 dB, against the limit of 62 dB. Its run with every leaf cell drawn and the wiring between them estimated, at commit 2df15b6, gave 86.21 dB at its lowest, and its first run, with three cells drawn, 87.16 dB.
+`make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on 2026-12-25 at commit 261a519 (8 cores, 515 s with the layout). SFDR was 86.98 dB at its lowest (sample 2), 87.23 dB on average, with a standard deviation of 0.12 dB, against the limit of 62 dB. Its run with the core and the macro drawn as landed before the sampling edge was changed, at commit d041156, gave 86.43 dB at its lowest, with every leaf cell drawn and the wiring between them estimated, at commit 2df15b6, 86.21 dB, and its first run, with three cells drawn, 87.16 dB.
 
 The datasheet, `doc/datasheet.md`, gives the timing figures of the benches at every corner and the plots of the final CI run.
 
@@ -163,12 +164,13 @@ Each testbench drives `inp`, `inn`, `clk` and `pd` through 100 ohm with 1 ns edg
 | sfdr | SFDR and supply power from a coherent 64-point record, tone on bin 31 (0.484 fs) |
 | step | error at the end of track after full-scale differential steps both ways, input-referred |
 | noise | sampled noise, an estimate from `.noise` in hold plus kT/C of the hold capacitance measured on its own instance of the cell, input-referred |
-| wakeup | fourth-sample error after release in mid-track, mid-hold and just before track, the sample at which `ready` rises, and its lead over the fourth hold phase |
+| ripple | the sfdr record with a 10 mV peak sine on `vdd` in bin 7: SFDR with the supply sidebands counted, and the supply coefficient of the sampling instant (ns/V) from the sidebands' phase modulation |
+| wakeup | fourth-sample error after release in mid-track, mid-hold and just before track, and after a 3 ns `pd` pulse in mid-track and a 15 ns pulse from 5 ns before the falling `clk`, the sample at which `ready` rises, and its lead over the fourth hold phase |
 | pd | supply current and highest switch gate in power-down, with `clk` running, stopped high and stopped low, with the wake-up logic |
 | booster | boost ratio, lowest `vb` in normal operation, with `pd` raised in track and after `clk` held high for 1 ms, and `vb` error at the end of hold |
 | power_on | supply ramp with `pd` high, then release: fourth-sample error, the sample at which `ready` rises, and lowest `vb` |
 | model | the block benches and the sfdr deck at the corner, then the real-number model in Icarus: SFDR difference on the same 64-point record with the model's noise off, SNDR of a 4096-point model record with noise, and the model's parameters |
-| logic | the self-checking bench of the wake-up logic around the model, with seeded random `clk` stops and `pd` pulses at any phase, and the reset test in Icarus |
+| logic | the self-checking bench of the wake-up logic around the model, with seeded random `clk` stops and `pd` pulses at any phase, 1 to 20 ns pulses included, and the reset test in Icarus |
 | flow | setup and hold slack and the route violations of the wake-up logic, from the reports of `make flow` |
 
 Each drawn cell has its own configuration of kind analog (`signoff/CELL.toml`), in which `signoff` runs DRC and LVS on the layout and one bench on the extracted cell alone at the same three corners:

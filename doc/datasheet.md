@@ -73,7 +73,7 @@ The ports must be used as follows:
 
 ## Electrical characteristics
 
-The worst figure of each row over the three corners below, and over the mismatch samples where the row has them, is given in the table. Every value comes from the `signoff run` in the final `.ci/run` of 2026-12-25 on a clean clone (commit d041156), with the analog core drawn as one cell, the macro drawn with the routed wake-up logic, and the model, which is written "CI 2026-12-25" in the Run column. Eight of the nine configurations ended SIGNOFF PASS in that run, and `signoff/sampler_core.toml` ended SIGNOFF OPEN with its coupling row missed and on the pending list.
+The worst figure of each row over the three corners below, and over the mismatch samples where the row has them, is given in the table. Every value comes from the `signoff run` in the final `.ci/run` of 2026-12-25 on a clean clone (commit 261a519), with the analog core drawn as one cell, the macro drawn with the routed wake-up logic, and the model, which is written "CI 2026-12-25" in the Run column. Eight of the nine configurations ended SIGNOFF PASS in that run, and `signoff/sampler_core.toml` ended SIGNOFF OPEN with its coupling row missed and on the pending list.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -87,33 +87,34 @@ The View column gives the netlist that was simulated. The extracted core is the 
 |---|---|---|---|---|---|
 | gain, held output over input, typical (`function_tt`) | 0.5 to 0.95 V/V | 0.6703 V/V | tt | extracted core | CI 2026-12-25 |
 | gain, held output over input (`function`) | 0.5 to 0.95 V/V | 0.6699 V/V | ss_cold | extracted core | CI 2026-12-25 |
-| SFDR, 0.8 Vpp differential tone near 0.48 fs (`sfdr`) | at least 62 dB | 88.25 dB | ss_cold | extracted core | CI 2026-12-25 |
-| SFDR, six fixed-seed mismatch samples a corner (`sfdr_mismatch`) | at least 62 dB | 86.73 dB | ss_cold, sample 5 | extracted core | CI 2026-12-25 |
-| full-scale step, error at the end of track, input-referred (`settling`) | at most 0.4 mV | 2.7e-4 mV | ff_hot | extracted core | CI 2026-12-25 |
+| SFDR, 0.8 Vpp differential tone near 0.48 fs (`sfdr`) | at least 62 dB | 87.23 dB | ss_cold | extracted core | CI 2026-12-25 |
+| SFDR, six fixed-seed mismatch samples a corner (`sfdr_mismatch`) | at least 62 dB | 86.98 dB | ss_cold, sample 2 | extracted core | CI 2026-12-25 |
+| full-scale step, error at the end of track, input-referred (`settling`) | at most 0.4 mV | 2.1e-4 mV | ff_hot | extracted core | CI 2026-12-25 |
 | sampled noise, differential rms, input-referred, estimate (`noise`) | at most 120 uV, at tt | 87.5 uV | tt | extracted core | CI 2026-12-25 |
-| fourth sample after release against the steady state, input-referred (`wakeup`) | at most 0.4 mV | 1.4e-4 mV | ss_cold | extracted core and routed logic | CI 2026-12-25 |
-| supply current in power-down, `clk` running (`pd_current`) | at most 100 nA | 1.01 nA | ff_hot | extracted core and routed logic | CI 2026-12-25 |
-| supply power at 2 MS/s (`active_power`) | at most 30 uW, at tt | 5.69 uW | tt | extracted core | CI 2026-12-25 |
-| SFDR at typical, stretch (`sfdr_stretch`) | at least 70 dB | 94.96 dB | tt | extracted core | CI 2026-12-25 |
-| model against transistors, SFDR difference, model noise off (`model_agreement`) | at most 3 dB, at tt | 0.11 dB (94.96 dB against 95.08 dB) | tt | model and extracted core | CI 2026-12-25 |
+| fourth sample after release against the steady state, input-referred, every release case (`wakeup`) | at most 0.4 mV | 1.6e-4 mV | ff_hot | extracted core and routed logic | CI 2026-12-25 |
+| supply current in power-down, `clk` running (`pd_current`) | at most 100 nA | 1.43 nA | ff_hot | extracted core and routed logic | CI 2026-12-25 |
+| supply power at 2 MS/s (`active_power`) | at most 30 uW, at tt | 6.02 uW | tt | extracted core | CI 2026-12-25 |
+| SFDR at typical, stretch (`sfdr_stretch`) | at least 70 dB | 94.87 dB | tt | extracted core | CI 2026-12-25 |
+| model against transistors, SFDR difference, model noise off (`model_agreement`) | at most 3 dB, at tt | 0.20 dB (94.87 dB against 95.08 dB) | tt | model and extracted core | CI 2026-12-25 |
 | long-record SNDR, 4096 points with noise, stretch (`sndr_model`) | stated only | 70.2 dB | tt | model | CI 2026-12-25 |
-| self-checking testbench of the wake-up logic, mismatches (`logic_bench`) | 0 | 0 in 203786 checks | none | model with the RTL | CI 2026-12-25 |
+| self-checking testbench of the wake-up logic, mismatches (`logic_bench`) | 0 | 0 in 186270 checks | none | model with the RTL | CI 2026-12-25 |
 | outputs unknown after reset, Icarus (`logic_reset`) | 0 | 0 | none | RTL and model | CI 2026-12-25 |
 | worst setup slack, 5% derate (`logic_setup_slack`) | at least 0 ns | 45.29 ns | slow Liberty | routed logic | CI 2026-12-25 |
 | worst hold slack, 5% derate (`logic_hold_slack`) | at least 0 ns | 0.237 ns | fast Liberty | routed logic | CI 2026-12-25 |
 | violations after detailed routing (`logic_route`) | 0 | 0 | none | routed logic | CI 2026-12-25 |
 | boosted rail over `vdd` at the end of track, both boosters (`boost_ratio`) | at least 1.8, own row | 1.895 | ff_hot | extracted core | CI 2026-12-25 |
 | lowest boosted rail below `vdd` (`rail_drop`) | at most 0.3 V, own row | 0.091 V | ss_cold | extracted core | CI 2026-12-25 |
-| boosted rail error at the end of hold (`rail_recovery`) | at most 10 mV, own row | 0.032 mV | ss_cold | extracted core | CI 2026-12-25 |
-| lowest boosted rail below `vdd`, `pd` raised in track (`pd_in_track`) | at most 0.3 V, own row | 0.091 V | ss_cold | extracted core | CI 2026-12-25 |
-| lowest boosted rail below `vdd`, `clk` high for 1 ms before `pd` (`clk_stopped_high`) | at most 0.3 V, own row | 0.147 V | ff_hot | extracted core | CI 2026-12-25 |
-| highest switch gate in power-down (`pd_gates_low`) | at most 0.1 V, own row | 7.0e-5 V | ss_cold | extracted core and routed logic | CI 2026-12-25 |
-| fourth sample after release from a supply ramp (`power_on_wakeup`) | at most 0.4 mV, own row | 2.0e-4 mV | ss_cold | extracted core and routed logic | CI 2026-12-25 |
-| lowest boosted rail over a supply ramp (`power_on_rail`) | at least -0.1 V, own row | -4.4e-14 V | tt | extracted core and routed logic | CI 2026-12-25 |
-| bottom switches off before the input switches start to open (`bottom_plate_lead`) | at least 1 ns, own row | 3.63 ns | ff_hot | extracted core | CI 2026-12-25 |
+| boosted rail error at the end of hold (`rail_recovery`) | at most 10 mV, own row | 0.028 mV | ss_cold | extracted core | CI 2026-12-25 |
+| lowest boosted rail below `vdd`, `pd` raised in track (`pd_in_track`) | at most 0.3 V, own row | 0.090 V | ss_cold | extracted core | CI 2026-12-25 |
+| lowest boosted rail below `vdd`, `clk` high for 1 ms before `pd` (`clk_stopped_high`) | at most 0.3 V, own row | 0.148 V | ff_hot | extracted core | CI 2026-12-25 |
+| highest switch gate in power-down (`pd_gates_low`) | at most 0.1 V, own row | 2.1e-4 V | ss_cold | extracted core and routed logic | CI 2026-12-25 |
+| fourth sample after release from a supply ramp (`power_on_wakeup`) | at most 0.4 mV, own row | 1.6e-4 mV | ff_hot | extracted core and routed logic | CI 2026-12-25 |
+| lowest boosted rail over a supply ramp (`power_on_rail`) | at least -0.1 V, own row | -1.0e-13 V | ff_hot | extracted core and routed logic | CI 2026-12-25 |
+| bottom switches off before the input switches start to open (`bottom_plate_lead`) | at least 1 ns, own row | 6.42 ns | ff_hot | extracted core | CI 2026-12-25 |
+| SFDR with a 10 mV peak sine on `vdd` at 7/64 fs, its sidebands counted as spurs (`sfdr_ripple`) | at least 62 dB, own row | 78.37 dB | tt | extracted core | CI 2026-12-25 |
 | boost factor taken by the model from the booster bench (`model_boost_factor`) | at least 1.8, own row | 1.900 | tt | extracted booster cell | CI 2026-12-25 |
-| sample at which `ready` rises, every release case of the wakeup testbench (`ready_not_early`, `ready_not_late`) | exactly the fourth, own rows | 4 | every corner | extracted core and routed logic | CI 2026-12-25 |
-| `ready` ahead of the fourth hold phase (`ready_before_hold`) | at least 0 ns, own row | 5.03 ns | ff_hot | extracted core and routed logic | CI 2026-12-25 |
+| sample at which `ready` rises, every release case of the wakeup testbench, short `pd` pulses included (`ready_not_early`, `ready_not_late`) | exactly the fourth, own rows | 4 | every corner | extracted core and routed logic | CI 2026-12-25 |
+| `ready` ahead of the fourth hold phase (`ready_before_hold`) | at least 0 ns, own row | 5.13 ns | ff_hot | extracted core and routed logic | CI 2026-12-25 |
 | sample at which `ready` rises after a supply ramp (`power_on_ready_not_early`, `power_on_ready_not_late`) | exactly the fourth, own rows | 4 | every corner | extracted core and routed logic | CI 2026-12-25 |
 | core alone, gain of the track testbench (`gain`) | 0.5 to 0.95 V/V, own row | 0.6699 V/V | ss_cold | extracted core | CI 2026-12-25, `signoff/sampler_core.toml` |
 | core alone, largest coupling from a clock net to `outp` or `outn` (`clock_coupling`) | at most 0.1 fF, own row | 0.534 fF, missed, from `ge` to `outp` | every corner | extracted core | CI 2026-12-25, `signoff/sampler_core.toml` |
@@ -123,17 +124,17 @@ The View column gives the netlist that was simulated. The extracted core is the 
 | input switch on `inn`, on-resistance, gate at 1.8 `vdd`, source at 0.5 V (`ron_n`) | at most 375 ohm, own row | 133.0 ohm | ss_cold | extracted layout | CI 2026-12-25, `signoff/input_switches.toml` |
 | bottom switches, on-resistance of each, gate at 1.8 `vdd`, at 0.3 V (`ron_p`, `ron_n`) | at most 1 kohm, own rows | 459.5 ohm | ss_cold | extracted layout | CI 2026-12-25, `signoff/bottom_switches.toml` |
 | hold switch, on-resistance, gate at `vdd`, at 0.3 V (`ron`) | at most 5 kohm, own row | 3057 ohm | ss_cold | extracted layout | CI 2026-12-25, `signoff/hold_switch.toml` |
-| clock generator, rise of `track_plate_b` after the fall of `early_drive` (`plate_lead`) | at least 2 ns, own row | 3.62 ns | ff_hot | extracted layout | CI 2026-12-25, `signoff/clock_generator.toml` |
+| clock generator, rise of `track_plate_b` after the fall of `early_drive` (`plate_lead`) | at least 2 ns, own row | 6.16 ns | ff_hot | extracted layout | CI 2026-12-25, `signoff/clock_generator.toml` |
 | hold capacitance on `outp`, four units and wiring (`side_p`) | at least 1 pF, own row | 3.741 pF | ff_hot | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
 | hold capacitance on `outn`, four units and wiring (`side_n`) | at least 1 pF, own row | 3.741 pF | ff_hot | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
 | difference of the two sides over their mean (`side_mismatch`) | at most 1%, own row | 0% | every corner | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
 | the same with 30 fixed-seed mismatch samples (`side_mismatch_random`) | at most 1%, own row | 0.030% | tt, sample 17 | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
 
-The sampled noise is an estimate from `.noise` in the hold state plus kT/C of the hold capacitance, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The pd, wakeup and power_on testbenches simulate the wake-up logic from the kit's cell netlists of the routed cells, so the power-down current of 1.01 nA at ff_hot includes its leakage. The other testbenches leave the logic out, and its clock input and wire would add about 7 fF to the track drive phase. The kit's cell netlists carry no junction areas, so the drain junction leakage and capacitance of the logic are not simulated. In the same CI run each drawn cell, the core and the macro had no DRC error and an LVS match, the macro's abstract passed its check, and each of the five planted faults was caught.
+The sampled noise is an estimate from `.noise` in the hold state plus kT/C of the hold capacitance, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The pd, wakeup and power_on testbenches simulate the wake-up logic from the kit's cell netlists of the routed cells, so the power-down current of 1.43 nA at ff_hot includes its leakage. The other testbenches leave the logic out, and its clock input and wire would add about 7 fF to the track drive phase. The kit's cell netlists carry no junction areas, so the drain junction leakage and capacitance of the logic are not simulated. In the same CI run each drawn cell, the core and the macro had no DRC error and an LVS match, the macro's abstract passed its check, and each of the five planted faults was caught.
 
 Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring. The extracted hold capacitance therefore reads about 4.7% high and each boost capacitor about 4.5% high, so the boost ratios read about 0.005 high and the gain about 0.7% high (Design notes, "MIM units extracted with their plates counted twice"). Every affected row is met with a far larger margin.
 
-Two runs outside CI support the table. `make crossings` ran every testbench of every configuration on the extracted core, with the core and the macro drawn, at the three crossings of the corner ranges (ff at 1.1 V and 70 C, ss at 1.1 V and 0 C with low resistors and capacitors, ff at 1.3 V and 70 C with high resistors and capacitors) on 2026-12-25. Every row was met except the core's coupling row, which is missed with the same 0.534 fF at every corner (Design review, "Crossings"). `make mismatch` ran the sfdr testbench with 30 fixed-seed mismatch samples at ss_cold on the same extracted core on 2026-12-25, and the lowest SFDR was 86.43 dB, with a mean of 87.65 dB and a standard deviation of 0.79 dB.
+Two runs outside CI support the table. `make crossings` ran every testbench of every configuration on the extracted core, with the core and the macro drawn, at the three crossings of the corner ranges (ff at 1.1 V and 70 C, ss at 1.1 V and 0 C with low resistors and capacitors, ff at 1.3 V and 70 C with high resistors and capacitors) on 2026-12-25, at commit f68ca5b, whose drawing is that of the CI run. Every row was met except the core's coupling row, which is missed with the same 0.534 fF at every corner (Design review, "Crossings"). The lowest SFDR with supply ripple there was 77.18 dB (ff at 1.1 V and 70 C). `make mismatch` ran the sfdr testbench with 30 fixed-seed mismatch samples at ss_cold on the extracted core of the CI run's commit on 2026-12-25, and the lowest SFDR was 86.98 dB, with a mean of 87.23 dB and a standard deviation of 0.12 dB.
 
 ## Timing characteristics
 
@@ -141,16 +142,19 @@ The timing figures have no rows and are given for the integration of the macro. 
 
 | Figure | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|
-| aperture delay, falling `clk` to the bottom switches off (`ge` below `vcm` + 0.3 V) | 11.1 ns | 26.2 ns | 6.6 ns | track |
-| hold settling, falling `clk` to the differential output within 0.1 mV of its final value | 32.7 ns | 71.5 ns | 20.6 ns | step |
-| output common mode in hold against `vcm` | -23.5 mV | -17.8 mV | -26.9 mV | step |
-| power-down entry, rising `pd` to every switch gate (`gt`, `ge`, `p2`) below 0.1 V | 21.5 ns | 43.4 ns | 13.9 ns | pd |
-| `ready` after release, falling `clk` at the end of the fourth track phase to `ready` high | 21.9 ns | 46.4 ns | 13.7 ns | wakeup |
-| `ready` ahead of `p2` of the fourth sample | 7.3 ns | 10.5 ns | 5.0 ns | wakeup |
+| supply coefficient of the sampling instant, 10 mV at 219 kHz on `vdd` | 3.9 ns/V | -2.6 ns/V | 2.2 ns/V | ripple |
+| bottom switches fully off, falling `clk` to `ge` below `vcm` + 0.3 V | 5.7 ns | 14.2 ns | 3.4 ns | track |
+| hold settling, falling `clk` to the differential output within 0.1 mV of its final value | 31.8 ns | 68.2 ns | 20.2 ns | step |
+| output common mode in hold against `vcm` | -23.5 mV | -17.7 mV | -27.1 mV | step |
+| power-down entry, rising `pd` to every switch gate (`gt`, `ge`, `p2`) below 0.1 V | 22.3 ns | 45.3 ns | 14.3 ns | pd |
+| `ready` after release, falling `clk` at the end of the fourth track phase to `ready` high | 20.8 ns | 42.7 ns | 13.3 ns | wakeup |
+| `ready` ahead of `p2` of the fourth sample | 7.5 ns | 10.9 ns | 5.1 ns | wakeup |
 
-The sampling instant follows the falling edge of `clk` by the aperture delay, which changes by 19.6 ns between the fast and the slow corner. Aperture jitter is not characterised, because the transient simulation makes no noise.
+The falling edge of `clk` drops the early booster's plate through one gate, and `ge` falls from about 2 `vdd` to about `vdd` about a nanosecond later. The bottom switches then stop conducting at ss_cold and conduct only weakly at the other corners until M3 pulls `ge` to ground, which the table gives as the time at which they are fully off. Because the output lags the input by the tracking time constant, the held output equals the input as it was shortly before the falling `clk`: 1.4 ns before it at tt, 1.7 ns at ss_cold and 0.9 ns at ff_hot, from a testbench of differential ramps through each falling `clk` run on the extracted core while building (2026-12-25). The model testbench fits its own sampling instant to a ramp in the same way, 0.96 ns ahead of the falling `clk` at tt in the final CI run, because its tracking lag counts the input switches only.
 
-Hold settling is the worst over the hold phases of the step testbench after the first, with full-scale steps in both directions, and the final value is the output read 10 ns before `p2` falls, ahead of the rising `clk`. It includes the non-overlap gap, since `p2` rises 29.2 ns after the falling edge of `clk` at tt, 56.8 ns at ss_cold and 18.8 ns at ff_hot (read from the step runs of the same CI run). The SAR ADC can start its conversion once the hold settling time has passed.
+The supply coefficient comes from the ripple testbench, the sfdr record with a 10 mV peak sine in bin 7 on `vdd` only, from the phase-modulation sidebands about the tone. A positive coefficient means that a higher `vdd` samples later. At tt and ff_hot the instant follows the tracking lag, which shortens as the boosted gates rise with the supply they were charged from in the hold phase before, so the sidebands follow `vdd` with an equivalent lag of about 400 ns. At ss_cold the faster gates dominate, and the sign turns. 10 mV of ripple then gives sidebands at -78.4 dBc at tt, -81.8 dBc at ss_cold and -83.4 dBc at ff_hot. A coefficient of k ns/V turns into aperture jitter of k times the rms supply noise in the band that the sampling folds down. Aperture jitter from device noise is not characterised, because the transient simulation makes no noise.
+
+Hold settling is the worst over the hold phases of the step testbench after the first, with full-scale steps in both directions, and the final value is the output read 10 ns before `p2` falls, ahead of the rising `clk`. It includes the non-overlap gap, since `p2` rises 28.3 ns after the falling edge of `clk` at tt, 53.6 ns at ss_cold and 18.4 ns at ff_hot (read from the step runs of the same CI run). The SAR ADC can start its conversion once the hold settling time has passed.
 
 The common mode of the outputs in hold lies below `vcm`, because the charge that the switches inject as they open has the same sign on both sides. It cancels in the differential output, but the SAR DAC must accept an input common mode up to about 30 mV below `vcm`. The table gives the value of largest magnitude over the hold phases.
 
@@ -160,13 +164,13 @@ Power-down entry is the worst of the three cases of the pd testbench. With `clk`
 
 `ready` is driven by `wake_control` (`rtl/wake_control.sv`), which contains three flip-flops with asynchronous reset: a two-bit saturating counter and the `ready` register. They are clocked on the falling edge of `track_drive`, the drive phase of the track booster, and are reset by `stopped`, which the clock generator drives high while its release latch is reset. Each falling edge of `track_drive` ends one track phase, so it marks exactly one sample. The latch is reset by `pd` and sets again only in a low phase of `clk` once `track_drive` has unwound, so the fall of `track_drive` that a short `pd` pulse forces in a track phase comes while the count is held reset. The short hold phase that can follow a release while `clk` is low comes before any track phase and is not counted. `pd` holds `track_drive` low, so the logic is not clocked in power-down and adds only its leakage there.
 
-The block is placed and routed with the kit's stock OpenROAD flow for sky130hd (`make flow`) at the slow and fast corners, with a 5% derate and a 500 ns clock on `track_drive` whose shortest track phase is 220 ns. The flow constrains `ready` to be valid 50 ns after the end of a track phase. The hd standard cells have Liberty from 1.28 V upward only, so the flow times the logic with `ss_n40C_1v28` and `ff_100C_1v65`, and its slack covers a supply of 1.28 V and above. The rest of the supply range is covered by transistor simulation. The flow's `write_cdl` writes the routed netlist with every placed cell, and the pd, wakeup and power_on testbenches simulate it on the kit's transistor netlists of the cells with the extracted core at every corner, ss_cold at 1.1 V included. In the final CI run the worst setup slack was 45.29 ns at the slow Liberty corner, the worst hold slack 0.237 ns at the fast one, and detailed routing left no violation. The routed block holds 13 cells (three dfrtn_1 flip-flops, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 13 tap cells on a die of 28.98 um by 29.92 um, fitted to the stock power grid, with every pin on its west side and the signal routing on metal1 to metal3, so that the macro feeds it on metal4 and metal5. `ready` rises at the fourth sample in every release case at every corner, 46.4 ns after the falling `clk` at ss_cold and 10.5 ns before `p2` of that sample.
+The block is placed and routed with the kit's stock OpenROAD flow for sky130hd (`make flow`) at the slow and fast corners, with a 5% derate and a 500 ns clock on `track_drive` whose shortest track phase is 220 ns. The flow constrains `ready` to be valid 50 ns after the end of a track phase. The hd standard cells have Liberty from 1.28 V upward only, so the flow times the logic with `ss_n40C_1v28` and `ff_100C_1v65`, and its slack covers a supply of 1.28 V and above. The rest of the supply range is covered by transistor simulation. The flow's `write_cdl` writes the routed netlist with every placed cell, and the pd, wakeup and power_on testbenches simulate it on the kit's transistor netlists of the cells with the extracted core at every corner, ss_cold at 1.1 V included. In the final CI run the worst setup slack was 45.29 ns at the slow Liberty corner, the worst hold slack 0.237 ns at the fast one, and detailed routing left no violation. The routed block holds 13 cells (three dfrtn_1 flip-flops, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 13 tap cells on a die of 28.98 um by 29.92 um, fitted to the stock power grid, with every pin on its west side and the signal routing on metal1 to metal3, so that the macro feeds it on metal4 and metal5. `ready` rises at the fourth sample in every release case at every corner, short `pd` pulses in and at the end of a track phase included, 42.7 ns after the falling `clk` at ss_cold and 10.9 ns before `p2` of that sample.
 
 ## Real-number model
 
 `model/sampler.sv` is a real-number SystemVerilog model of the whole macro, with the macro's ports (the analog ports as `real`) and the same `wake_control` RTL. It contains the release latch and the phase order of the clock generator, tracking of each input through the source resistance and the input switch's on-resistance into the hold capacitance, the sampling instant at the opening of the bottom switches with the charge injection as a gain and an offset, and the hold phase with the divider gain G and the droop of the held output. Seeded noise at the level of the sampled noise is added when the model's NOISE parameter is set.
 
-The parameters are not typed in. The model testbench measures them from the block testbenches on the same extracted core, at the corner of its own run: the boost factor from the boost testbench of the booster cell, the on-resistance at five input levels with the gate at the boosted level, the charge injection and phase delays from the track testbench, the hold capacitance and noise from the noise testbench, and the droop from a long hold. It then runs the transistor sfdr deck and the model, with noise off, on the same 64-point record at tt and gives the SFDR difference: 0.11 dB in the final CI run, with 94.96 dB from the transistors and 95.08 dB from the model, both set by the third harmonic (`model_agreement`). A 4096-point coherent record of the model alone, tone on bin 1967, with noise on, gives the long-record SNDR of 70.2 dB (`sndr_model`), which comes from the model only. At the corner crossings outside CI, with the core drawn, the SFDR difference was at most 1.21 dB.
+The parameters are not typed in. The model testbench measures them from the block testbenches on the same extracted core, at the corner of its own run: the boost factor from the boost testbench of the booster cell, the on-resistance at five input levels with the gate at the boosted level, the charge injection and phase delays from the track testbench, the hold capacitance and noise from the noise testbench, and the droop from a long hold. It then runs the transistor sfdr deck and the model, with noise off, on the same 64-point record at tt and gives the SFDR difference: 0.20 dB in the final CI run, with 94.87 dB from the transistors and 95.08 dB from the model, both set by the third harmonic (`model_agreement`). A 4096-point coherent record of the model alone, tone on bin 1967, with noise on, gives the long-record SNDR of 70.2 dB (`sndr_model`), which comes from the model only. At the corner crossings outside CI the SFDR difference was at most 1.44 dB.
 
 ## Layout
 
@@ -174,9 +178,9 @@ The macro is drawn in Magic from one Tcl script a cell in `layout/`, with the ki
 
 | Parameter | Value |
 |---|---|
-| size | 168.000 um by 220.675 um, 37073 um² (0.0371 mm²) |
-| bounding box | (0, 0) to (168.000, 220.675) um, the origin at the lower left |
-| analog core | 168.0 um by 220.05 um, from (0, 0.625) |
+| size | 169.000 um by 226.375 um, 38257 um² (0.0383 mm²) |
+| bounding box | (0, 0) to (169.000, 226.375) um, the origin at the lower left |
+| analog core | 169.0 um by 220.05 um, from (0, 6.325) |
 | wake-up logic | 28.98 um by 29.92 um, in the south-west corner beside the supply trunks |
 | abstract | LEF 5.7, CLASS BLOCK, the ten pins on their metal and every other shape as an obstruction |
 
@@ -184,18 +188,18 @@ The macro's pins lie on its edge, the inputs on the west side, the outputs towar
 
 | Pin | Side | Metal | Position |
 |---|---|---|---|
-| inp | west | metal2 | y = 111.25 um |
-| inn | west | metal2 | y = 110.05 um |
-| vcm | west | metal2 | y = 168.04 um |
-| outp | east | metal2 | y = 109.15 um |
-| outn | east | metal2 | y = 112.15 um |
+| inp | west | metal2 | y = 116.95 um |
+| inn | west | metal2 | y = 115.75 um |
+| vcm | west | metal2 | y = 173.74 um |
+| outp | east | metal2 | y = 114.85 um |
+| outn | east | metal2 | y = 117.85 um |
 | vss | south | metal4 | x = 0.6 um, a trunk over the whole height of the west edge |
 | vdd | south | metal5 | x = 2.5 um |
 | clk | south | metal3 | x = 2.4 um |
 | pd | south | metal3 | x = 3.4 um |
-| ready | south | metal3 | x = 4.3 um |
+| ready | south | metal3 | x = 5.3 um |
 
-The hold-capacitor array sits in the middle of the core, turned so that `sp` and `outn` lie above `sn` and `outp`. The track booster lies above the array and the early booster below it, each with its device row towards the array. Stacked so, the boosters share the array's width, and both take their phases at their west ends beside the clock generator. With a booster beside the array on each side, as first planned, the phases of the early booster would have had to cross the signal path from `sp` and `sn` to `outp` and `outn`, and the macro would have been about 300 um wide. The input switches and the hold switch sit on the input side, and the bottom switches on the output side. The clock generator stands on end below the input switches, so that the early phases to the early booster stay short, and the track phases reach the track booster on metal3 lanes along the west edge, under the supply trunks (`vss` on metal4, `vdd` on metal5). No clock wire between the blocks crosses `outp` or `outn`. The track phases cross `inp` and `inn` at right angles on the west edge, where they switch only after the bottom switches have opened, and `p2` crosses the `sn` bus once to reach the hold switch. The two signal halves are mirror images about the array's axis, `gt` and `ge` each reach their pair of devices at the middle of its gate line, and `vcm` runs between the array's `vss` ring and the track booster's guard ring. The core labels every net that a testbench probes (`gt`, `ge`, `p2`, `sp`, `sn`, `track_plate_b`, `early_drive`, `early_plate_b`, and the boosted rails `vb_track` and `vb_early`) under its schematic name.
+The hold-capacitor array sits in the middle of the core, turned so that `sp` and `outn` lie above `sn` and `outp`. The track booster lies above the array and the early booster below it, each with its device row towards the array. Stacked so, the boosters share the array's width, and both take their phases at their west ends beside the clock generator. With a booster beside the array on each side, as first planned, the phases of the early booster would have had to cross the signal path from `sp` and `sn` to `outp` and `outn`, and the macro would have been about 300 um wide. The input switches and the hold switch sit on the input side, and the bottom switches on the output side. The clock generator stands on end below the input switches, so that the early phases to the early booster stay short, and the track phases reach the track booster on metal3 lanes along the west edge, under the supply trunks (`vss` on metal4, `vdd` on metal5). `track_drive` and `stopped` run down lanes of their own to the wake-up logic in the south-west corner. No clock wire between the blocks crosses `outp` or `outn`. The track phases cross `inp` and `inn` at right angles on the west edge, where they switch only after the bottom switches have opened, and `p2` crosses the `sn` bus once to reach the hold switch. The two signal halves are mirror images about the array's axis, `gt` and `ge` each reach their pair of devices at the middle of its gate line, and `vcm` runs between the array's `vss` ring and the track booster's guard ring. The core labels every net that a testbench probes (`gt`, `ge`, `p2`, `sp`, `sn`, `track_plate_b`, `early_drive`, `early_plate_b`, and the boosted rails `vb_track` and `vb_early`) under its schematic name.
 
 ![macro layout](layout_sampler.png)
 
@@ -203,14 +207,14 @@ The whole macro, drawn from `build/layout/sampler.gds` as written by `make layou
 
 | Cell | Contents | Area | Extracted wiring capacitance |
 |---|---|---|---|
-| sampler (the macro) | the core and the routed wake-up logic, with their supply straps and pins | 37073 um² | 1892.1 fF |
-| sampler_core | the six leaf cells and the wiring between them | 36968 um² | 1729.4 fF |
+| sampler (the macro) | the core and the routed wake-up logic, with their supply straps and pins | 38257 um² | 1960.9 fF |
+| sampler_core | the six leaf cells and the wiring between them | 37188 um² | 1796.0 fF |
 | booster (placed twice) | two inverters, charge switch M1, output pair M2 and M3 in one n-well on the boosted rail, boost capacitor of three 30 um cap_mim_m3_1 units in a row | 4977.2 um² | 377.1 fF |
 | input_switches | two nfet_g5v0d10v5 switches of 50 um by 0.5 um, fingers interleaved A B B A on one gate line, in a p-tap guard ring | 193.6 um² | 45.9 fF |
 | bottom_switches | two nfet_g5v0d10v5 switches of 10 um by 0.5 um, 5 um fingers interleaved A B B A with `vcm` in the middle, gates joined by one poly strap above the row, in a p-tap guard ring | 71.9 um² | 11.9 fF |
 | hold_switch | one nfet_01v8 of 8 um by 0.15 um as two fingers in a p-tap guard ring, `sp` and `sn` on opposite sides | 33.1 um² | 5.7 fF |
 | hold_capacitors | four 1 pF cap_mim_m3_1 units a side in a 2 by 4 common-centroid array, a row of dummy units above and below, `outn` routed as the `outp` half turned by 180 degrees | 12306 um² | 621.0 fF |
-| clock_generator | 103 devices in signal order in two gate rows about one n-well on `vdd`, 65.9 um by 17.3 um, wired on metal1 and metal2 | 1141.4 um² | 197.9 fF |
+| clock_generator | 131 devices in signal order in two gate rows about one n-well on `vdd`, 71.6 um by 18.3 um, wired on metal1 and metal2 | 1311.7 um² | 251.0 fF |
 
 The wiring capacitance of a cell counts every extracted capacitor of its drawing that is not part of a device, those inside its leaf cells included.
 
