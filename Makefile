@@ -5,13 +5,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the post scripts of the benches run python3 from PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-LAYOUT_CELLS := booster input_switches hold_capacitors bottom_switches hold_switch clock_generator sampler_core sampler
+LAYOUT_CELLS := booster input_switches hold_capacitors bottom_switches bottom_switches_iq hold_switch clock_generator sampler_core sampler
 FLOW_NETLIST := build/flow/wake_control.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCH ?= track
 CORNER ?= tt
 
-.PHONY: all test pytest signoff layout sim crossings mismatch precision flow logic-params clean
+.PHONY: all test pytest signoff layout sim crossings mismatch precision flow logic-params clean \
+	mismatch-iq hold-unit-iq channels-iq
 
 all: $(VENV)/done
 	$(SIGNOFF) sim signoff/sampler.toml sfdr --corner tt --samples 0
@@ -64,9 +65,24 @@ mismatch: $(VENV)/done layout
 	$(SIGNOFF) sim signoff/sampler.toml sfdr --corner ss_cold --samples 30 --out build/mismatch > build/mismatch.txt
 	python3 -m measure.mismatch build/mismatch/spec/values.csv --row sfdr_mismatch --corner ss_cold --samples 30
 
-# sfdr deck at tt with its tolerances and largest step, then with both halved
+# the pair's match bench with 30 fixed-seed samples at every corner, outside ci
+mismatch-iq: $(VENV)/done layout
+	scripts/mismatch_iq.sh
+
+# the single sampler's settling, noise, wake-up and pd rows on each channel
+# of the pair, outside ci
+channels-iq: $(VENV)/done layout
+	scripts/channels_iq.sh
+
+# the pair's gain match with one hold unit of channel i 0.13% large, on a copy
+hold-unit-iq: $(VENV)/done layout
+	scripts/hold_unit_iq.sh
+
+# the sfdr deck and the pair's match bench at tt with their tolerances and
+# largest step, then with both halved (the match bench's record doubled)
 precision: $(VENV)/done layout
 	scripts/sfdr_precision.sh
+	scripts/match_precision.sh
 
 # wake_control through the stock OpenROAD flow, its slack and route figures,
 # and build/flow/wake_control.spice

@@ -82,7 +82,7 @@ The plan was reviewed before any circuit was built, by reading only, in three in
 Third review
 ------------
 
-The plan's sections on drawing the whole macro and on the quadrature pair were reviewed by reading, in one pass, after every row of the specification had been met on the extracted core. Its findings T1 to T5 follow. Every leaf cell is drawn, the analog core is drawn as one cell and simulated from the extraction of the whole drawing, and the macro is drawn from the core and the routed wake-up logic with its abstract view. The quadrature pair is not built yet. Figures of rows in this table are from the final CI run of 2026-12-25 at commit d041156, on a clean clone with an empty HOME, unless the entry names another run.
+The plan's sections on drawing the whole macro and on the quadrature pair were reviewed by reading, in one pass, after every row of the specification had been met on the extracted core. Its findings T1 to T5 follow. Every leaf cell is drawn, the analog core is drawn as one cell and simulated from the extraction of the whole drawing, and the macro is drawn from the core and the routed wake-up logic with its abstract view. The quadrature pair was not built then, and T3 gives its figures of 2026-12-25 from the pair on its drawn leaves. Other figures of rows in this table are from the final CI run of 2026-12-25 at commit d041156, on a clean clone with an empty HOME, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -106,8 +106,8 @@ The plan's sections on drawing the whole macro and on the quadrature pair were r
    * - T3
      - The skew row of the quadrature pair would fail across mismatch, because the bottom switches' resistance mismatch gives 20 to 40 ps of skew at ss_cold.
      - Blocks a row of the pair
-     - Bottom switches of the pair sized for the skew row.
-     - Not built yet (the quadrature pair).
+     - Bottom switches of the pair sized for the skew row, in their own leaf ``bottom_switches_iq`` (40 um a side).
+     - With the single core's 10 um switches the skew's standard deviation was 17.5 ps at ss_cold over 30 samples, 41.2 ps at worst. With 40 um, row ``skew`` is 18.6 ps at worst over six samples a corner, and ``make mismatch-iq`` gives 12.31 ps of standard deviation at tt, the worst corner (see U1 and the design note "Skew of the pair on the single core's bottom switches").
    * - T4
      - A clock generator row on ``track_drive`` would pass a clock generator with no bottom-plate lead, because ``gt`` starts to fall with the track plate.
      - Wrong measurement
@@ -122,7 +122,7 @@ The plan's sections on drawing the whole macro and on the quadrature pair were r
 Fourth review
 -------------
 
-The plan's review "Fourth review: the sampling edge and the quadrature pair" read the quadrature pair again (U1 to U5) and ran the landed macro under cases that no bench covered (U6, U7). U1, U6 and U7 are answered in the drawn core and its macro. U2 to U5 belong to the quadrature pair, which is not built yet. Figures of rows in this table are from the final CI run of 2026-12-25 at commit 261a519, on a clean clone with an empty HOME, unless the entry names another run.
+The plan's review "Fourth review: the sampling edge and the quadrature pair" read the quadrature pair again (U1 to U5) and ran the landed macro under cases that no bench covered (U6, U7). U1, U6 and U7 are answered in the drawn core and its macro, and U1, U4 and U5 again in the quadrature pair, which is now built from the drawn leaf cells with estimated wiring. U2 and U3 belong to the drawing of the pair, which is not built yet. Figures of the single macro's rows in this table are from the final CI run of 2026-12-25 at commit 261a519, and those of the pair from the final CI run of the pair (README, Results), both on a clean clone with an empty HOME, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -137,27 +137,27 @@ The plan's review "Fourth review: the sampling edge and the quadrature pair" rea
      - At the end of track the early plate fell a whole delay stage before M3 turned on, so ``ge`` rested near ``vdd`` for about 3 ns at ff_hot, where the bottom switches still conduct. In the quadrature pair their threshold mismatch would then move each channel's sampling instant.
      - Risks the skew row of the pair
      - M3 now turns on one short delay stage (nfets 1.4 um long) after the track request falls instead of one whole stage, and the early plate falls from ``clk`` through one gate (Design notes, "Sampling instant moved with the supply").
-     - In a ramp testbench on the extracted core at ff_hot, the early plate phase rises 0.41 ns and ``early_drive`` falls 2.69 ns after ``clk``, against a whole delay stage of 2.9 ns before. The booster's order holds: ``rail_drop`` 0.068 V below ``vdd`` at ff_hot and 0.092 V at worst (ss_cold), against 0.3 V. The 30-sample skew runs belong to the quadrature pair, not built yet.
+     - In a ramp testbench on the extracted core at ff_hot, the early plate phase rises 0.41 ns and ``early_drive`` falls 2.69 ns after ``clk``, against a whole delay stage of 2.9 ns before. The booster's order holds: ``rail_drop`` 0.068 V below ``vdd`` at ff_hot and 0.092 V at worst (ss_cold), against 0.3 V. In the pair the plateau of ``ge`` still dominates the skew at tt, where the bottom switches conduct weakly on it, and a wider switch stopped helping beyond 40 um; the pair's bottom switches are 40 um (Design notes, "Skew of the pair on the single core's bottom switches"). ``make mismatch-iq`` (30 samples a corner, 2026-12-25): standard deviation of the skew 12.31 ps at tt, 5.62 ps at ss_cold and 7.56 ps at ff_hot, against the aim of 12.5 ps; row ``skew`` 18.6 ps at worst over six samples a corner, against 50 ps.
    * - U2
      - The crosstalk row could not see crosstalk on a schematic pair.
      - Wrong measurement
      - The row judged on the drawn pair with a coupling rule.
-     - Not built yet (the quadrature pair).
+     - Row ``crosstalk`` written in ``signoff/sampler_iq.toml`` and listed in ``signoff/pending`` until the pair is drawn.
    * - U3
      - A capacitance-only extraction hides the route resistance that sets the pair's skew.
      - Wrong measurement
      - Channel Q drawn as the mirror image of channel I, and ``ge`` as a tree of mirrored branches, with each route's resistance in a design note.
-     - Not built yet (the quadrature pair).
+     - The floorplan with mirrored channels and ``ge`` as two mirrored branches is in the design notes ("Floorplan of the quadrature pair"), with the wiring estimate that the pair is simulated with. The drawing is not built yet.
    * - U4
      - The pair's budgets used a mismatch model other than the one simulated.
      - Wrong measurement
      - Each budget names its model, and a make target perturbs one hold unit by the libs.ref sigma.
-     - Not built yet (the quadrature pair).
+     - ``make hold-unit-iq`` (2026-12-25): one hold unit of channel I 0.13% larger gives a gain match of 0.0049% and a skew of 0.19 ps at tt, against 0.1%. Row ``gain_match`` with the simulated model: 0.0172% at worst over six samples a corner.
    * - U5
      - The pair bench's ideal DAC load broke the rule on the kit's capacitors.
      - Wrong measurement
      - Both channels loaded by the fixture's cap_mim_m3_1 stand-in.
-     - Not built yet (the quadrature pair).
+     - Every testbench of the pair loads each of its four outputs with the stand-in (``harness_iq`` in ``benches/fixture_iq.spice``).
    * - U6
      - A 3 ns ``pd`` pulse raised 100 ns into a track phase made ``ready`` rise one sample early at every corner, because the count's reset ended before the clock generator had unwound.
      - Breaks the wake-up contract

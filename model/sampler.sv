@@ -4,7 +4,8 @@ module sampler #(
     parameter bit  NOISE = 1'b0,
     parameter int  SEED = 1,
     parameter real STEP = 0.25,
-    parameter real HOLD_STEP = 1.0
+    parameter real HOLD_STEP = 1.0,
+    parameter string PARAMS = ""
 ) (
     input  real  vdd,
     input  real  vss,
@@ -44,7 +45,8 @@ module sampler #(
         int file, index;
         bit seen [COUNT];
 
-        if (!$value$plusargs("params=%s", path))
+        path = PARAMS;
+        if (path == "" && !$value$plusargs("params=%s", path))
             $fatal(1, "sampler: no +params=FILE given");
         file = $fopen(path, "r");
         if (file == 0)

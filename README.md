@@ -2,6 +2,8 @@
 
 AkeBoostSampler is a differential track-and-hold hard macro for SKY130 that samples at 2 MS/s ahead of a 10-bit SAR ADC. It runs from a 1.1 to 1.3 V supply over 0 to 70 C, with no trim. Bottom-plate sampling sets the sampling instant, and two supply and clock boosters drive the sampling switches to about twice the supply while the circuit tracks. The boosted rail of each booster returns to `vdd` in hold, so there is no continuous charge pump. The held charge is read out by shorting the two input-side plates, so the output is referred to the common-mode input `vcm` and drives the SAR DAC directly. The macro contains no amplifier and no bias circuit. It is drawn whole, 169 um by 226 um, with an abstract view for placement.
 
+For the quadrature path of the receiver, `sampler_iq` holds two such channels, I and Q, on one clock generator and one pair of boosters, so that one edge sets both sampling instants. The pair is simulated from the drawn leaf cells with the wiring between them estimated, and it is not drawn as one cell yet.
+
 ```
               clk  pd
                |    |
@@ -70,6 +72,14 @@ The View column says where each figure comes from. "Extracted core" means the dr
 | hold_capacitors: side_p, side_n | load on each output, four MIM units and wiring | at least 1 pF | 3.741 pF each (up to 4.709 pF) | ff_hot | extracted layout |
 | hold_capacitors: side_mismatch | difference of the two sides over their mean | at most 1% | 0% | every corner | extracted layout |
 | hold_capacitors: side_mismatch_random | the same with 30 fixed-seed mismatch samples | at most 1% | 0.030% | tt, sample 17 | extracted layout |
+| sampler_iq: sfdr_i, sfdr_q | SFDR of each channel of the pair, both driven, Q in quadrature | at least 62 dB | 85.36 dB and 85.41 dB | ss_cold | extracted leaves, estimated wiring |
+| sampler_iq: boost_ratio | both boosted rails over `vdd`, each loaded by both channels | at least 1.8 | 1.832 | ff_hot | extracted leaves, estimated wiring |
+| sampler_iq: bottom_plate_lead | one `ge` and one `gt` serve both channels | at least 1 ns | 5.78 ns | ff_hot | extracted leaves, estimated wiring |
+| sampler_iq: gain_match | abs(G_I / G_Q - 1), six fixed-seed mismatch samples a corner | at most 0.1% | 0.0172% | tt, sample 6 | extracted leaves, estimated wiring |
+| sampler_iq: skew | skew between the channels' sampling instants, six samples a corner | at most 50 ps | 18.6 ps | tt, sample 4 | extracted leaves, estimated wiring |
+| sampler_iq: image_rejection | 10 log10(4 / (eps^2 + theta^2)) at 0.94 MHz, six samples a corner | at least 60 dB | 81.1 dB | tt, sample 6 | extracted leaves, estimated wiring |
+| sampler_iq: crosstalk | I input to Q output, Q inputs at 0.3 V | at most -80 dBc | not built, pending until the pair is drawn | none | none |
+| bottom_switches_iq: ron_p, ron_n | on-resistance of the pair's 40 um bottom switches, gate at 1.8 `vdd`, at 0.3 V | at most 250 ohm | 114.7 ohm each | ss_cold | extracted layout |
 
 The rows of the drawn cells, the core and the macro, and the rows marked as own rows, have the project's own limits. The core, the macro and every leaf cell had no DRC error and an LVS match in the same run, and the macro's abstract passed the LEF check. The five planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-37.28 ns at ss_cold, measured on the extracted core rebuilt from the patched clock generator) and by the clock generator's `plate_lead` (-32.78 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), `ready` one sample early by `logic_bench` (13962 mismatches), and the exchanged outputs of the core by its LVS.
 
@@ -87,6 +97,7 @@ Drawn area of each cell, from the same run:
 | input_switches | 193.6 um² | 45.9 fF |
 | hold_capacitors | 12306 um² | 621.0 fF |
 | bottom_switches | 71.9 um² | 11.9 fF |
+| bottom_switches_iq (the pair's) | 232.5 um² | 41.5 fF |
 | hold_switch | 33.1 um² | 5.7 fF |
 | clock_generator | 1311.7 um² (71.6 um by 18.3 um) | 251.0 fF |
 
@@ -137,11 +148,13 @@ The wake-up logic counts the falling edges of the track booster's drive phase, o
 | booster | `cells/booster.spice`, `layout/booster.tcl` | inverters A and B, charge switch M1, output pair M2 and M3 in one n-well on `vb`, boost capacitor of three 30 um cap_mim_m3_1 units (about 5.5 pF) in a row beside them; `vb` is a port, so that the core can label each boosted rail |
 | input_switches | `cells/input_switches.spice`, `layout/input_switches.tcl` | two nfet_g5v0d10v5 switches of 50 um by 0.5 um, each drawn as two halves of five fingers in the order A B B A on one gate line `gt`, inside a p-tap guard ring on `vss` |
 | bottom_switches | `cells/bottom_switches.spice`, `layout/bottom_switches.tcl` | two nfet_g5v0d10v5 of 10 um by 0.5 um from the outputs to `vcm`, each drawn as two 5 um fingers in the order A B B A, with `vcm` in the middle, inside a p-tap guard ring on `vss`; the four gates are joined by one poly strap above the row and contacted once, so no gate metal crosses the output tracks |
+| bottom_switches_iq | `cells/bottom_switches_iq.spice`, `layout/bottom_switches_iq.tcl` | the quadrature pair's bottom switches, two nfet_g5v0d10v5 of 40 um by 0.5 um, each drawn as eight 5 um fingers in the order A B B A four times, with the poly strap and the guard ring of `bottom_switches`; both cells are drawn by one procedure in `layout/paint.tcl` |
 | hold_switch | `cells/hold_switch.spice`, `layout/hold_switch.tcl` | one nfet_01v8 of 8 um by 0.15 um from `sp` to `sn`, gate `p2`, drawn as two 4 um fingers inside a p-tap guard ring, with `sp` and `sn` leaving on opposite sides |
 | hold_capacitors | `cells/hold_capacitors.spice`, `layout/hold_capacitors.tcl` | four 1 pF cap_mim_m3_1 units a side in a 2 by 4 common-centroid array, with a row of four dummy units above and below tied to the `vss` port; the `outn` half of the routing is the `outp` half turned by 180 degrees |
 | clock_generator | `cells/clock_generator.spice`, `layout/clock_generator.tcl` | input gate, release latch with its output `stopped`, delay chain with a short stage for the early booster, the drive and plate phases of both boosters (the early plate phase from `clk` through six 2 um pfets), and `p2`, drawn in signal order in two gate rows about one n-well on `vdd`, with the NMOS over the p-tap and the wiring on metal1 and metal2 |
 | wake_control | `rtl/wake_control.sv`, `flow/` | two-bit saturating counter and the `ready` register, three flip-flops on the falling edge of the track booster's drive phase, reset by `stopped` from the release latch; placed and routed with the kit's stock OpenROAD flow for sky130hd, and simulated from the routed netlist that the flow's `write_cdl` writes, with the kit's cell netlists |
 | sampler_core | `cells/sampler_core.spice`, `layout/sampler_core.tcl` | the analog core: the six leaf cells placed from their layouts and the top-level wiring between them painted as straight wires, with every net that a testbench probes labelled under its schematic name; the schematic has no wire loads, so all wiring comes from the extraction of the drawing |
+| sampler_iq_core, sampler_iq | `cells/sampler_iq.spice` | the quadrature pair: the leaf cells of channels I and Q, one clock generator, one track booster and one early booster whose `ge` serves both channels, with the wiring between them estimated from the floorplan in the design notes, and the macro with one `wake_control`; not drawn yet |
 | sampler | `cells/sampler.spice`, `layout/sampler.tcl` | the macro: the core and the routed `wake_control` from the flow's GDS, with `track_drive`, `stopped` and `ready` joined, the logic fed from the core's supply trunks on metal4 and metal5, and the ten pins on the macro's edge; `make layout` also writes its abstract `build/layout/sampler.lef` with Magic's `lef write` |
 
 Every node that can exceed 1.8 V uses g5v0d10v5 devices, and the rest use the 1.8 V devices. The hold switch sees both plates near 0.3 V, so one NMOS is enough and no complementary `p2b` phase is generated.
@@ -173,6 +186,13 @@ Each testbench drives `inp`, `inn`, `clk` and `pd` through 100 ohm with 1 ns edg
 | logic | the self-checking bench of the wake-up logic around the model, with seeded random `clk` stops and `pd` pulses at any phase, 1 to 20 ns pulses included, and the reset test in Icarus |
 | flow | setup and hold slack and the route violations of the wake-up logic, from the reports of `make flow` |
 
+`signoff/sampler_iq.toml` holds the quadrature pair to its own rows, from its own limits file, at the same three corners. Its testbenches load each of the four outputs with the DAC stand-in:
+
+| Testbench | Figures |
+|---|---|
+| iq_sfdr | the sfdr record and tone on both channels, channel Q in quadrature: SFDR of each channel, supply power, the lower boost ratio of the two shared rails at every end of track, and the bottom-plate lead of the shared `ge` and `gt` |
+| iq_match | one tone on bin 15 of a 32-point record on both channels in phase: each channel's gain as the ratio of its held output's tone to its source's tone, read at the same instants, and from them the gain match, the skew (positive where channel Q samples later) and the image rejection, with six fixed-seed mismatch samples a corner |
+
 Each drawn cell has its own configuration of kind analog (`signoff/CELL.toml`), in which `signoff` runs DRC and LVS on the layout and one bench on the extracted cell alone at the same three corners:
 
 | Testbench | Cell | Figures |
@@ -180,6 +200,7 @@ Each drawn cell has its own configuration of kind analog (`signoff/CELL.toml`), 
 | boost | booster | boost ratio at the end of the fifth track phase, loaded by both input switch gates (the input switches from their schematic) |
 | ron | input_switches | on-resistance of each switch at 0.5 V with the gate at 1.8 `vdd` |
 | ron | bottom_switches | on-resistance of each switch at 0.3 V with the gate at 1.8 `vdd` |
+| ron | bottom_switches_iq | the same for the quadrature pair's wider switches |
 | ron | hold_switch | on-resistance at 0.3 V with the gate at `vdd` |
 | capacitance | hold_capacitors | the load on each output with the opposite input-side plate at ac ground, and the difference of the two sides, also with 30 mismatch samples |
 | phases | clock_generator | rise of `track_plate_b` after the fall of `early_drive` at the end of track, the edge pair that sets the bottom-plate lead, with the outputs loaded by both boosters, their switches and the hold switch (from their schematics) |
@@ -188,7 +209,7 @@ Each drawn cell has its own configuration of kind analog (`signoff/CELL.toml`), 
 
 In `signoff/sampler.toml` the core is listed with its layout, so every bench that instantiates it simulates the capacitance extracted from the whole drawing of the core, the wiring between the blocks and its couplings included. The leaf cells stay listed for the benches that instantiate them alone (the model bench's block benches and the noise bench's capacitance instance).
 
-Five planted faults check that the rows can fail. Each is a patch in `tests/faults/` that `signoff` applies to a copy of the project:
+Six planted faults check that the rows can fail. Each is a patch in `tests/faults/` that `signoff` applies to a copy of the project:
 
 | Fault | Must fail |
 |---|---|
@@ -197,6 +218,7 @@ Five planted faults check that the rows can fail. Each is a patch in `tests/faul
 | boost capacitor of one unit instead of three, in the booster's schematic and layout script | row `model_boost_factor` of the model bench, and row `boost_ratio` of `signoff/booster.toml` |
 | `ready` one sample early in the wake-up logic | row `logic_bench` |
 | `outp` and `outn` exchanged at the core's output pins in its layout script | LVS of `signoff/sampler_core.toml` |
+| the bottom switches of channel Q of the quadrature pair on the track gate `gt` instead of `ge`, in its netlist | row `skew` of `signoff/sampler_iq.toml` |
 
 ## Build and test
 
@@ -204,13 +226,16 @@ Five planted faults check that the rows can fail. Each is a patch in `tests/faul
 |---|---|
 | `make` | one sfdr run at tt |
 | `make test` | the measurement tests, the flow, the layout, then `signoff run` on each configuration in `signoff/` |
-| `make layout` | runs each cell's script in `layout/` in Magic, with the painting procedures that some share in `layout/paint.tcl`, and writes `build/layout/CELL.gds` for the six leaf cells, the core `sampler_core` and the macro `sampler`, and the macro's abstract `build/layout/sampler.lef`; the macro places the flow's GDS, so the flow runs first where it has not run yet |
+| `make layout` | runs each cell's script in `layout/` in Magic, with the painting procedures that some share in `layout/paint.tcl`, and writes `build/layout/CELL.gds` for the six leaf cells, the pair's bottom switches, the core `sampler_core` and the macro `sampler`, and the macro's abstract `build/layout/sampler.lef`; the macro places the flow's GDS, so the flow runs first where it has not run yet |
 | `make sim BENCH=step CORNER=ss_cold` | one bench of `signoff/sampler.toml` at one corner, with the Python measurements on the path; the runs are in `build/sim/BENCH_CORNER` |
 | `make crossings` | every bench of every configuration once at the corner crossings, outside CI; the runs are in `build/crossings` |
 | `make mismatch` | the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, outside CI, and the lowest, mean and standard deviation of its SFDR |
+| `make mismatch-iq` | the pair's match testbench with 30 fixed-seed mismatch samples at each corner, outside CI, with the mean, standard deviation and worst of the skew and the gain match and the lowest image rejection; `CORES` sets the parallel runs (default 2) |
+| `make hold-unit-iq` | the match testbench at tt on a copy of the project in `build/hold_unit_iq/copy` with one hold unit of channel I made 0.13% larger by `tests/cases/pair/hold_unit_perturbed.patch`, and the gain match and skew that it gives |
+| `make channels-iq` | the single macro's settling, noise, wake-up and power-down testbenches on both channels of the pair at once (`signoff/channels/sampler_iq.toml`), each figure per channel held to the single macro's limit, outside CI |
 | `make flow` | the wake-up logic through the stock OpenROAD flow in `build/flow`, its slack and route figures, and `build/flow/wake_control.spice`, the routed netlist from the flow's `write_cdl` behind an include of the kit's cell netlists |
 | `make logic-params` | runs the model bench at tt and writes its parameters to `benches/logic/typical.params`, which the logic bench uses; CI does not rebuild or compare this file, so it must be written again after a change of the circuit |
-| `make precision` | the sfdr testbench at tt as committed and with every tolerance of its option line and its largest step halved, failing on a difference of 0.5 dB or more |
+| `make precision` | the sfdr testbench at tt as committed and with every tolerance of its option line and its largest step halved, failing on a difference of 0.5 dB or more; then the pair's match testbench at tt, two mismatch samples, as committed and with the tolerances halved and the record doubled, failing on a difference of 5 ps of skew or 0.01% of gain match |
 | `build/venv/bin/python doc/plots.py --step RUN --booster RUN --layout build/layout --macro build/layout --spectrum-64 T M --spectrum-4096 M` | the datasheet's plots in `doc/`, from the run folders named, each plot naming its run |
 | `.ci/run` | installs what CI needs, prints the open items and runs `make test` |
 

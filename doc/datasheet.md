@@ -254,6 +254,48 @@ The 64-point records of the transistors and of the model, with its noise off, at
 
 The 4096-point record of the model with its noise on, at tt, from the same run. The noise floor sets the SNDR of 70.2 dB.
 
+## Quadrature pair
+
+`sampler_iq` is the macro for the quadrature path: two channels, I and Q, each with the input switches, hold switch and hold capacitor array of the single macro and bottom switches four times as wide (`bottom_switches_iq`, 40 um a side). One clock generator, one track booster and one early booster serve both channels, and one `ge` net drives the bottom switches of both, so one edge sets both sampling instants. One `pd`, one `ready` and one `vcm` serve the pair. Channel Q is planned as the mirror image of channel I about the pair's axis, with the boosters and the clock generator on the axis. The pair is simulated from the drawn leaf cells with the wiring between them estimated from that floorplan (Design notes, "Floorplan of the quadrature pair"), and it is not drawn as one cell yet.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.1 to 1.3 V, shared by both channels |
+| inp_i, inn_i, inp_q, inn_q | analog input | differential input of each channel, sampled at the falling edge of `clk` |
+| vcm | analog input | common-mode reference for both channels, 0.3 V |
+| outp_i, outn_i, outp_q, outn_q | analog output | held differential output of each channel, for a SAR DAC of 2 pF a side |
+| clk | digital input | sample clock of both channels, high for track |
+| pd | digital input | power-down of both channels, active high, asynchronous |
+| ready | digital output | as for the single macro, one output for both channels |
+
+The operating conditions and the rules for `pd` and `clk` are those of the single macro. The table gives the pair's own rows, from `signoff run signoff/sampler_iq.toml` (written "CI 2026-12-25" below, from the final CI run), with each output loaded by the 2 pF cap_mim_m3_1 stand-in. Gain match, skew and image rejection have six fixed-seed mismatch samples at each corner, and the nominal pair is matched exactly. The sfdr record and tone of the single macro drive both channels, channel Q in quadrature, and the match testbench drives one tone on bin 15 of a 32-point record (0.469 fs) on both channels in phase.
+
+| Figure | Limit | Worst | Corner | Run |
+|---|---|---|---|---|
+| SFDR of channel I (`sfdr_i`) | at least 62 dB | 85.36 dB | ss_cold | CI 2026-12-25 |
+| SFDR of channel Q (`sfdr_q`) | at least 62 dB | 85.41 dB | ss_cold | CI 2026-12-25 |
+| boosted rails over `vdd` at the end of track, each loaded by both channels (`boost_ratio`) | at least 1.8 | 1.832 | ff_hot | CI 2026-12-25 |
+| bottom switches off before the input switches start to open (`bottom_plate_lead`) | at least 1 ns | 5.78 ns | ff_hot | CI 2026-12-25 |
+| gain match, abs(G_I / G_Q - 1) (`gain_match`) | at most 0.1% | 0.0172% | tt, sample 6 | CI 2026-12-25 |
+| skew between the sampling instants (`skew`) | at most 50 ps | 18.6 ps | tt, sample 4 | CI 2026-12-25 |
+| image rejection, 10 log10(4 / (eps^2 + theta^2)) at 0.94 MHz (`image_rejection`) | at least 60 dB | 81.1 dB | tt, sample 6 | CI 2026-12-25 |
+| crosstalk, I input to Q output (`crosstalk`) | at most -80 dBc | not built, judged on the drawn pair | | |
+| supply power at 2 MS/s, both channels | stated only | 7.94 uW | tt | CI 2026-12-25 |
+
+`ge` and `gt` are each one net that serves both channels, so one bottom-plate lead holds for both. The pair's SFDR at ss_cold lies about 2 dB below the single macro's, and it is set by the third harmonic in both channels.
+
+`make mismatch-iq` runs the match testbench with 30 fixed-seed mismatch samples at each corner. Its run of 2026-12-25, on the leaf cells of the CI run, gave:
+
+| Corner | Skew, mean | Skew, standard deviation | Skew, worst | Gain match, mean | Gain match, worst | Image rejection, lowest |
+|---|---|---|---|---|---|---|
+| tt | -5.4 ps | 12.31 ps | 28.9 ps | 0.0057% | 0.0172% | 80.9 dB |
+| ss_cold | -2.6 ps | 5.62 ps | 12.7 ps | 0.0057% | 0.0172% | 81.2 dB |
+| ff_hot | -3.3 ps | 7.56 ps | 17.7 ps | 0.0057% | 0.0171% | 81.3 dB |
+
+The skew comes mostly from the threshold mismatch of the bottom switches while `ge` rests near `vdd` between the fall of the early plate and M3, where they conduct weakly at tt and are off at ss_cold (Design notes, "Skew of the pair on the single core's bottom switches"). The kit's mismatch model, as simulated, gives a 1 pF cap_mim_m3_1 unit 0.021% of sigma, so the gain match above rests on that figure. The kit's libs.ref model file gives 0.13%, and with one hold unit of channel I made 0.13% larger on a copy of the project (`make hold-unit-iq`, 2026-12-25) the nominal pair gave a gain match of 0.0049% and a skew of 0.19 ps at tt.
+
+An integrator models the pair with two instances of the real-number model, one per channel, on the same `clk`, `pd`, `vdd` and `vcm`. Each instance reads the parameter file named by its `PARAMS` parameter, or the `+params` file when `PARAMS` is empty. Both files come from the model testbench of the single macro. The model's gain is the ratio of `hold_capacitance` to `output_capacitance`, so a gain ratio 1 + r between the channels is set by scaling `hold_capacitance` in the file of channel Q by 1 + r, and a skew is added to its `sampling_delay`. Both instances contain the wake-up logic, and their `ready` outputs are equal, so either can be used. With 30 ps and 0.05% set in this way, the pair's match measurement reads 29.64 ps and 0.0498% from two model instances (`tests/test_model_pair.py`). The larger hold capacitance slows the tracking of channel Q slightly, which accounts for the difference.
+
 ## Not signed off
 
-In the final CI run of 2026-12-25 eight of the nine configurations ended SIGNOFF PASS. `signoff/sampler_core.toml` ended SIGNOFF OPEN, because its own row on the coupling from a clock net to the outputs is missed (0.534 fF against 0.1 fF, Layout). The row stands in `signoff/pending` with its best figure after three recorded attempts, beside the quadrature channel that the specification names as later work. The noise figure is an estimate, and aperture jitter is not characterised. The timing of the logic below 1.28 V rests on transistor simulation only. The extraction is capacitance only, so the resistance of the wiring between the blocks is not simulated.
+In the final CI run of 2026-12-25 eight of the nine configurations ended SIGNOFF PASS. `signoff/sampler_core.toml` ended SIGNOFF OPEN, because its own row on the coupling from a clock net to the outputs is missed (0.534 fF against 0.1 fF, Layout). The row stands in `signoff/pending` with its best figure after three recorded attempts. The quadrature pair's crosstalk row stands there too, because it is judged on the drawn pair, and so does the drawing of the pair as one cell with its macro. The noise figure is an estimate, and aperture jitter is not characterised. The timing of the logic below 1.28 V rests on transistor simulation only. The extraction is capacitance only, so the resistance of the wiring between the blocks is not simulated.

@@ -150,3 +150,50 @@ The booster's order holds with the shorter gap. In the same ramp testbench at ff
 After a release, a 3 ns `pd` pulse raised 100 ns into a track phase made `ready` fall and rise again at the end of the third track phase after the pulse, at every corner. The count was reset by `pd` alone, and the reset ended with the pulse, before the clock generator had unwound, so the fall of `track_drive` that the pulse forces was counted as a sample. The count is now reset by the clock generator's new output `stopped`, which is high while the release latch is reset.
 
 That alone left a shorter window. A pulse that rises in the last stretch of a track phase and ends before `track_drive` has fallen lets the latch set again at the falling `clk`, before the forced fall. The self-checking logic testbench, with a new action of `pd` pulses of 1 to 20 ns, counted 134 early mismatches with seed 1 (6041 with the count reset by `pd`), and a schematic run at ss_cold of a 15 ns pulse raised 5 ns before `clk` falls showed `stopped` falling 5.9 ns ahead of `track_drive` (both while building, 2026-12-25). The release latch now sets only once `track_drive` has unwound (`track_idle`, the same condition that gates `p2`), so the forced fall always comes while the count is held reset. The logic testbench then counts no mismatch, and the wakeup testbench has the 3 ns pulse in mid-track as its fourth release case.
+
+## Floorplan of the quadrature pair
+
+The pair is simulated from its drawn leaves with the wiring between them estimated, as the single core was before it was drawn. The estimate in `cells/sampler_iq.spice` follows the floorplan below, at 0.1 fF/um, the figure that the single core's estimates used. The single core's extraction bore it out: its `gt` carries 12.7 fF of wiring outside the leaves and its `ge` 14 fF, against the 10 fF estimated for each.
+
+```
+  inp_i inn_i                                                        inp_q inn_q
+      |                                                                  |
+ +----v----+-----------+---------+  track booster  +---------+-----------+----v----+
+ | input   |   hold    | bottom  |  clock gen.     | bottom  |   hold    |  input  |
+ | switch  | capacitor | switch  |  early booster  | switch  | capacitor | switch  |
+ | hold sw |  array i  |    i    |       |         |    q    |  array q  | hold sw |
+ +---------+-----------+----^----+-------+---------+----^----+-----------+---------+
+                            |____________|______________|
+                                  ge, two mirrored branches
+          outp_i outn_i                                       outp_q outn_q
+```
+
+Channel Q is the mirror image of channel I about the vertical axis. The clock generator, the track booster and the early booster sit on the axis, so the bottom switches of both channels, which set the sampling instant, lie beside it, and `ge` reaches them through two mirrored branches of 50 um from a 20 um trunk. The input switches and the hold switch of each channel are at its outer edge, beside the input pins.
+
+| Net | Route | Estimate |
+|---|---|---|
+| `gt` | 20 um trunk, two branches of 120 um to the input switches | 26 fF |
+| `ge` | 20 um trunk, two branches of 50 um to the bottom switches | 12 fF |
+| `p2` | two branches of 120 um to the hold switches | 24 fF |
+| `vcm` | 100 um from the pin to each channel's bottom switches | 20 fF |
+| `sp`, `sn` of each channel | 50 um from the input switches to the array and the hold switch | 5 fF |
+| `outp`, `outn` of each channel | 100 um from the array to the bottom switches and the pin | 10 fF |
+| `inp`, `inn` of each channel | 50 um from the pin | 5 fF |
+| phases to the boosters, `clk`, `pd` | 30 to 50 um on the axis | 3 to 5 fF |
+
+The capacitance-only extraction will not see the resistance of these routes, which sets part of the skew once the pair is drawn. 20 um of unmatched metal1 is about 8 ohm, and 8.3 ohm in the bottom-switch branch is 50 ps at ss_cold, so the drawing must give both branches of `ge`, and each channel's `vcm` and output routes, equal lengths by mirroring them.
+
+## Skew of the pair on the single core's bottom switches
+
+The first pair used the single core's bottom switches (10 um by 0.5 um a side). Its match testbench, with 30 fixed-seed mismatch samples at ss_cold, gave a skew between the channels' sampling instants with a standard deviation of 17.5 ps and a worst sample of 41.2 ps, against the limit of 50 ps and the aim of a quarter of it, 12.5 ps, for the standard deviation. The figures below come from `signoff sim` of the match testbench while building, on 2026-12-25, with the pair's other leaves extracted and the wider switches from their schematic.
+
+| Bottom switch, each side | Samples | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| 10 um (the single core's cell) | 30 | 17.5 ps | not run | not run |
+| 20 um | 12 | 8.1 ps | 16.3 ps | 10.3 ps |
+| 40 um | 12 | 4.5 ps | 9.8 ps | 5.6 ps |
+| 60 um | 12 | not run | 10.8 ps | not run |
+
+From 10 um to 20 um the spread at ss_cold fell by more than the square root of the width, as the on-resistance term of the track time constant does. Beyond 40 um it stopped falling at tt. The same samples rank alike at every corner, with the spread largest at tt, so one term dominates there. On the plateau of `ge` near `vdd`, between the fall of the early plate and M3, the bottom switches are off at ss_cold and conduct weakly at tt, where their threshold mismatch moves the instant most. A wider switch conducts more on the plateau by as much as it lowers the threshold spread. In a paired run of the same 12 samples at tt on the schematic clock generator, shortening the stage before M3 (nfets of 0.5 um instead of 1.4 um) cut the spread from 6.1 ps to 4.9 ps. That stage cannot be shortened in the product, because the booster needs the plate down 1 ns before M3 turns on at ff_hot.
+
+The pair therefore has its own leaf, `bottom_switches_iq`, with 40 um switches as eight 5 um fingers a side in the row a b b a four times, and the single core keeps its cell. On the drawn leaf, `make mismatch-iq` gave a standard deviation of the skew of 12.31 ps at tt, 5.62 ps at ss_cold and 7.56 ps at ff_hot (30 samples a corner), so the aim is met at the worst corner with little margin. A plateau that does not depend on the process corner, with M3 started from the plate's own fall, is the change that would lower it further.
