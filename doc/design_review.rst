@@ -169,6 +169,69 @@ The plan's review "Fourth review: the sampling edge and the quadrature pair" rea
      - The early plate falls from ``clk`` through one gate with six 2 um pfets, so the instant no longer waits for a chain of minimum gates (Design notes, "Sampling instant moved with the supply").
      - Own row ``sfdr_ripple`` (at least 62 dB): 78.37 dB at tt, 81.85 dB at ss_cold and 83.41 dB at ff_hot. The supply coefficient of the sampling instant is 3.9 ns/V at tt, -2.6 ns/V at ss_cold and 2.2 ns/V at ff_hot, in the datasheet beside the time at which the bottom switches are fully off. The landed core gave 50.84 dB and -94.3 ns/V at ss_cold in the same testbench.
 
+Quadrature pair
+---------------
+
+The runs below were made on 2026-12-25 on the pair of commit 224bacf, whose circuit is that of the final CI run, from the drawn leaf cells with the wiring between them estimated.
+
+``make mismatch-iq`` ran the match bench with 30 fixed-seed mismatch samples at each corner (6 cores, 1439 s). The aim for the standard deviation of the skew is a quarter of the 50 ps limit, 12.5 ps, and the worst corner is tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Skew, mean and standard deviation
+     - Skew, worst
+     - Gain match, mean and worst
+     - Image rejection, lowest
+   * - tt
+     - -5.40 ps, 12.31 ps
+     - 28.87 ps (sample 13)
+     - 0.0057%, 0.0172% (sample 6)
+     - 80.94 dB (sample 17)
+   * - ss_cold
+     - -2.58 ps, 5.62 ps
+     - 12.72 ps (sample 13)
+     - 0.0057%, 0.0172% (sample 6)
+     - 81.23 dB (sample 6)
+   * - ff_hot
+     - -3.26 ps, 7.56 ps
+     - 17.66 ps (sample 13)
+     - 0.0057%, 0.0171% (sample 6)
+     - 81.26 dB (sample 6)
+
+The runs that chose the width of the pair's bottom switches are in the design note "Skew of the pair on the single core's bottom switches".
+
+``make channels-iq`` ran the single macro's settling, noise, wake-up and power-down testbenches with both channels of the pair driven at once (2 cores, 501 s). Every figure met the single macro's limit, and the two channels gave the same figure in every run, because the pair's schematic is symmetric.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, each channel
+     - tt
+     - ss_cold
+     - ff_hot
+   * - settling (at most 0.4 mV)
+     - 1.3e-5 mV
+     - 3.8e-4 mV
+     - 3.4e-5 mV
+   * - noise (at most 120 uV, at tt)
+     - 87.3 uV
+     - not run
+     - not run
+   * - wakeup (at most 0.4 mV)
+     - 6.6e-5 mV
+     - 3.1e-4 mV
+     - 6.8e-5 mV
+   * - sample at which ``ready`` rises, every release case (exactly 4)
+     - 4
+     - 4
+     - 4
+   * - supply current in power-down, the whole pair (at most 100 nA)
+     - 0.70 nA
+     - 0.77 nA
+     - 1.13 nA
+
 Records
 -------
 
@@ -203,6 +266,12 @@ R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extract
      - 877 s wall time and 4307 s of CPU time, about 36 minutes on 2 cores by that CPU time (not run on 2 cores); eight configurations SIGNOFF PASS and ``signoff/sampler_core.toml`` SIGNOFF OPEN with its coupling row pending, the sampler's rows taking 479 s and its three faults 167 s
    * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the ripple bench and the two short ``pd`` pulses of the wakeup bench, 2026-12-25, at commit 261a519 (the final CI run)
      - 1192 s wall time and 6178 s of CPU time, about 52 minutes on 2 cores by that CPU time (not run on 2 cores); eight configurations SIGNOFF PASS and ``signoff/sampler_core.toml`` SIGNOFF OPEN with its coupling row pending, the sampler's rows taking 750 s and its three faults 200 s. Each ripple run took about 130 s and each sfdr run about 144 s beside seven others, and each wakeup run, now 39.1 us long, about 270 s
+   * - ``make precision``, the pair's match bench at tt, samples 1 and 2, as committed and with every tolerance and the largest step halved and the record doubled to 64 points, 2026-12-25, commit 224bacf
+     - skew -6.230 ps and -6.239 ps (sample 1), -2.984 ps and -2.988 ps (sample 2); gain match 0.01078% and 0.00419% in both; the largest difference is 0.009 ps of skew and below 0.00001% of gain match (the target fails at 5 ps or 0.01%); 229 s wall time
+   * - one ``signoff sim`` run of each pair bench at tt, side by side on one core each, 2026-12-25, commit 224bacf
+     - iq_sfdr 153.7 s and iq_match 86.5 s of wall time
+   * - ``make hold-unit-iq``, 2026-12-25, commit 224bacf
+     - gain match 0.0049% and skew 0.19 ps at tt, with one hold unit of channel I 0.13% larger; 80 s wall time
 
 Crossings
 ---------

@@ -109,6 +109,8 @@ The wiring capacitance of the core and the macro includes that of the leaf cells
 
 `make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on 2026-12-25 at commit 261a519 (8 cores, 515 s with the layout). SFDR was 86.98 dB at its lowest (sample 2), 87.23 dB on average, with a standard deviation of 0.12 dB, against the limit of 62 dB. Its run with the core and the macro drawn as landed before the sampling edge was changed, at commit d041156, gave 86.43 dB at its lowest, with every leaf cell drawn and the wiring between them estimated, at commit 2df15b6, 86.21 dB, and its first run, with three cells drawn, 87.16 dB.
 
+The quadrature pair has four targets of its own, each run on 2026-12-25 on the pair of commit 224bacf, whose circuit is that of the final CI run. `make mismatch-iq` (30 fixed-seed samples a corner, 6 cores, 1439 s) gave a standard deviation of the skew of 12.31 ps at tt, 5.62 ps at ss_cold and 7.56 ps at ff_hot, against the aim of 12.5 ps, with 28.9 ps at worst, a gain match of 0.0172% at worst and an image rejection of 80.9 dB at its lowest. `make hold-unit-iq` gave a gain match of 0.0049% with one hold unit of channel I 0.13% larger. `make channels-iq` met the single macro's settling, noise, wake-up and power-down limits on both channels at every corner (2 cores, 501 s), and `make precision` moved the skew of two mismatch samples by at most 0.009 ps when the match testbench's tolerances were halved and its record doubled. The figures are in the design review.
+
 The datasheet, `doc/datasheet.md`, gives the timing figures of the benches at every corner and the plots of the final CI run.
 
 ## Ports
