@@ -266,6 +266,10 @@ R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extract
      - 877 s wall time and 4307 s of CPU time, about 36 minutes on 2 cores by that CPU time (not run on 2 cores); eight configurations SIGNOFF PASS and ``signoff/sampler_core.toml`` SIGNOFF OPEN with its coupling row pending, the sampler's rows taking 479 s and its three faults 167 s
    * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the ripple bench and the two short ``pd`` pulses of the wakeup bench, 2026-12-25, at commit 261a519 (the final CI run)
      - 1192 s wall time and 6178 s of CPU time, about 52 minutes on 2 cores by that CPU time (not run on 2 cores); eight configurations SIGNOFF PASS and ``signoff/sampler_core.toml`` SIGNOFF OPEN with its coupling row pending, the sampler's rows taking 750 s and its three faults 200 s. Each ripple run took about 130 s and each sfdr run about 144 s beside seven others, and each wakeup run, now 39.1 us long, about 270 s
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the quadrature pair, 2026-12-25, at commit 6cffc7f (the final CI run)
+     - 1300 s wall time and 6843 s of CPU time, about 57 minutes on 2 cores by that CPU time (not run on 2 cores); nine configurations SIGNOFF PASS, ``signoff/sampler_core.toml`` SIGNOFF OPEN with its coupling row pending and ``signoff/sampler_iq.toml`` SIGNOFF OPEN with its crosstalk row pending; the sampler's rows took 632 s and its three faults 184 s, the pair's rows 186 s and its fault 100 s, which was caught with a skew of 13214 to 13870 ps at tt
+   * - ``make precision``, the sfdr deck at tt, 2026-12-25, commit 6cffc7f, with the halving of the deck's tolerances moved into ``scripts/halve_tolerances.py``, which the match bench's part uses too
+     - SFDR 94.87 dB as committed and 94.96 dB with every tolerance and the largest step halved, a difference of 0.08 dB; 165 s wall time
    * - ``make precision``, the pair's match bench at tt, samples 1 and 2, as committed and with every tolerance and the largest step halved and the record doubled to 64 points, 2026-12-25, commit 224bacf
      - skew -6.230 ps and -6.239 ps (sample 1), -2.984 ps and -2.988 ps (sample 2); gain match 0.01078% and 0.00419% in both; the largest difference is 0.009 ps of skew and below 0.00001% of gain match (the target fails at 5 ps or 0.01%); 229 s wall time
    * - one ``signoff sim`` run of each pair bench at tt, side by side on one core each, 2026-12-25, commit 224bacf

@@ -177,6 +177,13 @@ def command_parser(name, description, sampling=True):
     return parser
 
 
+def record_parser(name, description, samples, fundamental):
+    parser = command_parser(name, description)
+    parser.add_argument("--samples", type=int, default=samples, help="record length, taken from the end")
+    parser.add_argument("--bin", type=int, default=fundamental, help="FFT bin of the input tone")
+    return parser
+
+
 def signoff_dir(args):
     directory = args.dir or os.environ.get("SIGNOFF_DIR")
     if not directory:

@@ -12,7 +12,7 @@ with the skew positive where channel Q samples later than channel I, and
 """
 import numpy as np
 
-from .common import MeasureError, command_parser, load, run, samples
+from .common import MeasureError, load, record_parser, run, samples
 
 COLUMNS = ("vdd", "p2", "source_i", "vout_i", "source_q", "vout_q")
 CHANNELS = ("i", "q")
@@ -92,10 +92,7 @@ def compute(args):
 
 
 def parser():
-    parser = command_parser("iq_match", "gain match, skew and image rejection of the quadrature pair")
-    parser.add_argument("--samples", type=int, default=32, help="record length, taken from the end")
-    parser.add_argument("--bin", type=int, default=15, help="FFT bin of the input tone")
-    return parser
+    return record_parser("iq_match", "gain match, skew and image rejection of the quadrature pair", 32, 15)
 
 
 def main(argv=None):

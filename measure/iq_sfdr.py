@@ -2,7 +2,7 @@
 rails and the bottom-plate lead of its shared gates, from one sfdr record."""
 import numpy as np
 
-from .common import MeasureError, command_parser, edges, load, run, samples, threshold, value_at
+from .common import MeasureError, edges, load, record_parser, run, samples, threshold, value_at
 from .sfdr import sfdr
 from .track import bottom_plate_lead
 
@@ -49,11 +49,8 @@ def compute(args):
 
 
 def parser():
-    parser = command_parser("iq_sfdr", "SFDR of both channels of the quadrature pair, boost ratio and "
-                                       "bottom-plate lead")
-    parser.add_argument("--samples", type=int, default=64, help="record length, taken from the end")
-    parser.add_argument("--bin", type=int, default=31, help="FFT bin of the input tone")
-    return parser
+    return record_parser("iq_sfdr", "SFDR of both channels of the quadrature pair, boost ratio and bottom-plate lead",
+                         64, 31)
 
 
 def main(argv=None):

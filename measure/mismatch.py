@@ -54,16 +54,24 @@ def parser():
     return parser
 
 
-def main(argv=None):
-    args = parser().parse_args(argv)
+def report(prog, summarize, subject):
     try:
-        values, netlists = sampled(args.values, args.row, args.corner)
-        figures = summary(values, args.samples)
+        figures, netlists = summarize()
     except MeasureError as error:
-        sys.exit(f"measure.mismatch: {' '.join(str(error).split())}")
-    print(f"{args.row} at {args.corner}, {args.samples} samples, netlist {', '.join(sorted(netlists))}")
+        sys.exit(f"{prog}: {' '.join(str(error).split())}")
+    print(f"{subject}, netlist {', '.join(sorted(netlists))}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+
+    def summarize():
+        values, netlists = sampled(args.values, args.row, args.corner)
+        return summary(values, args.samples), netlists
+
+    report("measure.mismatch", summarize, f"{args.row} at {args.corner}, {args.samples} samples")
 
 
 if __name__ == "__main__":

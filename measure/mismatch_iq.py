@@ -1,10 +1,9 @@
 import argparse
-import sys
 
 import numpy as np
 
 from .common import MeasureError, count
-from .mismatch import sampled
+from .mismatch import report, sampled
 
 # row, statistic of its samples
 ROWS = (
@@ -57,13 +56,8 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    try:
-        figures, netlists = pair_summary(args.values, args.corner, args.samples)
-    except MeasureError as error:
-        sys.exit(f"measure.mismatch_iq: {' '.join(str(error).split())}")
-    print(f"quadrature pair at {args.corner}, {args.samples} samples, netlist {', '.join(sorted(netlists))}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report("measure.mismatch_iq", lambda: pair_summary(args.values, args.corner, args.samples),
+           f"quadrature pair at {args.corner}, {args.samples} samples")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .common import MeasureError, command_parser, load_samples, run, value_at
+from .common import MeasureError, load_samples, record_parser, run, value_at
 from .sfdr import alias, sfdr
 
 MIN_RIPPLE = 1e-3
@@ -76,9 +76,7 @@ def compute(args):
 
 
 def parser():
-    parser = command_parser("ripple", "sfdr and sampling-instant shift of the held output with a ripple on vdd")
-    parser.add_argument("--samples", type=int, default=64, help="record length, taken from the end")
-    parser.add_argument("--bin", type=int, default=31, help="FFT bin of the input tone")
+    parser = record_parser("ripple", "sfdr and sampling-instant shift of the held output with a ripple on vdd", 64, 31)
     parser.add_argument("--ripple-bin", type=int, default=7, help="FFT bin of the ripple on vdd")
     return parser
 

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .common import MeasureError, command_parser, load_samples, run, time_average
+from .common import MeasureError, load_samples, record_parser, run, time_average
 
 
 def alias(harmonic, count):
@@ -50,10 +50,7 @@ def compute(args):
 
 
 def parser():
-    parser = command_parser("sfdr", "spurious-free dynamic range and power of the held output")
-    parser.add_argument("--samples", type=int, default=64, help="record length, taken from the end")
-    parser.add_argument("--bin", type=int, default=31, help="FFT bin of the input tone")
-    return parser
+    return record_parser("sfdr", "spurious-free dynamic range and power of the held output", 64, 31)
 
 
 def main(argv=None):

@@ -23,9 +23,9 @@ The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - i
 
 ## Results
 
-Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit 261a519, called the final CI run below. It took 1192 s of wall time on 8 cores and 6178 s of CPU time, about 52 minutes on 2 cores by that CPU time (not run on 2 cores). Eight of the nine configurations ended SIGNOFF PASS. `signoff/sampler_core.toml` ended SIGNOFF OPEN, because its own row `clock_coupling` is missed, and that row stands in `signoff/pending` with its best figure after three recorded attempts.
+Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit 6cffc7f, called the final CI run below. It took 1300 s of wall time on 8 cores and 6843 s of CPU time, about 57 minutes on 2 cores by that CPU time (not run on 2 cores). Nine of the eleven configurations ended SIGNOFF PASS. `signoff/sampler_core.toml` ended SIGNOFF OPEN, because its own row `clock_coupling` is missed, and that row stands in `signoff/pending` with its best figure after three recorded attempts. `signoff/sampler_iq.toml`, the quadrature pair, ended SIGNOFF OPEN with only its crosstalk row open, which is judged on the drawn pair and stands in `signoff/pending` as not built. The single macro's figures are the same as in the run before it, at commit 261a519, whose circuit this run shares.
 
-The View column says where each figure comes from. "Extracted core" means the drawn analog core `sampler_core`, extracted as one cell: the six leaf cells (clock generator, two boosters, input switches, bottom switches, hold switch and hold capacitors) and the wiring between them, with its coupling, from the capacitance extracted from the drawing. `cells/sampler_core.spice` carries no wire loads. In the final CI run every bench of `signoff/sampler.toml` that instantiates the core read the core's extracted netlist, as each run folder's `cells.spice` shows (read by searching every run folder of that run for the extraction's title line). "Routed logic" is the wake-up logic from the routed netlist that the flow's `write_cdl` writes, on the kit's cell netlists, which `signoff` reports as schematics of the kit's cells ("met on the schematic" in its table). "Extracted macro" is the whole drawn macro, the logic's cells included, extracted as one cell. The drawn cells' own rows come from their extracted layout alone.
+The View column says where each figure comes from. "Extracted core" means the drawn analog core `sampler_core`, extracted as one cell: the six leaf cells (clock generator, two boosters, input switches, bottom switches, hold switch and hold capacitors) and the wiring between them, with its coupling, from the capacitance extracted from the drawing. `cells/sampler_core.spice` carries no wire loads. In the final CI run every bench of `signoff/sampler.toml` that instantiates the core read the core's extracted netlist, as each run folder's `cells.spice` shows (read by searching every run folder of that run for the extraction's title line). "Routed logic" is the wake-up logic from the routed netlist that the flow's `write_cdl` writes, on the kit's cell netlists, which `signoff` reports as schematics of the kit's cells ("met on the schematic" in its table). "Extracted macro" is the whole drawn macro, the logic's cells included, extracted as one cell. The drawn cells' own rows come from their extracted layout alone. "Extracted leaves, estimated wiring" is the quadrature pair: its leaf cells from their extracted layout, and the wiring between them estimated in `cells/sampler_iq.spice` from the floorplan in the design notes.
 
 | Row | Figure | Limit | Worst | Corner | View |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The View column says where each figure comes from. "Extracted core" means the dr
 | sampler_iq: crosstalk | I input to Q output, Q inputs at 0.3 V | at most -80 dBc | not built, pending until the pair is drawn | none | none |
 | bottom_switches_iq: ron_p, ron_n | on-resistance of the pair's 40 um bottom switches, gate at 1.8 `vdd`, at 0.3 V | at most 250 ohm | 114.7 ohm each | ss_cold | extracted layout |
 
-The rows of the drawn cells, the core and the macro, and the rows marked as own rows, have the project's own limits. The core, the macro and every leaf cell had no DRC error and an LVS match in the same run, and the macro's abstract passed the LEF check. The five planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-37.28 ns at ss_cold, measured on the extracted core rebuilt from the patched clock generator) and by the clock generator's `plate_lead` (-32.78 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), `ready` one sample early by `logic_bench` (13962 mismatches), and the exchanged outputs of the core by its LVS.
+The rows of the drawn cells, the core and the macro, and the rows marked as own rows, have the project's own limits. The core, the macro and every leaf cell had no DRC error and an LVS match in the same run, and the macro's abstract passed the LEF check. The six planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-37.28 ns at ss_cold, measured on the extracted core rebuilt from the patched clock generator) and by the clock generator's `plate_lead` (-32.78 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), `ready` one sample early by `logic_bench` (13962 mismatches), the exchanged outputs of the core by its LVS, and the bottom switches of the pair's channel Q on `gt` by the pair's row `skew` (13214 to 13870 ps at tt).
 
 The coupling row of the core is missed on `ge`, the gate of the bottom switches, and no other clock net has any extracted capacitance to either output. Of the 0.534 fF, 0.357 fF a side is the fringe from the gate fingers of the bottom switches to their own drain contacts, which scales with the width of the switch, so a switch that met 0.1 fF would miss its on-resistance row (Design notes, "Early gate coupled to the held outputs"). The coupling is the clock feedthrough of the bottom switches, common to both outputs.
 
@@ -243,4 +243,4 @@ Six planted faults check that the rows can fail. Each is a patch in `tests/fault
 
 The Python packages (numpy, scipy, pytest, and matplotlib for `doc/plots.py`) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, Netgen and KLayout, the wake-up logic needs Yosys and OpenROAD with the flow under `$FLOW_HOME`, and the model and the logic bench need Icarus Verilog. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
 
-The final CI run, on a clean clone with an empty HOME on 8 cores, took 877 s of wall time and 4307 s of CPU time, under the aim of 30 minutes. Its CPU time spread over 2 cores is about 36 minutes, so a machine with 2 cores should finish well inside the two-hour limit; that estimate was not run on 2 cores. One sfdr run at tt took 100 s in it, with seven other runs beside it. The `signoff run` of `signoff/sampler.toml` spent 479 s on its rows and 167 s on its three faults, the macro took about 45 s with DRC, LVS, the LEF check and its row, the core about 35 s with its rows and its fault, and the six drawn leaf cells 5 to 25 s each. The run before it at commit 2df15b6, with the wiring between the cells estimated, took 688 s and 3456 s of CPU time.
+The final CI run, on a clean clone with an empty HOME on 8 cores, took 1300 s of wall time and 6843 s of CPU time. Its CPU time spread over 2 cores is about 57 minutes, inside the two-hour limit for a machine with 2 cores; that estimate was not run on 2 cores. The `signoff run` of `signoff/sampler.toml` spent 632 s on its rows and 184 s on its three faults, and that of the quadrature pair 186 s on its rows and 100 s on its fault. One run of each pair testbench at tt, side by side on one core each, took 153.7 s (iq_sfdr) and 86.5 s (iq_match). The pair keeps its CI time small with the 32-point match record and with no mismatch samples on its sfdr testbench.

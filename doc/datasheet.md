@@ -73,7 +73,7 @@ The ports must be used as follows:
 
 ## Electrical characteristics
 
-The worst figure of each row over the three corners below, and over the mismatch samples where the row has them, is given in the table. Every value comes from the `signoff run` in the final `.ci/run` of 2026-12-25 on a clean clone (commit 261a519), with the analog core drawn as one cell, the macro drawn with the routed wake-up logic, and the model, which is written "CI 2026-12-25" in the Run column. Eight of the nine configurations ended SIGNOFF PASS in that run, and `signoff/sampler_core.toml` ended SIGNOFF OPEN with its coupling row missed and on the pending list.
+The worst figure of each row over the three corners below, and over the mismatch samples where the row has them, is given in the table. Every value comes from the `signoff run` in the final `.ci/run` of 2026-12-25 on a clean clone (commit 6cffc7f), with the analog core drawn as one cell, the macro drawn with the routed wake-up logic, and the model, which is written "CI 2026-12-25" in the Run column. Nine of the eleven configurations ended SIGNOFF PASS in that run. `signoff/sampler_core.toml` ended SIGNOFF OPEN with its coupling row missed and on the pending list, and `signoff/sampler_iq.toml` ended SIGNOFF OPEN with only the quadrature pair's crosstalk row open.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -130,7 +130,7 @@ The View column gives the netlist that was simulated. The extracted core is the 
 | difference of the two sides over their mean (`side_mismatch`) | at most 1%, own row | 0% | every corner | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
 | the same with 30 fixed-seed mismatch samples (`side_mismatch_random`) | at most 1%, own row | 0.030% | tt, sample 17 | extracted layout | CI 2026-12-25, `signoff/hold_capacitors.toml` |
 
-The sampled noise is an estimate from `.noise` in the hold state plus kT/C of the hold capacitance, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The pd, wakeup and power_on testbenches simulate the wake-up logic from the kit's cell netlists of the routed cells, so the power-down current of 1.43 nA at ff_hot includes its leakage. The other testbenches leave the logic out, and its clock input and wire would add about 7 fF to the track drive phase. The kit's cell netlists carry no junction areas, so the drain junction leakage and capacitance of the logic are not simulated. In the same CI run each drawn cell, the core and the macro had no DRC error and an LVS match, the macro's abstract passed its check, and each of the five planted faults was caught.
+The sampled noise is an estimate from `.noise` in the hold state plus kT/C of the hold capacitance, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The pd, wakeup and power_on testbenches simulate the wake-up logic from the kit's cell netlists of the routed cells, so the power-down current of 1.43 nA at ff_hot includes its leakage. The other testbenches leave the logic out, and its clock input and wire would add about 7 fF to the track drive phase. The kit's cell netlists carry no junction areas, so the drain junction leakage and capacitance of the logic are not simulated. In the same CI run each drawn cell, the core and the macro had no DRC error and an LVS match, the macro's abstract passed its check, and each of the six planted faults was caught.
 
 Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring. The extracted hold capacitance therefore reads about 4.7% high and each boost capacitor about 4.5% high, so the boost ratios read about 0.005 high and the gain about 0.7% high (Design notes, "MIM units extracted with their plates counted twice"). Every affected row is met with a far larger margin.
 
@@ -256,7 +256,7 @@ The 4096-point record of the model with its noise on, at tt, from the same run. 
 
 ## Quadrature pair
 
-`sampler_iq` is the macro for the quadrature path: two channels, I and Q, each with the input switches, hold switch and hold capacitor array of the single macro and bottom switches four times as wide (`bottom_switches_iq`, 40 um a side). One clock generator, one track booster and one early booster serve both channels, and one `ge` net drives the bottom switches of both, so one edge sets both sampling instants. One `pd`, one `ready` and one `vcm` serve the pair. Channel Q is planned as the mirror image of channel I about the pair's axis, with the boosters and the clock generator on the axis. The pair is simulated from the drawn leaf cells with the wiring between them estimated from that floorplan (Design notes, "Floorplan of the quadrature pair"), and it is not drawn as one cell yet.
+`sampler_iq` is the macro for the quadrature path: two channels, I and Q, each with the input switches, hold switch and hold capacitor array of the single macro and bottom switches four times as wide (`bottom_switches_iq`, 40 um a side). One clock generator, one track booster and one early booster serve both channels, and one `ge` net drives the bottom switches of both, so one edge sets both sampling instants. One `pd`, one `ready` and one `vcm` serve the pair. Channel Q is planned as the mirror image of channel I about the pair's axis, with the boosters and the clock generator on the axis. The pair is simulated from the drawn leaf cells with the wiring between them estimated from that floorplan (Design notes, "Floorplan of the quadrature pair"), and it is not drawn as one cell yet. The pair's bottom switches are a drawn leaf of their own, 27.8 um by 8.365 um, with the same arrangement as the single macro's cell and eight fingers a side.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -298,4 +298,4 @@ An integrator models the pair with two instances of the real-number model, one p
 
 ## Not signed off
 
-In the final CI run of 2026-12-25 eight of the nine configurations ended SIGNOFF PASS. `signoff/sampler_core.toml` ended SIGNOFF OPEN, because its own row on the coupling from a clock net to the outputs is missed (0.534 fF against 0.1 fF, Layout). The row stands in `signoff/pending` with its best figure after three recorded attempts. The quadrature pair's crosstalk row stands there too, because it is judged on the drawn pair, and so does the drawing of the pair as one cell with its macro. The noise figure is an estimate, and aperture jitter is not characterised. The timing of the logic below 1.28 V rests on transistor simulation only. The extraction is capacitance only, so the resistance of the wiring between the blocks is not simulated.
+In the final CI run of 2026-12-25 nine of the eleven configurations ended SIGNOFF PASS, and the quadrature pair's configuration ended SIGNOFF OPEN with only its crosstalk row open. `signoff/sampler_core.toml` ended SIGNOFF OPEN, because its own row on the coupling from a clock net to the outputs is missed (0.534 fF against 0.1 fF, Layout). The row stands in `signoff/pending` with its best figure after three recorded attempts. The quadrature pair's crosstalk row stands there too, because it is judged on the drawn pair, and so does the drawing of the pair as one cell with its macro. The noise figure is an estimate, and aperture jitter is not characterised. The timing of the logic below 1.28 V rests on transistor simulation only. The extraction is capacitance only, so the resistance of the wiring between the blocks is not simulated.
