@@ -266,8 +266,10 @@ R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extract
      - 877 s wall time and 4307 s of CPU time, about 36 minutes on 2 cores by that CPU time (not run on 2 cores); eight configurations SIGNOFF PASS and ``signoff/sampler_core.toml`` SIGNOFF OPEN with its coupling row pending, the sampler's rows taking 479 s and its three faults 167 s
    * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the ripple bench and the two short ``pd`` pulses of the wakeup bench, 2026-12-25, at commit 261a519 (the final CI run)
      - 1192 s wall time and 6178 s of CPU time, about 52 minutes on 2 cores by that CPU time (not run on 2 cores); eight configurations SIGNOFF PASS and ``signoff/sampler_core.toml`` SIGNOFF OPEN with its coupling row pending, the sampler's rows taking 750 s and its three faults 200 s. Each ripple run took about 130 s and each sfdr run about 144 s beside seven others, and each wakeup run, now 39.1 us long, about 270 s
-   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the quadrature pair, 2026-12-25, at commit 6cffc7f (the final CI run)
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the quadrature pair, 2026-12-25, at commit 6cffc7f
      - 1300 s wall time and 6843 s of CPU time, about 57 minutes on 2 cores by that CPU time (not run on 2 cores); nine configurations SIGNOFF PASS, ``signoff/sampler_core.toml`` SIGNOFF OPEN with its coupling row pending and ``signoff/sampler_iq.toml`` SIGNOFF OPEN with its crosstalk row pending; the sampler's rows took 632 s and its three faults 184 s, the pair's rows 186 s and its fault 100 s, which was caught with a skew of 13214 to 13870 ps at tt
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, 2026-12-25, at commit 47a8d68 (the final CI run), after the pair's measurements took their record options and mismatch report from the single ones
+     - 1286 s wall time and 6717 s of CPU time, about 56 minutes on 2 cores by that CPU time (not run on 2 cores); the same verdicts and every figure the same as at commit 6cffc7f; the sampler's rows took 622 s and its three faults 180 s, the pair's rows 180 s and its fault 86 s
    * - ``make precision``, the sfdr deck at tt, 2026-12-25, commit 6cffc7f, with the halving of the deck's tolerances moved into ``scripts/halve_tolerances.py``, which the match bench's part uses too
      - SFDR 94.87 dB as committed and 94.96 dB with every tolerance and the largest step halved, a difference of 0.08 dB; 165 s wall time
    * - ``make precision``, the pair's match bench at tt, samples 1 and 2, as committed and with every tolerance and the largest step halved and the record doubled to 64 points, 2026-12-25, commit 224bacf

@@ -23,7 +23,7 @@ The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - i
 
 ## Results
 
-Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit 6cffc7f, called the final CI run below. It took 1300 s of wall time on 8 cores and 6843 s of CPU time, about 57 minutes on 2 cores by that CPU time (not run on 2 cores). Nine of the eleven configurations ended SIGNOFF PASS. `signoff/sampler_core.toml` ended SIGNOFF OPEN, because its own row `clock_coupling` is missed, and that row stands in `signoff/pending` with its best figure after three recorded attempts. `signoff/sampler_iq.toml`, the quadrature pair, ended SIGNOFF OPEN with only its crosstalk row open, which is judged on the drawn pair and stands in `signoff/pending` as not built. The single macro's figures are the same as in the run before it, at commit 261a519, whose circuit this run shares.
+Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit 47a8d68, called the final CI run below. It took 1286 s of wall time on 8 cores and 6717 s of CPU time, about 56 minutes on 2 cores by that CPU time (not run on 2 cores). Nine of the eleven configurations ended SIGNOFF PASS. `signoff/sampler_core.toml` ended SIGNOFF OPEN, because its own row `clock_coupling` is missed, and that row stands in `signoff/pending` with its best figure after three recorded attempts. `signoff/sampler_iq.toml`, the quadrature pair, ended SIGNOFF OPEN with only its crosstalk row open, which is judged on the drawn pair and stands in `signoff/pending` as not built. The single macro's figures are the same as in the run at commit 261a519, whose circuit this run shares, and every figure is the same as in the run at commit 6cffc7f, whose circuits and benches this run shares.
 
 The View column says where each figure comes from. "Extracted core" means the drawn analog core `sampler_core`, extracted as one cell: the six leaf cells (clock generator, two boosters, input switches, bottom switches, hold switch and hold capacitors) and the wiring between them, with its coupling, from the capacitance extracted from the drawing. `cells/sampler_core.spice` carries no wire loads. In the final CI run every bench of `signoff/sampler.toml` that instantiates the core read the core's extracted netlist, as each run folder's `cells.spice` shows (read by searching every run folder of that run for the extraction's title line). "Routed logic" is the wake-up logic from the routed netlist that the flow's `write_cdl` writes, on the kit's cell netlists, which `signoff` reports as schematics of the kit's cells ("met on the schematic" in its table). "Extracted macro" is the whole drawn macro, the logic's cells included, extracted as one cell. The drawn cells' own rows come from their extracted layout alone. "Extracted leaves, estimated wiring" is the quadrature pair: its leaf cells from their extracted layout, and the wiring between them estimated in `cells/sampler_iq.spice` from the floorplan in the design notes.
 
@@ -243,4 +243,4 @@ Six planted faults check that the rows can fail. Each is a patch in `tests/fault
 
 The Python packages (numpy, scipy, pytest, and matplotlib for `doc/plots.py`) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, Netgen and KLayout, the wake-up logic needs Yosys and OpenROAD with the flow under `$FLOW_HOME`, and the model and the logic bench need Icarus Verilog. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
 
-The final CI run, on a clean clone with an empty HOME on 8 cores, took 1300 s of wall time and 6843 s of CPU time. Its CPU time spread over 2 cores is about 57 minutes, inside the two-hour limit for a machine with 2 cores; that estimate was not run on 2 cores. The `signoff run` of `signoff/sampler.toml` spent 632 s on its rows and 184 s on its three faults, and that of the quadrature pair 186 s on its rows and 100 s on its fault. One run of each pair testbench at tt, side by side on one core each, took 153.7 s (iq_sfdr) and 86.5 s (iq_match). The pair keeps its CI time small with the 32-point match record and with no mismatch samples on its sfdr testbench.
+The final CI run, on a clean clone with an empty HOME on 8 cores, took 1286 s of wall time and 6717 s of CPU time. Its CPU time spread over 2 cores is about 56 minutes, inside the two-hour limit for a machine with 2 cores; that estimate was not run on 2 cores. The `signoff run` of `signoff/sampler.toml` spent 622 s on its rows and 180 s on its three faults, and that of the quadrature pair 180 s on its rows and 86 s on its fault. One run of each pair testbench at tt, side by side on one core each, took 153.7 s (iq_sfdr) and 86.5 s (iq_match). The pair keeps its CI time small with the 32-point match record and with no mismatch samples on its sfdr testbench.

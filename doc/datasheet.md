@@ -73,7 +73,7 @@ The ports must be used as follows:
 
 ## Electrical characteristics
 
-The worst figure of each row over the three corners below, and over the mismatch samples where the row has them, is given in the table. Every value comes from the `signoff run` in the final `.ci/run` of 2026-12-25 on a clean clone (commit 6cffc7f), with the analog core drawn as one cell, the macro drawn with the routed wake-up logic, and the model, which is written "CI 2026-12-25" in the Run column. Nine of the eleven configurations ended SIGNOFF PASS in that run. `signoff/sampler_core.toml` ended SIGNOFF OPEN with its coupling row missed and on the pending list, and `signoff/sampler_iq.toml` ended SIGNOFF OPEN with only the quadrature pair's crosstalk row open.
+The worst figure of each row over the three corners below, and over the mismatch samples where the row has them, is given in the table. Every value comes from the `signoff run` in the final `.ci/run` of 2026-12-25 on a clean clone (commit 47a8d68), with the analog core drawn as one cell, the macro drawn with the routed wake-up logic, and the model, which is written "CI 2026-12-25" in the Run column. Nine of the eleven configurations ended SIGNOFF PASS in that run. `signoff/sampler_core.toml` ended SIGNOFF OPEN with its coupling row missed and on the pending list, and `signoff/sampler_iq.toml` ended SIGNOFF OPEN with only the quadrature pair's crosstalk row open.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
