@@ -16,17 +16,16 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v65.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-# the stock grid needs a core of at least 28.8 um each way for its vdd and vss
-# straps on metal4 and on metal5, 1.6 um wide and 13.6 um apart from an offset
-# of 13.6 um. 63 sites by 11 rows is the smallest core that holds them, and it
-# fills the die, so the macro places the logic with no empty margin around it
+# the core fills the die, so the macro places the logic with no empty margin
+# around it
 export DIE_AREA = 0 0 28.98 29.92
 export CORE_AREA = 0 0 28.98 29.92
+export PDN_TCL = $(PROJECT)/flow/pdn.tcl
 
 # pins and routing
-# the macro meets the logic on its west side and feeds it from metal4 and
-# metal5 beside the stock straps, so signals stay on metal1 to metal3. The
-# clock's range must hold two layers, so it starts at metal2
+# the macro meets the logic on its west side and feeds it from the metal4
+# straps, so signals stay on metal1 to metal3. The clock's range must hold two
+# layers, so it starts at metal2
 export PLACE_PINS_ARGS = -exclude top:* -exclude right:* -exclude bottom:* -min_distance 2
 export MAX_ROUTING_LAYER = met3
 export MIN_CLK_ROUTING_LAYER = met2

@@ -52,7 +52,8 @@ dict for {row y} $rows {
 
 # plate stubs on metal4
 # each stub runs from the plate edge that faces its bus to the far side of the bus
-set bus_y [dict create sn 4.8 outp 1.6 outn -1.6 sp -4.8 vss_top 55.34 vss_bottom -55.34]
+# the buses keep 1.4 um from the bottom plates of the rows on either side
+set bus_y [dict create sn 4.2 outp 1.4 outn -1.4 sp -4.2 vss_top 55.34 vss_bottom -55.34]
 set nets [dict create p {outp sn} n {outn sp}]
 
 proc stub {x y_plate y_bus} {
@@ -81,16 +82,17 @@ dict for {row y} $rows {
         foreach x_stub [list $x_top $x_bottom] y_bus $buses {
             stub $x_stub $y_plate $y_bus
             if {$kind ne "d"} {
-                rect via4 [expr {$x_stub - 0.6}] [expr {$y_bus - 0.6}] [expr {$x_stub + 0.6}] [expr {$y_bus + 0.6}]
+                rect via3 [expr {$x_stub - 0.6}] [expr {$y_bus - 0.6}] [expr {$x_stub + 0.6}] [expr {$y_bus + 0.6}]
             }
         }
     }
 }
 
-# signal buses on metal5
+# signal buses on metal3
+# metal3 in the gap between the rows leaves metal5 free over the whole array
 foreach net {outp outn sp sn} {
     set y [dict get $bus_y $net]
-    rect metal5 -52.0 [expr {$y - 0.8}] 52.0 [expr {$y + 0.8}]
+    rect metal3 -52.0 [expr {$y - 0.8}] 52.0 [expr {$y + 0.8}]
 }
 
 # dummy ground ring
@@ -104,7 +106,7 @@ rect metal4 53.2 -56.14 54.8 56.14
 # ports
 foreach net {outp outn sp sn} {
     set y [dict get $bus_y $net]
-    port_label $net metal5 -52.0 [expr {$y - 0.8}] -50.4 [expr {$y + 0.8}]
+    port_label $net metal3 -52.0 [expr {$y - 0.8}] -50.4 [expr {$y + 0.8}]
 }
 port_label vss metal4 -54.8 54.54 -53.2 56.14
 

@@ -15,23 +15,32 @@ proc microns {values} {
     return [lmap value $values {expr {$value / $per_um}}]
 }
 
-# label of the edit cell on the given layer, as {layer x1 y1 x2 y2} in microns.
-# The logic labels its supplies on metal1 and metal5, so each copy is tried
-proc label_of {name {layer ""}} {
+# labels of the edit cell on the given layer, each as {layer x1 y1 x2 y2} in
+# microns, the first of them in its own
+proc labels_of {name {layer ""}} {
+    set found {}
     for {set index 0} {$index < 8} {incr index} {
         findlabel $name $index
-        set found [microns [box values]]
+        set here [microns [box values]]
         select clear
         if {$layer eq ""} {select area} else {select area $layer}
         foreach entry [lindex [what -list] 1] {
             lassign $entry text on owner
-            if {$text eq $name && $owner eq "" && ($layer eq "" || $on eq $layer)} {
-                select clear
-                return [list $on {*}$found]
+            set shape [list $on {*}$here]
+            if {$text eq $name && $owner eq "" && ($layer eq "" || $on eq $layer)
+                    && $shape ni $found} {
+                lappend found $shape
             }
         }
+        select clear
     }
-    error "no label $name $layer in [cellname list self]"
+    if {$found eq ""} {
+        error "no label $name $layer in [cellname list self]"
+    }
+    return $found
+}
+proc label_of {name {layer ""}} {
+    return [lindex [labels_of $name $layer] 0]
 }
 
 proc cell_box {} {
@@ -42,11 +51,15 @@ proc cell_box {} {
 }
 
 # core
+# the core labels every supply stripe, its port on one of them
 load sampler_core
 box 0 0 0 0
 lassign [cell_box] core_x1 core_y1 core_x2 core_y2
-foreach net {vdd vss inp inn vcm outp outn clk pd track_drive stopped} {
+foreach net {inp inn vcm outp outn clk pd track_drive stopped} {
     set core($net) [label_of $net]
+}
+foreach net {vdd vss} {
+    set stripes($net) [labels_of $net metal4]
 }
 
 # logic
@@ -60,7 +73,7 @@ foreach net {track_drive stopped ready} {
     }
 }
 foreach net {VDD VSS} {
-    set logic($net) [label_of $net metal5]
+    set logic($net) [label_of $net metal4]
 }
 
 # floorplan in the core's frame
@@ -101,7 +114,11 @@ set y0 [expr {min($ceiling - $halo - $logic_y2, $core_y1 - $logic_y1)}]
 set south [expr {min($core_y1, $y0 + $logic_y1)}]
 
 # macro frame, lower left at the origin
-set dx [expr {-$core_x1}]
+# a strip west of the core holds the pins of the input side and their vias
+# down to the core's metal2
+set pin_strip 3.5
+set macro_west [expr {$core_x1 - $pin_strip}]
+set dx [expr {-$macro_west}]
 set dy [expr {-$south}]
 proc mrect {layer x1 y1 x2 y2} {
     global dx dy
@@ -134,6 +151,19 @@ proc via2 {x y} {
     mrect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+# routing tracks of the stock sky130hd flow in the macro's frame, which the
+# pins keep wherever the macro's origin lies on a multiple of both pitches
+set track_offset [dict create metal2 0.23 metal3 0.34]
+set track_pitch [dict create metal2 0.46 metal3 0.68]
+proc track {layer value direction} {
+    global track_offset track_pitch
+    set offset [dict get $track_offset $layer]
+    set pitch [dict get $track_pitch $layer]
+    set steps [expr {($value - $offset) / $pitch}]
+    set steps [expr {$direction > 0 ? ceil($steps - 1e-6) : floor($steps + 1e-6)}]
+    return [expr {$offset + $steps * $pitch}]
+}
+
 # placement
 load sampler -silent
 box [um $dx] [um $dy] [um $dx] [um $dy]
@@ -161,49 +191,93 @@ foreach net {track_drive stopped} {
     mrect metal3 $pad_x [expr {$y - 0.15}] $pin_x2 [expr {$y + 0.15}]
 }
 
-# ready down the channel to the south edge
-set y [centre_y $logic(ready)]
-set pin_x2 [lindex $logic(ready) 3]
-mrect metal3 [expr {$ready_x - 0.15}] [expr {$y - 0.15}] $pin_x2 [expr {$y + 0.15}]
-mrect metal3 [expr {$ready_x - 0.15}] $south [expr {$ready_x + 0.15}] [expr {$y + 0.15}]
+# supply stripes over the whole height
+set north $core_y2
+foreach net {vdd vss} {
+    foreach stripe $stripes($net) {
+        lassign $stripe layer x1
+        mrect metal4 $x1 $south [expr {$x1 + 1.6}] $north
+    }
+}
 
-# supplies
-# vdd joins the logic's metal5 strap straight to the core's metal5 trunk. vss
-# runs under that trunk in metal4 from the core's metal4 trunk and rises to the
-# logic's metal5 strap at its west end, clear of the stock metal4 straps
-lassign $core(vdd) layer trunk_x1 trunk_y1 trunk_x2
-lassign $logic(VDD) layer strap_x1 strap_y1 strap_x2 strap_y2
-mrect metal5 $trunk_x1 $strap_y1 [expr {$strap_x1 + 1.6}] $strap_y2
+# logic supplies
+# vdd joins the logic's west strap to the vdd stripes across the lanes, and
+# vss runs from its east strap along the south edge, below the core, to the
+# vss stripes
+set vdd_west [tcl::mathfunc::min {*}[lmap stripe $stripes(vdd) {lindex $stripe 1}]]
+set vss_east [expr {[tcl::mathfunc::max {*}[lmap stripe $stripes(vss) {lindex $stripe 1}]] + 1.6}]
+set strap_x [centre_x $logic(VDD)]
+set y [expr {$y0 + ($logic_y1 + $logic_y2) / 2.0}]
+mrect metal4 $vdd_west [expr {$y - 0.6}] [expr {$strap_x + 0.8}] [expr {$y + 0.6}]
+set strap_x [centre_x $logic(VSS)]
+mrect metal4 [expr {$strap_x - 0.8}] [expr {$south + 0.5}] $vss_east [expr {$south + 2.1}]
+mrect metal4 [expr {$strap_x - 0.8}] [expr {$south + 0.5}] [expr {$strap_x + 0.8}] [expr {$y0 + $logic_y2}]
 
-lassign $core(vss) layer trunk_x1 trunk_y1 trunk_x2
-lassign $logic(VSS) layer strap_x1 strap_y1 strap_x2 strap_y2
-set y [expr {($strap_y1 + $strap_y2) / 2.0}]
-set x [expr {$strap_x1 + 1.0}]
-mrect metal4 $trunk_x1 [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-mrect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+# input side pins
+# each pin is a metal3 stub on a track at the west edge, with a via down to a
+# metal2 jog onto the core's wire; inp takes the track above its wire and inn
+# the one below, so that their stubs stay two tracks apart
+set pin_depth 1.95
+set jog_x [expr {$macro_west + 1.6}]
+foreach net {inp inn vcm} direction {1 -1 1} {
+    lassign $core($net) layer x1 y1 x2 y2
+    set wire_y [expr {($y1 + $y2) / 2.0}]
+    set pin_y [expr {[track metal3 [expr {$wire_y + $dy}] $direction] - $dy}]
+    set pin($net) [list metal3 $macro_west [expr {$pin_y - 0.15}] [expr {$macro_west + $pin_depth}] [expr {$pin_y + 0.15}]]
+    mrect {*}$pin($net)
+    via2 $jog_x $pin_y
+    mrect metal2 [expr {$jog_x - 0.15}] [expr {min($pin_y, $wire_y)}] [expr {$jog_x + 0.15}] [expr {max($pin_y, $wire_y)}]
+    mrect metal2 $jog_x $y1 $x1 $y2
+}
+
+# output side pins
+# the core's tracks reach its east edge on metal2, and each pin is a metal3 stub
+# on a track over the track's end
+set macro_east $core_x2
+set jog_x [expr {$macro_east - 1.6}]
+foreach net {outp outn} direction {-1 1} {
+    lassign $core($net) layer x1 y1 x2 y2
+    set wire_y [expr {($y1 + $y2) / 2.0}]
+    set pin_y [expr {[track metal3 [expr {$wire_y + $dy}] $direction] - $dy}]
+    set pin($net) [list metal3 [expr {$macro_east - $pin_depth}] [expr {$pin_y - 0.15}] $macro_east [expr {$pin_y + 0.15}]]
+    mrect {*}$pin($net)
+    via2 $jog_x $pin_y
+    mrect metal2 [expr {$jog_x - 0.15}] [expr {min($pin_y, $wire_y)}] [expr {$jog_x + 0.15}] [expr {max($pin_y, $wire_y)}]
+}
 
 # south pins
-# the core's pins are carried down to the macro's edge in their own metal
-foreach net {vdd vss clk pd} {
-    lassign $core($net) layer x1 y1 x2 y2
-    if {$south < $y1} {
-        mrect $layer $x1 $south $x2 $y2
+# clk and pd leave their lanes, and ready its channel, through a via onto a
+# metal2 stub on a track at the south edge
+mrect metal3 [expr {$ready_x - 0.15}] [expr {[centre_y $logic(ready)] - 0.15}] [lindex $logic(ready) 3] [expr {[centre_y $logic(ready)] + 0.15}]
+set lane(clk) [list metal3 {*}[lrange $core(clk) 1 end]]
+set lane(pd) [list metal3 {*}[lrange $core(pd) 1 end]]
+set lane(ready) [list metal3 [expr {$ready_x - 0.15}] $south [expr {$ready_x + 0.15}] [expr {[centre_y $logic(ready)] + 0.15}]]
+set jog_y [expr {$south + 1.6}]
+set previous ""
+foreach net {clk pd ready} direction {-1 1 1} {
+    set lane_x [centre_x $lane($net)]
+    set stub_x [expr {[track metal2 [expr {$lane_x + $dx}] $direction] - $dx}]
+    if {$previous ne "" && $stub_x - $previous < 2 * 0.46 - 1e-6} {
+        error "pin $net is less than two metal2 tracks from its neighbour"
     }
+    set previous $stub_x
+    mrect metal3 [expr {$lane_x - 0.15}] [expr {$jog_y - 0.35}] [expr {$lane_x + 0.15}] [lindex $lane($net) 4]
+    via2 $lane_x $jog_y
+    mrect metal2 [expr {min($lane_x, $stub_x) - 0.15}] [expr {$jog_y - 0.15}] [expr {max($lane_x, $stub_x) + 0.15}] [expr {$jog_y + 0.15}]
+    set pin($net) [list metal2 [expr {$stub_x - 0.15}] $south [expr {$stub_x + 0.15}] [expr {$jog_y + 0.15}]]
+    mrect {*}$pin($net)
 }
 
 # ports, in the order of the schematic
 foreach net {vdd vss} {
-    lassign $core($net) layer x1 y1 x2 y2
-    mlabel $net $layer $x1 $south $x2 [expr {$south + 0.5}]
+    foreach stripe $stripes($net) {
+        lassign $stripe layer x1
+        mlabel $net metal4 $x1 $south [expr {$x1 + 1.6}] [expr {$south + 0.5}]
+    }
 }
-foreach net {inp inn vcm outp outn} {
-    mlabel $net {*}$core($net)
+foreach net {inp inn vcm outp outn clk pd ready} {
+    mlabel $net {*}$pin($net)
 }
-foreach net {clk pd} {
-    lassign $core($net) layer x1 y1 x2 y2
-    mlabel $net $layer $x1 $south $x2 [expr {$south + 0.5}]
-}
-mlabel ready metal3 [expr {$ready_x - 0.15}] $south [expr {$ready_x + 0.15}] [expr {$south + 0.5}]
 
 foreach net {vdd vss inp inn vcm outp outn clk pd ready} \
         class {inout inout input input input output output input input output} \

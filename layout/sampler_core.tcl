@@ -46,10 +46,10 @@ proc vwire {layer x y1 y2 w} {
 
 # via stacks between two metals at a point
 proc via {lower upper x y} {
-    set levels {metal1 metal2 metal3 metal4 metal5}
-    set cuts {via1 via2 via3 via4}
-    set half {0.13 0.2 0.2 0.6}
-    set pad {0.2 0.35 0.35 0.8}
+    set levels {metal1 metal2 metal3 metal4}
+    set cuts {via1 via2 via3}
+    set half {0.13 0.2 0.2}
+    set pad {0.2 0.35 0.35}
     for {set k [lsearch $levels $lower]} {$k < [lsearch $levels $upper]} {incr k} {
         set h [lindex $half $k]
         set p [lindex $pad $k]
@@ -78,35 +78,44 @@ set west -101.0
 set east 68.0
 set south -110.025
 
-# supply trunks and lanes on the input side
-# vss on metal4 and vdd on metal5 run over the metal3 lanes of the clock
-# phases that leave the clock generator for the track booster and the pins
-set vss_x -100.4
-set vdd_x -98.5
+# supply stripes
+# two vdd stripes on metal4 run over the metal3 lanes of the clock phases on
+# the input side, and two vss stripes on the output side. Each net reaches
+# its leaves from its own side, so no supply wire crosses the other supply,
+# and the hold array's dummy ring carries vss across the core
+set vdd_stripes {-100.2 -98.2}
+set vss_stripes {63.7 66.7}
+set vdd_west [expr {[lindex $vdd_stripes 0] - 0.8}]
 set lane [dict create track_drive -100.6 track_plate_b -99.6 clk -98.6 pd -97.6 stopped -96.6]
-vwire metal4 $vss_x $south 110.025 0.6
-vwire metal5 $vdd_x $south 110.025 0.8
-
-# supply stubs from each leaf on metal4
-proc to_vss {x y} {
-    global vss_x
-    via metal1 metal4 $x $y
-    hwire metal4 $y $vss_x $x 0.5
+foreach x [concat $vdd_stripes $vss_stripes] {
+    vwire metal4 $x $south 110.025 0.8
 }
+
+# vdd from the stripes, vss to the ring
+set ring_west -54.0
+set ring_y 55.34
 proc to_vdd {x y} {
-    global vdd_x
-    via metal4 metal5 $vdd_x $y
-    hwire metal4 $y $vdd_x $x 0.5
+    global vdd_west
+    hwire metal4 $y $vdd_west $x 0.5
+}
+proc to_ring {x y} {
+    global ring_west
+    via metal1 metal4 $x $y
+    hwire metal4 $y $x $ring_west 0.5
 }
 
-foreach booster {xtrack xearly} {
+# booster supplies at their west ends
+# vss lies on the array's side of vdd in both boosters, so it drops straight
+# to the ring
+foreach booster {xtrack xearly} side {1 -1} {
     set x [expr {[lindex [pin $booster/vdd] 0] - 1.0}]
     foreach net {vdd vss} {
         set y [pin_y $booster/$net]
         hwire metal2 $y $x [lindex [pin $booster/$net] 2] 0.16
         via metal2 metal4 $x $y
-        if {$net eq "vdd"} {to_vdd $x $y} else {hwire metal4 $y $vss_x $x 0.5}
     }
+    to_vdd $x [pin_y $booster/vdd]
+    vwire metal4 $x [expr {$side * $ring_y}] [pin_y $booster/vss] 0.5
 }
 
 # clock generator supplies at its top end, vss on the rail beside clk and pd
@@ -114,21 +123,23 @@ lassign [pin xclock/vss] x1 y1 x2 y2
 set top $y2
 set x [expr {($x1 + $x2) / 2.0}]
 vwire metal1 $x $top [expr {$top + 0.7}] 0.24
-via metal1 metal4 $x [expr {$top + 0.5}]
-hwire metal4 [expr {$top + 0.5}] $vss_x $x 0.5
+to_ring $x [expr {$top + 0.5}]
 set x [pin_x xclock/vdd]
 vwire metal1 $x $top [expr {$top + 2.3}] 0.24
 via metal1 metal4 $x [expr {$top + 2.1}]
 to_vdd $x [expr {$top + 2.1}]
 
-# input switch ring and the hold array's ring
-lassign [pin xinput/vss] x1 y1 x2 y2
-set y [expr {($y1 + $y2) / 2.0}]
-hwire metal1 $y [expr {$x1 - 1.6}] $x2 0.3
-to_vss [expr {$x1 - 1.3}] $y
-set ring_west -54.0
-rect metal4 $vss_x 29.5 $ring_west 30.5
-rect metal4 $vss_x -30.5 $ring_west -29.5
+# input switch ring, from its east side midway between sp and sn
+lassign [pin xinput/sp] x1 y1 x2 y2
+set x [expr {$x2 + 0.4}]
+set y [expr {([pin_y xinput/sp] + [pin_y xinput/sn]) / 2.0}]
+hwire metal1 $y [expr {$x2 - 0.29}] $x 0.2
+to_ring $x $y
+
+# ring to the vss stripes
+foreach y {-30.0 30.0} {
+    hwire metal4 $y [expr {-$ring_west}] [expr {[lindex $vss_stripes end] + 0.8}] 0.5
+}
 
 # hold switch and bottom switches to the array's ring
 lassign [pin xhold/vss] x1 y1 x2 y2
@@ -204,22 +215,26 @@ via metal2 metal3 $p2_x $p2_y
 hwire metal2 $p2_y $p2_x $x2 0.3
 
 # sp and sn
-# the input switches and the hold switch reach the array's buses through
-# metal5 extensions, the sn side the mirror image of the sp side
+# the input switches and the hold switch reach the array's buses on metal4,
+# which drops to metal3 to pass under the ring, the sn side the mirror image
+# of the sp side
 set bus_end -52.0
 set riser_x -66.8
+set ring_via [expr {$ring_west - 1.45}]
 foreach net {sp sn} side {1 -1} {
     set bus_y [pin_y xcap/$net]
     lassign [pin xinput/$net] x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2.0}]
     hwire metal2 $y $x1 [expr {$riser_x + 0.16}] 0.4
     vwire metal2 $riser_x $y $bus_y 0.16
-    via metal2 metal5 $riser_x $bus_y
+    via metal2 metal4 $riser_x $bus_y
     lassign [pin xhold/$net] x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     vwire metal2 $x [expr {$side > 0 ? $y1 : $bus_y}] [expr {$side > 0 ? $bus_y : $y2}] 0.3
-    via metal2 metal5 $x $bus_y
-    hwire metal5 $bus_y [expr {$riser_x - 0.8}] [expr {$bus_end + 1.6}] 0.8
+    via metal2 metal4 $x $bus_y
+    hwire metal4 $bus_y [expr {$riser_x - 0.35}] [expr {$ring_via + 0.35}] 0.8
+    via metal3 metal4 $ring_via $bus_y
+    hwire metal3 $bus_y [expr {$ring_via - 0.35}] [expr {$bus_end + 1.6}] 0.8
 }
 
 # gt from the track booster to the input switches' gate line
@@ -241,24 +256,28 @@ via metal2 metal3 $ge_x $ge_y
 vwire metal3 $ge_x $ge_y $y2 0.4
 
 # outputs
-# the array's buses come down to the bottom switches' tracks between their
-# two western fingers, clear of the gates, so that no output metal runs over
-# the gate strap, and the tracks go on to the pins on metal2
+# the array's buses pass under the ring on metal3 and come down to the bottom
+# switches' tracks on metal4 between their two western fingers, clear of the
+# gates, so that no output metal runs over the gate strap, and the tracks go
+# on to the pins on metal2
 lassign [pin xbottom/vcm] bottom_west
 foreach net {outp outn} {
     set bus_y [pin_y xcap/$net]
     lassign [pin xbottom/$net] x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2.0}]
     set x [expr {$bottom_west + 2.7}]
-    hwire metal5 $bus_y [expr {-$bus_end - 1.6}] [expr {$x + 0.8}] 0.8
+    hwire metal3 $bus_y [expr {-$bus_end - 1.6}] [expr {-$ring_via + 0.35}] 0.8
+    via metal3 metal4 [expr {-$ring_via}] $bus_y
+    hwire metal4 $bus_y [expr {-$ring_via - 0.35}] [expr {$x + 0.35}] 0.8
     vwire metal2 $x $bus_y $y 0.4
-    via metal2 metal5 $x $bus_y
+    via metal2 metal4 $x $bus_y
     hwire metal2 $y $x $east 0.4
 }
 
 # vcm between the array and the track booster, beside their vss rings
+# the riser keeps clear of the outputs' metal3 under the ring
 set vcm_y 57.39
-set vcm_x 56.0
+set vcm_x 56.6
 lassign [pin xbottom/vcm] x1 y1 x2 y2
 hwire metal2 $vcm_y $west $vcm_x 0.15
 via metal2 metal3 $vcm_x $vcm_y
@@ -280,8 +299,12 @@ foreach booster {xtrack xearly} net {vb_track vb_early} {
 }
 
 # ports, in the order of the schematic
-port_label vdd metal5 [expr {$vdd_x - 0.8}] $south [expr {$vdd_x + 0.8}] [expr {$south + 1.0}]
-port_label vss metal4 [expr {$vss_x - 0.6}] $south [expr {$vss_x + 0.6}] [expr {$south + 1.0}]
+# the port of each supply is on its first stripe, and the others are labelled
+# for the macro, which runs every stripe over its whole height
+foreach net {vdd vss} xs [list $vdd_stripes $vss_stripes] {
+    set x [lindex $xs 0]
+    port_label $net metal4 [expr {$x - 0.8}] $south [expr {$x + 0.8}] [expr {$south + 1.0}]
+}
 foreach net {inp inn} {
     set y [pin_y xinput/$net]
     port_label $net metal2 $west [expr {$y - 0.3}] [expr {$west + 0.5}] [expr {$y + 0.3}]
@@ -296,13 +319,19 @@ foreach net {clk pd track_drive stopped} {
     port_label $net metal3 [expr {$x - 0.15}] $south [expr {$x + 0.15}] [expr {$south + 0.5}]
 }
 
+foreach net {vdd vss} xs [list $vdd_stripes $vss_stripes] {
+    foreach x [lrange $xs 1 end] {
+        probe_label $net metal4 [expr {$x - 0.8}] $south [expr {$x + 0.8}] [expr {$south + 1.0}]
+    }
+}
+
 # inner nets that the benches probe, under their schematic names
 probe_label gt metal3 [expr {$gt_x - 0.4}] 10.0 [expr {$gt_x + 0.4}] 11.0
 probe_label ge metal3 [expr {$ge_x - 0.4}] -11.0 [expr {$ge_x + 0.4}] -10.0
 probe_label p2 metal3 [expr {$p2_x - 0.15}] [expr {$p2_y - 3.0}] [expr {$p2_x + 0.15}] [expr {$p2_y - 2.0}]
 foreach net {sp sn} {
     set y [pin_y xcap/$net]
-    probe_label $net metal5 [expr {$riser_x + 1.0}] [expr {$y - 0.8}] [expr {$riser_x + 2.0}] [expr {$y + 0.8}]
+    probe_label $net metal4 [expr {$riser_x + 1.0}] [expr {$y - 0.8}] [expr {$riser_x + 2.0}] [expr {$y + 0.8}]
 }
 foreach net {track_plate_b} {
     set x [dict get $lane $net]
