@@ -197,3 +197,17 @@ The first pair used the single core's bottom switches (10 um by 0.5 um a side). 
 From 10 um to 20 um the spread at ss_cold fell by more than the square root of the width, as the on-resistance term of the track time constant does. Beyond 40 um it stopped falling at tt. The same samples rank alike at every corner, with the spread largest at tt, so one term dominates there. On the plateau of `ge` near `vdd`, between the fall of the early plate and M3, the bottom switches are off at ss_cold and conduct weakly at tt, where their threshold mismatch moves the instant most. A wider switch conducts more on the plateau by as much as it lowers the threshold spread. In a paired run of the same 12 samples at tt on the schematic clock generator, shortening the stage before M3 (nfets of 0.5 um instead of 1.4 um) cut the spread from 6.1 ps to 4.9 ps. That stage cannot be shortened in the product, because the booster needs the plate down 1 ns before M3 turns on at ff_hot.
 
 The pair therefore has its own leaf, `bottom_switches_iq`, with 40 um switches as eight 5 um fingers a side in the row a b b a four times, and the single core keeps its cell. On the drawn leaf, `make mismatch-iq` gave a standard deviation of the skew of 12.31 ps at tt, 5.62 ps at ss_cold and 7.56 ps at ff_hot (30 samples a corner), so the aim is met at the worst corner with little margin. A plateau that does not depend on the process corner, with M3 started from the plate's own fall, is the change that would lower it further.
+
+## Macro could not be placed by the stock flow
+
+The macro's first abstract passed signoff's LEF check, which does not place it, but a small digital top that placed it through the stock OpenROAD flow for sky130hd stopped in global routing. The `vcm` pin was the whole 157 um metal2 wire inside the obstruction, with its only free end in a routing cell of zero capacity. `vdd` was a metal5 stub at one corner under the macro's metal5 obstruction, which the stock macro grid cannot reach from its metal5 straps, and `clk` and `pd` lay off the metal3 tracks. The macro now has no metal5. `vdd` and `vss` are two full-height metal4 stripes each, 1.6 um wide, which the top's horizontal metal5 straps cross at any placement, and every signal pin is a short stub on a routing track of the stock flow at the macro's edge, with a via behind it to the wire inside. The wake-up logic's flow has a grid of its own that stops at metal4 (`flow/pdn.tcl`). The hold array's signal buses and the core's extensions of `sp`, `sn`, `outp` and `outn` moved from metal5 to metal3 and metal4.
+
+The two supplies each reach the leaves from their own side, so that no supply wire crosses the other. The `vdd` stripes run over the clock lanes on the input side and feed the boosters, the clock generator and the logic. The `vss` stripes run on the output side and join the hold array's dummy ring, which every leaf's `vss` reaches by a short metal4 stub, and the logic's `vss` strap reaches them along the south edge below the core.
+
+## Hold array buses too close to the capacitor plates
+
+The first drawing of the hold array with its signal buses on metal3 had 8 errors of KLayout's capm.2b_a (metal3 at least 1.2 um from a MIM bottom plate) and 8 of Magic's capm.11 (1.34 um), one at each unit facing the gap between the rows (`signoff run signoff/sampler_core.toml --only drc,lvs` while building, 2026-12-25). The buses had kept the 0.8 um that suited metal5. They now lie at 1.4 um and 4.2 um either side of the array's axis, 1.4 um from the plates on both sides.
+
+## Logic grid pitch refused
+
+The wake-up logic's own grid, one `vdd` and one `vss` strap on metal4 20 um apart, stopped the flow at its power-grid step with PDN-0175: a pitch of 40 um is too small for a strap pair whose width and spacing add up to 21.6 um, because the pitch must hold two pairs. The pitch is 50 um, wider than the 29 um core, so the core holds one pair.
