@@ -120,17 +120,41 @@ def test_clean_placement(tmp_path, capsys):
     assert (found["lower_macro_x_um"], found["lower_macro_y_um"]) == (30, 40)
 
 
+FAULTS = [
+    # vdd loses its vias and vss its net
+    ("grid_via VDD met4 met5 50.000 59.040 51.600 60.640\n", ""),
+    ("grid_via VDD met4 met5 130.000 59.040 131.600 60.640\n", ""),
+    ("grid_via VDD met4 met5 50.000 86.240 51.600 87.840\n", ""),
+    ("supply vss VSS met4 90.000", "supply vss - met4 90.000"),
+    ("supply vss VSS met4 170.000", "supply vss - met4 170.000"),
+    # a port buffer between the macro's outp and its port
+    ("pin outp outp ", "pin outp net7 "),
+    ("terminal outp sampler_macro sampler outp\n", "terminal outp output3 sky130_fd_sc_hd__buf_2 X\n"),
+    ("net outn 1\n", "net net7 1\nterminal net7 sampler_macro sampler outp\n"
+     "terminal net7 output3 sky130_fd_sc_hd__buf_2 A\nsegment net7 met3 198.500 150.300 203.500 150.300 0.300\nnet outn 1\n"),
+    # an antenna diode on inn
+    ("terminal inn sampler_macro sampler inn\n",
+     "terminal inn sampler_macro sampler inn\nterminal inn ANTENNA_1 sky130_fd_sc_hd__diode_2 DIODE\n"),
+    # the clk wire stops 1 um short of its pin, and ready is on no net
+    ("segment clknet_leaf met2 35.140 30.000 35.140 40.500", "segment clknet_leaf met2 35.140 30.000 35.140 39.000"),
+    ("pin ready ready_macro ", "pin ready - "),
+]
+
+
 def test_faulty_placement(tmp_path, capsys):
-    place(tmp_path, "lower", report="report_faults.rpt", grt="grt_overflow.log", route="route_violation.log")
+    folder = place(tmp_path, "lower", grt="grt_overflow.log", route="route_violation.log")
     place(tmp_path, "upper")
+    path = folder / figures.REPORT
+    text = path.read_text()
+    for old, new in FAULTS:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path.write_text(text)
     found = run_figures(tmp_path, capsys, "lower", "upper")
-    # vdd has no via, and vss is on no net
     assert found["lower_supply_pins_unconnected"] == 2
     assert found["lower_overflow"] == 7
     assert found["lower_route_violations"] == 3
-    # the clk wire stops short of its pin, and ready is on no net
     assert found["lower_pins_unrouted"] == 2
-    # a port buffer on outp and a diode on inn
     assert found["lower_analog_instances"] == 2
     assert found["upper_supply_pins_unconnected"] == 0
     assert found["upper_analog_instances"] == 0
