@@ -181,7 +181,7 @@ Channel Q is the mirror image of channel I about the vertical axis. The clock ge
 | `inp`, `inn` of each channel | 50 um from the pin | 5 fF |
 | phases to the boosters, `clk`, `pd` | 30 to 50 um on the axis | 3 to 5 fF |
 
-The capacitance-only extraction will not see the resistance of these routes, which sets part of the skew once the pair is drawn. 20 um of unmatched metal1 is about 8 ohm, and 8.3 ohm in the bottom-switch branch is 50 ps at ss_cold, so the drawing must give both branches of `ge`, and each channel's `vcm` and output routes, equal lengths by mirroring them.
+The capacitance-only extraction will not see the resistance of these routes, which sets part of the skew once the pair is drawn. 20 um of unmatched metal1 is about 18 ohm at the minimum width of 0.14 um and the kit's 0.125 ohm per square (8 ohm at 0.31 um), and 8.3 ohm in the bottom-switch branch is 50 ps at ss_cold, so the drawing must give both branches of `ge`, and each channel's `vcm` and output routes, equal lengths by mirroring them.
 
 ## Skew of the pair on the single core's bottom switches
 
