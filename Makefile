@@ -5,16 +5,27 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the post scripts of the benches run python3 from PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-LAYOUT_CELLS := booster input_switches hold_capacitors bottom_switches bottom_switches_iq hold_switch clock_generator sampler_core sampler
-FLOW_NETLIST := build/flow/wake_control.spice
+LAYOUT_CELLS := booster input_switches hold_capacitors bottom_switches bottom_switches_iq hold_switch clock_generator \
+	sampler_core sampler
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+LAYOUT_LEF := build/layout/sampler.lef
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+FLOW_INPUTS := $(wildcard rtl/*.sv flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
+FLOW_NETLIST := build/flow/wake_control.spice
+FLOW_GDS := build/flow/results/sky130hd/wake_control/base/6_final.gds
+
+BUILT := $(FLOW_NETLIST) $(LAYOUT_GDS) $(LAYOUT_LEF)
 BENCH ?= track
 CORNER ?= tt
 
 .PHONY: all test pytest signoff layout sim crossings mismatch precision flow logic-params clean \
 	mismatch-iq hold-unit-iq channels-iq
 
-all: $(VENV)/done
+# a recipe that fails removes the file it was writing
+.DELETE_ON_ERROR:
+
+all: $(VENV)/done $(BUILT)
 	$(SIGNOFF) sim signoff/sampler.toml sfdr --corner tt --samples 0
 
 $(VENV)/done: requirements.txt
@@ -22,65 +33,80 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-test: pytest flow layout signoff
+test: pytest signoff
 
-# each script writes build/layout/CELL.gds; the gds is removed first so that a
-# script that stops early leaves nothing behind to be judged
-# the macro places the routed wake-up logic, so the flow runs first where it
-# has not run yet; make flow runs it again after a change of its inputs
-layout: | $(FLOW_NETLIST)
-	@mkdir -p build/layout
-	@rm -f build/layout/sampler.lef
-	@for cell in $(LAYOUT_CELLS); do \
-		rm -f build/layout/$$cell.gds; \
-		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
-		test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds not written, see build/layout/$$cell.log" >&2; exit 1; }; \
-		echo "layout: build/layout/$$cell.gds"; \
-	done
-	@test -s build/layout/sampler.lef || { echo "layout: sampler.lef not written, see build/layout/sampler.log" >&2; exit 1; }
-	@echo "layout: build/layout/sampler.lef"
+# each script writes build/layout/CELL.gds, and the macro's also its lef; both
+# are removed first so that a script that stops early leaves nothing behind to
+# be judged. Magic exits with 0 after an error in a script, so only the files
+# written tell
+define run_magic
+@mkdir -p build/layout
+@rm -f build/layout/$(1).gds $(filter build/layout/$(1).lef,$(LAYOUT_LEF))
+@magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl < /dev/null > build/layout/$(1).log 2>&1 || \
+	{ echo "layout: magic failed on layout/$(1).tcl, see build/layout/$(1).log" >&2; exit 1; }
+@for file in build/layout/$(1).gds $(filter build/layout/$(1).lef,$(LAYOUT_LEF)); do \
+	test -s $$file || { echo "layout: $$file not written, see build/layout/$(1).log" >&2; exit 1; }; \
+	echo "layout: $$file"; \
+done
+endef
 
-$(FLOW_NETLIST): | $(VENV)/done
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
+	$(call run_magic,$*)
+
+# gds that a script reads, as its gds read lines name them
+build/layout/sampler_core.gds: $(patsubst %,build/layout/%.gds,hold_capacitors booster input_switches bottom_switches hold_switch clock_generator)
+
+build/layout/sampler.gds build/layout/sampler.lef &: layout/sampler.tcl layout/paint.tcl build/layout/sampler_core.gds $(FLOW_GDS)
+	$(call run_magic,sampler)
+
+# make layout rebuilds every cell, because the faults of signoff/*.toml build
+# with it after patching a copy and must never meet a gds that looks current
+layout:
+	@rm -f $(LAYOUT_GDS) $(LAYOUT_LEF)
+	@$(MAKE) --no-print-directory $(LAYOUT_GDS) $(LAYOUT_LEF)
+
+# routed wake-up logic
+$(FLOW_NETLIST) $(FLOW_GDS) &: $(FLOW_INPUTS) | $(VENV)/done
 	@flow/run.sh
 
 # one bench at one corner, no mismatch samples
-sim: $(VENV)/done
+sim: $(VENV)/done $(BUILT)
 	$(SIGNOFF) sim signoff/sampler.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)_$(CORNER)
 
 pytest: $(VENV)/done
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/done
+signoff: $(VENV)/done $(BUILT)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
 # every bench at the corner crossings, outside ci
-crossings: $(VENV)/done layout flow
+crossings: $(VENV)/done $(BUILT)
 	scripts/crossings.sh
 
 # sfdr with 30 fixed-seed mismatch samples at its lowest corner, outside ci
-mismatch: $(VENV)/done layout
+mismatch: $(VENV)/done $(BUILT)
 	$(SIGNOFF) sim signoff/sampler.toml sfdr --corner ss_cold --samples 30 --out build/mismatch > build/mismatch.txt
 	python3 -m measure.mismatch build/mismatch/spec/values.csv --row sfdr_mismatch --corner ss_cold --samples 30
 
 # the pair's match bench with 30 fixed-seed samples at every corner, outside ci
-mismatch-iq: $(VENV)/done layout
+mismatch-iq: $(VENV)/done $(BUILT)
 	scripts/mismatch_iq.sh
 
 # the single sampler's settling, noise, wake-up and pd rows on each channel
 # of the pair, outside ci
-channels-iq: $(VENV)/done layout
+channels-iq: $(VENV)/done $(BUILT)
 	scripts/channels_iq.sh
 
 # the pair's gain match with one hold unit of channel i 0.13% large, on a copy
-hold-unit-iq: $(VENV)/done layout
+hold-unit-iq: $(VENV)/done $(BUILT)
 	scripts/hold_unit_iq.sh
 
 # the sfdr deck and the pair's match bench at tt with their tolerances and
 # largest step, then with both halved (the match bench's record doubled)
-precision: $(VENV)/done layout
+precision: $(VENV)/done $(BUILT)
 	scripts/sfdr_precision.sh
 	scripts/match_precision.sh
 
@@ -91,7 +117,7 @@ flow: $(VENV)/done
 
 # the logic bench runs the model with the parameters of one model bench run at
 # tt, kept in benches/logic/typical.params so that it needs no transistor run
-logic-params: $(VENV)/done layout
+logic-params: $(VENV)/done $(BUILT)
 	$(SIGNOFF) sim signoff/sampler.toml model --corner tt --samples 0 --out build/logic_params
 	{ echo "# written by make logic-params from the model bench at tt, build/logic_params/spec/model/tt/model.params"; \
 	  cat build/logic_params/spec/model/tt/model.params; } > benches/logic/typical.params
