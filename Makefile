@@ -76,8 +76,18 @@ sim: $(VENV)/done $(BUILT)
 pytest: $(VENV)/done
 	python3 -m pytest -q tests
 
+# the quadrature pair's configurations are those named sampler_iq*, and they
+# run without the release bars while the pair is not drawn; every other
+# configuration, a new one included, is the single macro's and runs with them
+PAIR_CONFIGS := $(filter signoff/sampler_iq%,$(CONFIGS))
+RELEASE_CONFIGS := $(filter-out $(PAIR_CONFIGS),$(CONFIGS))
+
 signoff: $(VENV)/done $(BUILT)
-	@for config in $(CONFIGS); do \
+	@for config in $(RELEASE_CONFIGS); do \
+		echo "signoff run $$config --release"; \
+		$(SIGNOFF) run $$config --release || exit 1; \
+	done
+	@for config in $(PAIR_CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
