@@ -63,7 +63,7 @@ build/layout/sampler.gds build/layout/sampler.lef &: layout/sampler.tcl layout/p
 # with it after patching a copy and must never meet a gds that looks current
 layout:
 	@rm -f $(LAYOUT_GDS) $(LAYOUT_LEF)
-	@$(MAKE) --no-print-directory $(LAYOUT_GDS) $(LAYOUT_LEF)
+	@$(MAKE) --no-print-directory $(LAYOUT_GDS)
 
 # routed wake-up logic
 $(FLOW_NETLIST) $(FLOW_GDS) &: $(FLOW_INPUTS) | $(VENV)/done
