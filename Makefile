@@ -22,7 +22,7 @@ CORNER ?= tt
 .PHONY: all test pytest signoff layout sim crossings mismatch precision flow logic-params clean \
 	mismatch-iq hold-unit-iq channels-iq
 
-# a recipe that fails removes the file it was writing
+# a failed recipe leaves no target behind
 .DELETE_ON_ERROR:
 
 all: $(VENV)/done $(BUILT)
@@ -53,7 +53,8 @@ endef
 build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	$(call run_magic,$*)
 
-# gds that a script reads, as its gds read lines name them
+# gds that the core's and the macro's scripts read; these lines must follow
+# their gds read lines
 build/layout/sampler_core.gds: $(patsubst %,build/layout/%.gds,hold_capacitors booster input_switches bottom_switches hold_switch clock_generator)
 
 build/layout/sampler.gds build/layout/sampler.lef &: layout/sampler.tcl layout/paint.tcl build/layout/sampler_core.gds $(FLOW_GDS)
