@@ -1,6 +1,6 @@
 # AkeBoostSampler
 
-AkeBoostSampler is a differential track-and-hold hard macro for SKY130 that samples at 2 MS/s ahead of a 10-bit SAR ADC. It runs from a 1.1 to 1.3 V supply over 0 to 70 C, with no trim. Bottom-plate sampling sets the sampling instant, and two supply and clock boosters drive the sampling switches to about twice the supply while the circuit tracks. The boosted rail of each booster returns to `vdd` in hold, so there is no continuous charge pump. The held charge is read out by shorting the two input-side plates, so the output is referred to the common-mode input `vcm` and drives the SAR DAC directly. The macro contains no amplifier and no bias circuit. It is drawn whole, 169 um by 226 um, with an abstract view for placement.
+AkeBoostSampler is a differential track-and-hold hard macro for SKY130 that samples at 2 MS/s ahead of a 10-bit SAR ADC. It runs from a 1.1 to 1.3 V supply over 0 to 70 C, with no trim. Bottom-plate sampling sets the sampling instant, and two supply and clock boosters drive the sampling switches to about twice the supply while the circuit tracks. The boosted rail of each booster returns to `vdd` in hold, so there is no continuous charge pump. The held charge is read out by shorting the two input-side plates, so the output is referred to the common-mode input `vcm` and drives the SAR DAC directly. The macro contains no amplifier and no bias circuit. It is drawn whole, 172.5 um by 226.4 um, with an abstract view and a Verilog view, and the stock OpenROAD flow places it in a digital top, hooks its supplies and routes to its pins.
 
 For the quadrature path of the receiver, `sampler_iq` holds two such channels, I and Q, on one clock generator and one pair of boosters, so that one edge sets both sampling instants. The pair is simulated from the drawn leaf cells with the wiring between them estimated, and it is not drawn as one cell yet.
 
@@ -152,12 +152,12 @@ The wake-up logic counts the falling edges of the track booster's drive phase, o
 | bottom_switches | `cells/bottom_switches.spice`, `layout/bottom_switches.tcl` | two nfet_g5v0d10v5 of 10 um by 0.5 um from the outputs to `vcm`, each drawn as two 5 um fingers in the order A B B A, with `vcm` in the middle, inside a p-tap guard ring on `vss`; the four gates are joined by one poly strap above the row and contacted once, so no gate metal crosses the output tracks |
 | bottom_switches_iq | `cells/bottom_switches_iq.spice`, `layout/bottom_switches_iq.tcl` | the quadrature pair's bottom switches, two nfet_g5v0d10v5 of 40 um by 0.5 um, each drawn as eight 5 um fingers in the order A B B A four times, with the poly strap and the guard ring of `bottom_switches`; both cells are drawn by one procedure in `layout/paint.tcl` |
 | hold_switch | `cells/hold_switch.spice`, `layout/hold_switch.tcl` | one nfet_01v8 of 8 um by 0.15 um from `sp` to `sn`, gate `p2`, drawn as two 4 um fingers inside a p-tap guard ring, with `sp` and `sn` leaving on opposite sides |
-| hold_capacitors | `cells/hold_capacitors.spice`, `layout/hold_capacitors.tcl` | four 1 pF cap_mim_m3_1 units a side in a 2 by 4 common-centroid array, with a row of four dummy units above and below tied to the `vss` port; the `outn` half of the routing is the `outp` half turned by 180 degrees |
+| hold_capacitors | `cells/hold_capacitors.spice`, `layout/hold_capacitors.tcl` | four 1 pF cap_mim_m3_1 units a side in a 2 by 4 common-centroid array, with a row of four dummy units above and below tied to the `vss` port; the signal buses run on metal3 in the gap between the rows, and the `outn` half of the routing is the `outp` half turned by 180 degrees |
 | clock_generator | `cells/clock_generator.spice`, `layout/clock_generator.tcl` | input gate, release latch with its output `stopped`, delay chain with a short stage for the early booster, the drive and plate phases of both boosters (the early plate phase from `clk` through six 2 um pfets), and `p2`, drawn in signal order in two gate rows about one n-well on `vdd`, with the NMOS over the p-tap and the wiring on metal1 and metal2 |
-| wake_control | `rtl/wake_control.sv`, `flow/` | two-bit saturating counter and the `ready` register, three flip-flops on the falling edge of the track booster's drive phase, reset by `stopped` from the release latch; placed and routed with the kit's stock OpenROAD flow for sky130hd, and simulated from the routed netlist that the flow's `write_cdl` writes, with the kit's cell netlists |
-| sampler_core | `cells/sampler_core.spice`, `layout/sampler_core.tcl` | the analog core: the six leaf cells placed from their layouts and the top-level wiring between them painted as straight wires, with every net that a testbench probes labelled under its schematic name; the schematic has no wire loads, so all wiring comes from the extraction of the drawing |
+| wake_control | `rtl/wake_control.sv`, `flow/` | two-bit saturating counter and the `ready` register, three flip-flops on the falling edge of the track booster's drive phase, reset by `stopped` from the release latch; placed and routed with the kit's stock OpenROAD flow for sky130hd, with a power grid of its own that stops at metal4 (`flow/pdn.tcl`), and simulated from the routed netlist that the flow's `write_cdl` writes, with the kit's cell netlists |
+| sampler_core | `cells/sampler_core.spice`, `layout/sampler_core.tcl` | the analog core: the six leaf cells placed from their layouts and the top-level wiring between them painted as straight wires, with every net that a testbench probes labelled under its schematic name; two `vdd` stripes on metal4 over the clock lanes on the input side feed the boosters and the clock generator, and two `vss` stripes on the output side join the hold array's dummy ring, which every leaf's `vss` reaches, so neither supply crosses the other; no metal5; the schematic has no wire loads, so all wiring comes from the extraction of the drawing |
 | sampler_iq_core, sampler_iq | `cells/sampler_iq.spice` | the quadrature pair: the leaf cells of channels I and Q, one clock generator, one track booster and one early booster whose `ge` serves both channels, with the wiring between them estimated from the floorplan in the design notes, and the macro with one `wake_control`; not drawn yet |
-| sampler | `cells/sampler.spice`, `layout/sampler.tcl` | the macro: the core and the routed `wake_control` from the flow's GDS, with `track_drive`, `stopped` and `ready` joined, the logic fed from the core's supply trunks on metal4 and metal5, and the ten pins on the macro's edge; `make layout` also writes its abstract `build/layout/sampler.lef` with Magic's `lef write` |
+| sampler | `cells/sampler.spice`, `cells/sampler.v`, `layout/sampler.tcl` | the macro: the core and the routed `wake_control` from the flow's GDS, with `track_drive`, `stopped` and `ready` joined, the supply stripes carried over the macro's whole height, the logic's `vdd` strap joined to the `vdd` stripes and its `vss` strap to the `vss` stripes along the south edge, and each signal pin a short stub on a track of the stock flow at the macro's edge; `make layout` also writes its abstract `build/layout/sampler.lef` with Magic's `lef write`, and `cells/sampler.v` is its Verilog view |
 
 Every node that can exceed 1.8 V uses g5v0d10v5 devices, and the rest use the 1.8 V devices. The hold switch sees both plates near 0.3 V, so one NMOS is enough and no complementary `p2b` phase is generated.
 
@@ -187,6 +187,7 @@ Each testbench drives `inp`, `inn`, `clk` and `pd` through 100 ohm with 1 ns edg
 | model | the block benches and the sfdr deck at the corner, then the real-number model in Icarus: SFDR difference on the same 64-point record with the model's noise off, SNDR of a 4096-point model record with noise, and the model's parameters |
 | logic | the self-checking bench of the wake-up logic around the model, with seeded random `clk` stops and `pd` pulses at any phase, 1 to 20 ns pulses included, and the reset test in Icarus |
 | flow | setup and hold slack and the route violations of the wake-up logic, from the reports of `make flow` |
+| voltages | on the extracted core, over four short cases (the sfdr stimulus, `pd` raised in track, `clk` held high and the supply ramp of the power_on bench): the largest voltage between two terminals of a thin-oxide (`01v8`) device and the highest voltage of any of its terminals above `vss`, each with the device and the case, the largest gate-to-source and gate-to-drain voltages of the thick-oxide devices, the lowest terminal voltage and the largest forward bias of a junction |
 
 `signoff/sampler_iq.toml` holds the quadrature pair to its own rows, from its own limits file, at the same three corners. Its testbenches load each of the four outputs with the DAC stand-in:
 
@@ -208,10 +209,11 @@ Each drawn cell has its own configuration of kind analog (`signoff/CELL.toml`), 
 | phases | clock_generator | rise of `track_plate_b` after the fall of `early_drive` at the end of track, the edge pair that sets the bottom-plate lead, with the outputs loaded by both boosters, their switches and the hold switch (from their schematics) |
 | track, coupling | sampler_core | the gain of the track bench on the extracted core alone, and the largest coupling capacitance from a clock net (`track_plate_b`, `early_plate_b`, `early_drive`, `track_drive`, `p2`, `gt`, `ge`) to `outp` or `outn`, read from the core's extracted netlist by `measure/coupling.py` |
 | ready | sampler | the sample at which `ready` rises after one release in mid-track, on the macro extracted whole, its routed logic included; `signoff/macro.toml` also checks the abstract against the layout and holds the bounding box to a goal of 0.04 mm² |
+| integration | sampler | the small top in `integration/` through the stock OpenROAD flow for sky130hd to detailed routing, with the macro from its abstract at two places 13.6 um apart: the supply pins left unconnected by the grid, the global route's overflow, the violations after detailed routing, the macro pins left unrouted and the instances other than the macro on an analog net, each held at 0 at both places; the ports of the Verilog view against the extracted macro and the abstract; and the resistance of each analog route with the difference between the `p` and `n` routes |
 
 In `signoff/sampler.toml` the core is listed with its layout, so every bench that instantiates it simulates the capacitance extracted from the whole drawing of the core, the wiring between the blocks and its couplings included. The leaf cells stay listed for the benches that instantiate them alone (the model bench's block benches and the noise bench's capacitance instance).
 
-Six planted faults check that the rows can fail. Each is a patch in `tests/faults/` that `signoff` applies to a copy of the project:
+Eight planted faults check that the rows can fail. Each is a patch in `tests/faults/` that `signoff` applies to a copy of the project:
 
 | Fault | Must fail |
 |---|---|
@@ -221,25 +223,28 @@ Six planted faults check that the rows can fail. Each is a patch in `tests/fault
 | `ready` one sample early in the wake-up logic | row `logic_bench` |
 | `outp` and `outn` exchanged at the core's output pins in its layout script | LVS of `signoff/sampler_core.toml` |
 | the bottom switches of channel Q of the quadrature pair on the track gate `gt` instead of `ge`, in its netlist | row `skew` of `signoff/sampler_iq.toml` |
+| the booster's charge switch M1 a thin-oxide pfet_01v8, in its schematic and its layout script | row `thin_oxide_terminal` of the voltages bench |
+| the macro's `vcm` port labelled on the core's metal2 wire inside the obstruction instead of its edge stub, in the macro's layout script; LVS still matches | row `integration_lower_route` of `signoff/macro.toml` |
 
 ## Build and test
 
 | Command | Action |
 |---|---|
-| `make` | one sfdr run at tt |
-| `make test` | the measurement tests, the flow, the layout, then `signoff run` on each configuration in `signoff/` |
-| `make layout` | runs each cell's script in `layout/` in Magic, with the painting procedures that some share in `layout/paint.tcl`, and writes `build/layout/CELL.gds` for the six leaf cells, the pair's bottom switches, the core `sampler_core` and the macro `sampler`, and the macro's abstract `build/layout/sampler.lef`; the macro places the flow's GDS, so the flow runs first where it has not run yet |
-| `make sim BENCH=step CORNER=ss_cold` | one bench of `signoff/sampler.toml` at one corner, with the Python measurements on the path; the runs are in `build/sim/BENCH_CORNER` |
+| `make` | one sfdr run at tt, after building the routed wake-up logic and the layout where they are missing or older than their sources |
+| `make test` | the measurement tests, then `signoff run` on each configuration in `signoff/`, after building what is missing or stale as `make` does; the single macro's configurations run with `--release`, and the quadrature pair's, named `sampler_iq*`, without it while the pair is not drawn |
+| `make layout` | runs each cell's script in `layout/` in Magic, with the painting procedures that some share in `layout/paint.tcl`, and writes `build/layout/CELL.gds` for the six leaf cells, the pair's bottom switches, the core `sampler_core` and the macro `sampler`, and the macro's abstract `build/layout/sampler.lef`; it rebuilds every cell, because the planted faults build with it on a patched copy, while `make` and `make sim` rebuild only the cells whose scripts or leaf GDS have changed; the macro places the flow's GDS, so the flow runs first where it is missing or stale |
+| `make sim BENCH=step CORNER=ss_cold` | one bench of `signoff/sampler.toml` at one corner, with the Python measurements on the path, after building what is missing or stale as `make` does; the runs are in `build/sim/BENCH_CORNER` |
 | `make crossings` | every bench of every configuration once at the corner crossings, outside CI; the runs are in `build/crossings` |
 | `make mismatch` | the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, outside CI, and the lowest, mean and standard deviation of its SFDR |
 | `make mismatch-iq` | the pair's match testbench with 30 fixed-seed mismatch samples at each corner, outside CI, with the mean, standard deviation and worst of the skew and the gain match and the lowest image rejection; `CORES` sets the parallel runs (default 2) |
 | `make hold-unit-iq` | the match testbench at tt on a copy of the project in `build/hold_unit_iq/copy` with one hold unit of channel I made 0.13% larger by `tests/cases/pair/hold_unit_perturbed.patch`, and the gain match and skew that it gives |
 | `make channels-iq` | the single macro's settling, noise, wake-up and power-down testbenches on both channels of the pair at once (`signoff/channels/sampler_iq.toml`), each figure per channel held to the single macro's limit, outside CI |
+| `integration/run.sh` | the integration testbench alone, after `make layout`: the small top in `integration/` through the stock flow at both places in `build/integration`, with the figures it prints; `SAMPLER_LEF` and `SAMPLER_GDS` point it at another abstract |
 | `make flow` | the wake-up logic through the stock OpenROAD flow in `build/flow`, its slack and route figures, and `build/flow/wake_control.spice`, the routed netlist from the flow's `write_cdl` behind an include of the kit's cell netlists |
 | `make logic-params` | runs the model bench at tt and writes its parameters to `benches/logic/typical.params`, which the logic bench uses; CI does not rebuild or compare this file, so it must be written again after a change of the circuit |
 | `make precision` | the sfdr testbench at tt as committed and with every tolerance of its option line and its largest step halved, failing on a difference of 0.5 dB or more; then the pair's match testbench at tt, two mismatch samples, as committed and with the tolerances halved and the record doubled, failing on a difference of 5 ps of skew or 0.01% of gain match |
 | `build/venv/bin/python doc/plots.py --step RUN --booster RUN --layout build/layout --macro build/layout --spectrum-64 T M --spectrum-4096 M` | the datasheet's plots in `doc/`, from the run folders named, each plot naming its run |
-| `.ci/run` | installs what CI needs, prints the open items and runs `make test` |
+| `.ci/run` | installs what CI needs, prints the open items, runs `make` on the clean checkout and then `make test` |
 
 The Python packages (numpy, scipy, pytest, and matplotlib for `doc/plots.py`) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, Netgen and KLayout, the wake-up logic needs Yosys and OpenROAD with the flow under `$FLOW_HOME`, and the model and the logic bench need Icarus Verilog. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
 
