@@ -164,7 +164,7 @@ Power-down entry is the worst of the three cases of the pd testbench. With `clk`
 
 `ready` is driven by `wake_control` (`rtl/wake_control.sv`), which contains three flip-flops with asynchronous reset: a two-bit saturating counter and the `ready` register. They are clocked on the falling edge of `track_drive`, the drive phase of the track booster, and are reset by `stopped`, which the clock generator drives high while its release latch is reset. Each falling edge of `track_drive` ends one track phase, so it marks exactly one sample. The latch is reset by `pd` and sets again only in a low phase of `clk` once `track_drive` has unwound, so the fall of `track_drive` that a short `pd` pulse forces in a track phase comes while the count is held reset. The short hold phase that can follow a release while `clk` is low comes before any track phase and is not counted. `pd` holds `track_drive` low, so the logic is not clocked in power-down and adds only its leakage there.
 
-The block is placed and routed with the kit's stock OpenROAD flow for sky130hd (`make flow`) at the slow and fast corners, with a 5% derate and a 500 ns clock on `track_drive` whose shortest track phase is 220 ns. The flow constrains `ready` to be valid 50 ns after the end of a track phase. The hd standard cells have Liberty from 1.28 V upward only, so the flow times the logic with `ss_n40C_1v28` and `ff_100C_1v65`, and its slack covers a supply of 1.28 V and above. The rest of the supply range is covered by transistor simulation. The flow's `write_cdl` writes the routed netlist with every placed cell, and the pd, wakeup and power_on testbenches simulate it on the kit's transistor netlists of the cells with the extracted core at every corner, ss_cold at 1.1 V included. In the final CI run the worst setup slack was 45.29 ns at the slow Liberty corner, the worst hold slack 0.237 ns at the fast one, and detailed routing left no violation. The routed block holds 13 cells (three dfrtn_1 flip-flops, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 13 tap cells on a die of 28.98 um by 29.92 um, fitted to the stock power grid, with every pin on its west side and the signal routing on metal1 to metal3, so that the macro feeds it on metal4 and metal5. `ready` rises at the fourth sample in every release case at every corner, short `pd` pulses in and at the end of a track phase included, 42.7 ns after the falling `clk` at ss_cold and 10.9 ns before `p2` of that sample.
+The block is placed and routed with the kit's stock OpenROAD flow for sky130hd (`make flow`) at the slow and fast corners, with a 5% derate and a 500 ns clock on `track_drive` whose shortest track phase is 220 ns. The flow constrains `ready` to be valid 50 ns after the end of a track phase. The hd standard cells have Liberty from 1.28 V upward only, so the flow times the logic with `ss_n40C_1v28` and `ff_100C_1v65`, and its slack covers a supply of 1.28 V and above. The rest of the supply range is covered by transistor simulation. The flow's `write_cdl` writes the routed netlist with every placed cell, and the pd, wakeup and power_on testbenches simulate it on the kit's transistor netlists of the cells with the extracted core at every corner, ss_cold at 1.1 V included. In the final CI run the worst setup slack was 45.29 ns at the slow Liberty corner, the worst hold slack 0.237 ns at the fast one, and detailed routing left no violation. The routed block holds 13 cells (three dfrtn_1 flip-flops, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 13 tap cells on a die of 28.98 um by 29.92 um, with every pin on its west side and the signal routing on metal1 to metal3. Its power grid is its own (`flow/pdn.tcl`): the stock metal1 rails and one `vdd` strap near the west edge and one `vss` strap near the east edge on metal4, with no metal5, so that the macro meets each strap from the side of its own supply stripes. `ready` rises at the fourth sample in every release case at every corner, short `pd` pulses in and at the end of a track phase included, 42.7 ns after the falling `clk` at ss_cold and 10.9 ns before `p2` of that sample.
 
 ## Real-number model
 
@@ -178,28 +178,15 @@ The macro is drawn in Magic from one Tcl script a cell in `layout/`, with the ki
 
 | Parameter | Value |
 |---|---|
-| size | 169.000 um by 226.375 um, 38257 um² (0.0383 mm²) |
-| bounding box | (0, 0) to (169.000, 226.375) um, the origin at the lower left |
-| analog core | 169.0 um by 220.05 um, from (0, 6.325) |
-| wake-up logic | 28.98 um by 29.92 um, in the south-west corner beside the supply trunks |
-| abstract | LEF 5.7, CLASS BLOCK, the ten pins on their metal and every other shape as an obstruction |
+| size | 172.500 um by 226.375 um, 39050 um² (0.0391 mm²) |
+| bounding box | (0, 0) to (172.500, 226.375) um, the origin at the lower left |
+| analog core | 169.0 um by 220.05 um, from (3.5, 6.325) |
+| wake-up logic | 28.98 um by 29.92 um, in the south-west corner beside the `vdd` stripes |
+| abstract | LEF 5.7, CLASS BLOCK, the ten pins on their metal and every other shape as an obstruction, no metal5 |
 
-The macro's pins lie on its edge, the inputs on the west side, the outputs towards the SAR DAC on the east side, and the clock, control and supplies on the south side. Positions are the centre of each pin in the macro's frame.
+The macro's pins lie on its edge, the inputs on the west side, the outputs towards the SAR DAC on the east side, and the clock and control on the south side, with the supplies as metal4 stripes over the whole height (Integration).
 
-| Pin | Side | Metal | Position |
-|---|---|---|---|
-| inp | west | metal2 | y = 116.95 um |
-| inn | west | metal2 | y = 115.75 um |
-| vcm | west | metal2 | y = 173.74 um |
-| outp | east | metal2 | y = 114.85 um |
-| outn | east | metal2 | y = 117.85 um |
-| vss | south | metal4 | x = 0.6 um, a trunk over the whole height of the west edge |
-| vdd | south | metal5 | x = 2.5 um |
-| clk | south | metal3 | x = 2.4 um |
-| pd | south | metal3 | x = 3.4 um |
-| ready | south | metal3 | x = 5.3 um |
-
-The hold-capacitor array sits in the middle of the core, turned so that `sp` and `outn` lie above `sn` and `outp`. The track booster lies above the array and the early booster below it, each with its device row towards the array. Stacked so, the boosters share the array's width, and both take their phases at their west ends beside the clock generator. With a booster beside the array on each side, as first planned, the phases of the early booster would have had to cross the signal path from `sp` and `sn` to `outp` and `outn`, and the macro would have been about 300 um wide. The input switches and the hold switch sit on the input side, and the bottom switches on the output side. The clock generator stands on end below the input switches, so that the early phases to the early booster stay short, and the track phases reach the track booster on metal3 lanes along the west edge, under the supply trunks (`vss` on metal4, `vdd` on metal5). `track_drive` and `stopped` run down lanes of their own to the wake-up logic in the south-west corner. No clock wire between the blocks crosses `outp` or `outn`. The track phases cross `inp` and `inn` at right angles on the west edge, where they switch only after the bottom switches have opened, and `p2` crosses the `sn` bus once to reach the hold switch. The two signal halves are mirror images about the array's axis, `gt` and `ge` each reach their pair of devices at the middle of its gate line, and `vcm` runs between the array's `vss` ring and the track booster's guard ring. The core labels every net that a testbench probes (`gt`, `ge`, `p2`, `sp`, `sn`, `track_plate_b`, `early_drive`, `early_plate_b`, and the boosted rails `vb_track` and `vb_early`) under its schematic name.
+The hold-capacitor array sits in the middle of the core, turned so that `sp` and `outn` lie above `sn` and `outp`. The track booster lies above the array and the early booster below it, each with its device row towards the array. Stacked so, the boosters share the array's width, and both take their phases at their west ends beside the clock generator. With a booster beside the array on each side, as first planned, the phases of the early booster would have had to cross the signal path from `sp` and `sn` to `outp` and `outn`, and the macro would have been about 300 um wide. The input switches and the hold switch sit on the input side, and the bottom switches on the output side. The clock generator stands on end below the input switches, so that the early phases to the early booster stay short, and the track phases reach the track booster on metal3 lanes along the west edge, under the two `vdd` stripes on metal4. The two `vss` stripes run along the east edge and join the hold array's dummy ring, which every leaf's `vss` reaches by a short metal4 stub, so neither supply crosses the other. A strip 3.5 um wide west of the core holds the input pins and their vias down to the core's metal2. `track_drive` and `stopped` run down lanes of their own to the wake-up logic in the south-west corner. No clock wire between the blocks crosses `outp` or `outn`. The track phases cross `inp` and `inn` at right angles on the west edge, where they switch only after the bottom switches have opened, and `p2` crosses the `sn` bus once to reach the hold switch. The two signal halves are mirror images about the array's axis, `gt` and `ge` each reach their pair of devices at the middle of its gate line, and `vcm` runs between the array's `vss` ring and the track booster's guard ring. The core labels every net that a testbench probes (`gt`, `ge`, `p2`, `sp`, `sn`, `track_plate_b`, `early_drive`, `early_plate_b`, and the boosted rails `vb_track` and `vb_early`) under its schematic name.
 
 ![macro layout](layout_sampler.png)
 
