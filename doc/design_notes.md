@@ -132,6 +132,8 @@ The core's row `clock_coupling` (largest capacitance from a clock net to `outp` 
 2. The fingers of the bottom switches now have no gate contacts of their own. Their poly runs up into one poly strap above the row, contacted once between the two B fingers, and a metal2 riser takes it to the `ge` port, so no gate metal crosses the tracks or runs along a stripe. The cell alone then gives 0.500 fF to `outp`, 0.441 fF to `outn`, 0.841 fF to `vcm` (from 1.254 fF) and 1.95 fF to `vss` (from 3.21 fF), and its on-resistance is 459.5 ohm at ss_cold against 458.4 ohm before. The core gave 0.571 fF. `outp` sees 0.06 fF more than `outn`, because the strap and the riser lie on its side of the row, which gives an offset of about 11 uV. The poly strap puts about 0.6 kohm in series with each outer gate, a time constant of about 5 ps, which the capacitance-only extraction leaves out.
 3. The output buses now come down to the bottom switches' tracks between their two western fingers, clear of the gates, so that no output metal runs over the gate strap. The core gives 0.534 fF to `outp` and 0.467 fF to `outn`.
 
+The redraw of the abstract for the stock flow moved the output buses from metal5 to metal3 and metal4 (Design notes, "Macro could not be placed by the stock flow"), and the core then gave 0.529 fF to `outp` (`signoff sim signoff/sampler_core.toml coupling` while building, 2026-12-25). That re-measures the third attempt's layout with its new wiring and counts as no attempt of its own.
+
 A bare 5 um nfet_g5v0d10v5 from the kit's generator extracts 0.179 fF from its gate to each diffusion stripe, so the two fingers that each output carries give 0.357 fF whatever the wiring. The coupling scales with the width of the switch, and 0.1 fF would need less than 3 um a side, about four times the on-resistance, against the 1 kohm row of the bottom switches. The row therefore stays on the pending list with its best figure. The coupling from `ge` is the clock feedthrough of the bottom switches, which has the same sign on both outputs and is part of the output common-mode shift given in the datasheet.
 
 ## Sampling instant moved with the supply
