@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 import warnings
 from pathlib import Path
@@ -20,6 +21,38 @@ SAMPLE_COLUMNS = ("vdd", "p2", "vin", "vout")
 
 class MeasureError(Exception):
     pass
+
+
+# deck text
+
+ROOT = Path(__file__).resolve().parent.parent
+INCLUDE = re.compile(r"""\s*\.include\s+['"]?([^'"\s]+)""", re.I)
+
+
+# a project deck with its includes resolved: the cells that signoff supplies
+# are left out and the rest of cells/ is read in, as is every other project
+# file outside build/ where inline_project is set; other files stay included
+def deck_lines(path, cells, inline_project=False):
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        target = path.parent / match[1]
+        if not target.is_file():
+            target = ROOT / match[1]
+        if not target.is_file():
+            raise MeasureError(f"{path}: included file {match[1]} not found")
+        target = target.resolve()
+        if target.parent == ROOT / "cells":
+            if target.stem.lower() not in cells:
+                lines += deck_lines(target, cells, inline_project)
+        elif inline_project and target.is_relative_to(ROOT) and not target.is_relative_to(ROOT / "build"):
+            lines += deck_lines(target, cells, inline_project)
+        else:
+            lines.append(f'.include "{target}"')
+    return lines
 
 
 # waveform file

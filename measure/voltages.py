@@ -13,7 +13,7 @@ import numpy as np
 
 from model.bench import SPICE_TROUBLE
 
-from .common import MeasureError, count, read_wave
+from .common import MeasureError, count, deck_lines, read_wave
 from .coupling import logical_lines
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +24,6 @@ TERMINALS = ("drain", "gate", "source", "body")
 THIN = re.compile(r"sky130_fd_pr__\w*01v8\w*")
 THICK = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5")
 PASSIVE = re.compile(r"sky130_fd_pr__(?:cap_mim_m3_[12]|res_\w+)")
-INCLUDE = re.compile(r"""\s*\.include\s+['"]?([^'"\s]+)""", re.I)
 MAX_DEPTH = 20
 
 # the stimulus lines of the sfdr deck that the pd and clk cases replace
@@ -213,30 +212,8 @@ def probes(lines, nets, cell=CORE):
 
 # deck text
 
-def inline(path, cells):
-    lines = []
-    for line in path.read_text().splitlines():
-        match = INCLUDE.match(line)
-        if not match:
-            lines.append(line)
-            continue
-        target = path.parent / match[1]
-        if not target.is_file():
-            target = ROOT / match[1]
-        if not target.is_file():
-            raise MeasureError(f"{path}: included file {match[1]} not found")
-        target = target.resolve()
-        if target.parent == ROOT / "cells" and target.stem.lower() in cells:
-            continue
-        if target.is_relative_to(ROOT) and not target.is_relative_to(ROOT / "build"):
-            lines += inline(target, cells)
-        else:
-            lines.append(f'.include "{target}"')
-    return lines
-
-
 def stimulus(deck, changes, cells):
-    text = "\n".join(inline(deck, cells)[1:])
+    text = "\n".join(deck_lines(deck, cells, inline_project=True)[1:])
     for old, new in changes:
         found = text.count(old)
         if found != 1:

@@ -31,30 +31,8 @@ class BenchError(Exception):
 
 # transistor decks
 
-# a project file with the cells of $SIGNOFF_NETLIST left out and the other files of cells/ read in
-def netlist_lines(path, cells):
-    lines = []
-    for line in path.read_text().splitlines():
-        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
-        if not match:
-            lines.append(line)
-            continue
-        target = path.parent / match[1]
-        if not target.is_file():
-            target = ROOT / match[1]
-        if not target.is_file():
-            raise BenchError(f"{path}: included file {match[1]} not found")
-        target = target.resolve()
-        if target.parent == ROOT / "cells":
-            if target.stem.lower() not in cells:
-                lines += netlist_lines(target, cells)
-        else:
-            lines.append(f'.include "{target}"')
-    return lines
-
-
 def deck_text(deck, run, changes=()):
-    title, *body = netlist_lines(deck, run.cells)
+    title, *body = common.deck_lines(deck, run.cells)
     text = "\n".join([title, f'.include "{run.header}"', f'.include "{run.netlist}"', *body]) + "\n"
     for old, new in changes:
         found = text.count(old)

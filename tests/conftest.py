@@ -115,3 +115,12 @@ def refuse(capsys):
         assert "\n" not in message
         return message
     return run
+
+
+# a command that must refuse its input, printing nothing
+def refused(main, argv, capsys):
+    with pytest.raises(SystemExit) as exit_info:
+        main(argv)
+    assert exit_info.value.code not in (0, None)
+    assert capsys.readouterr().out == ""
+    return str(exit_info.value.code)

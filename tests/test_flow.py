@@ -5,17 +5,10 @@ from pathlib import Path
 
 import pytest
 
+from conftest import refused
 from flow import figures
 
 CASES = Path(__file__).parent / "cases" / "flow"
-
-
-def refused(main, argv, capsys):
-    with pytest.raises(SystemExit) as exit_info:
-        main(argv)
-    assert exit_info.value.code not in (0, None)
-    assert capsys.readouterr().out == ""
-    return str(exit_info.value.code)
 
 
 # slack and route figures

@@ -3,19 +3,12 @@ from pathlib import Path
 
 import pytest
 
+from conftest import refused
 from integration import figures, views
 
 CASES = Path(__file__).parent / "cases" / "integration"
 ROOT = Path(__file__).parent.parent
 TECHLEF = CASES / "techlef.tlef"
-
-
-def refused(main, argv, capsys):
-    with pytest.raises(SystemExit) as exit_info:
-        main(argv)
-    assert exit_info.value.code not in (0, None)
-    assert capsys.readouterr().out == ""
-    return str(exit_info.value.code)
 
 
 def place(work, name, report="report_clean.rpt", grt="grt_clean.log", route="route_clean.log"):
