@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two further cases, also found by reading, held for the plan and are added as P1 and P2; each was then simulated on the first circuit. The findings S1 to S3 of the plan's review "Second review: layout, wake-up logic, model and faults", made by reading before the core was drawn, are added at the end, and the findings T1 to T5 of its third review and U1 to U7 of its fourth review have tables of their own. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-25 at commit cf13d4d, on the extracted core (booster, input switches and hold capacitors from their layout, the rest from the schematic) with the routed wake-up logic in the pd, wakeup and power_on benches, at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run on the schematic while building on 2026-12-24, as in the design notes.
+The plan was reviewed before any circuit was built, by reading only, in three independent passes. Each finding below gives the failing case, the change that answers it, and the bench or run that covers it. Two further cases, also found by reading, held for the plan and are added as P1 and P2; each was then simulated on the first circuit. The findings S1 to S3 of the plan's review "Second review: layout, wake-up logic, model and faults", made by reading before the core was drawn, are added at the end, and the findings T1 to T5 of its third review, U1 to U7 of its fourth review and V1 to V7 of its fifth review have tables of their own. The figures of rows are from the ``signoff run`` of the final ``.ci/run`` of 2026-12-25 at commit cf13d4d, on the extracted core (booster, input switches and hold capacitors from their layout, the rest from the schematic) with the routed wake-up logic in the pd, wakeup and power_on benches, at each corner named. The other figures (the delay stage, the recovery time of ``vb`` and its droop) come from the runs named in the entry or, for the recovery time and the droop, from the booster bench run on the schematic while building on 2026-12-24, as in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +169,56 @@ The plan's review "Fourth review: the sampling edge and the quadrature pair" rea
      - The early plate falls from ``clk`` through one gate with six 2 um pfets, so the instant no longer waits for a chain of minimum gates (Design notes, "Sampling instant moved with the supply").
      - Own row ``sfdr_ripple`` (at least 62 dB): 78.37 dB at tt, 81.85 dB at ss_cold and 83.41 dB at ff_hot. The supply coefficient of the sampling instant is 3.9 ns/V at tt, -2.6 ns/V at ss_cold and 2.2 ns/V at ff_hot, in the datasheet beside the time at which the bottom switches are fully off. The landed core gave 50.84 dB and -94.3 ns/V at ss_cold in the same testbench.
 
+Fifth review
+------------
+
+The plan's review "Fifth review: the abstract for integration, device voltages, and the pair drawn" read the new sections on the abstract, on device voltages and on the drawn pair (V1 to V5), and ran the landed macro of commit 83f6a69 under cases that no testbench covered (V6, V7). V1, V2, V5 and V6 are answered in the single macro. V3, V4 and V7 belong to the drawing of the quadrature pair and are not built yet. Figures in this table are from the final CI run of 2026-12-25 at commit f9d59ad, on a clean clone with an empty HOME, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and result
+   * - V1
+     - The stock sky130hd grid places no via where an abstract's metal5 obstruction covers a metal4 supply stripe, and cleared bands would line up with the top's metal5 straps at one placement only.
+     - Blocks the integration
+     - No metal5 in the macro. ``vdd`` and ``vss`` are two full-height metal4 stripes each, 1.6 um wide. The hold array's buses and the core's extensions of ``sp``, ``sn``, ``outp`` and ``outn`` moved to metal3 and metal4, and the wake-up logic's flow has a grid of its own that stops at metal4 (Design notes, "Macro could not be placed by the stock flow").
+     - Integration bench of ``signoff/macro.toml`` at two placements 13.6 um apart, rows ``integration_lower_supply`` and ``integration_upper_supply``: 0 at both places, with 18 and 16 grid vias on the ``vdd`` and ``vss`` stripes at the lower place and 16 and 18 at the upper one. The same bench run once on the landed abstract stopped at the power grid with PDN-0233 at both places (while building, 2026-12-25).
+   * - V2
+     - The stock flow buffers every top-level port, so ``outp`` and ``outn`` went through hd delay buffers and every route and violation count still read 0.
+     - Wrong measurement
+     - The integration top sets ``DONT_BUFFER_PORTS = 1`` and marks the analog nets dont-touch before the floorplan's repair steps. A row counts the instances other than the macro on any analog net, and the bench prints each analog route's resistance.
+     - Rows ``integration_lower_analog_instances`` and ``integration_upper_analog_instances``: 0 at both places. Routed resistance 4.83 ohm on ``inp`` against 5.04 ohm on ``inn``, and 4.41 ohm on ``outp`` against 4.62 ohm on ``outn``, at both places, in the datasheet's section Integration.
+   * - V3
+     - A shared track booster of the pair reads a boost ratio of 1.832 at ff_hot on estimated wiring, and a larger shared booster would change the single macro's signed-off cell.
+     - Risks the single macro's rows
+     - The drawn pair keeps a boost ratio of at least 1.85 with a booster of its own or one per channel. The single macro's booster cell is unchanged.
+     - Belongs to the drawing of the pair, not built yet. The single macro's booster configuration is unchanged and passes under ``--release``.
+   * - V4
+     - The pair's single-channel rows ran outside CI, under a script that compared figures with limits itself.
+     - Risks rows already met
+     - The rows become a configuration in ``signoff/`` with the single macro's limits.
+     - Belongs to the drawing of the pair, not built yet. ``make channels-iq`` still runs outside CI.
+   * - V5
+     - A thin-oxide device wholly on a boosted node, such as a ``pfet_01v8`` charge switch M1, never sees more than ``vdd`` between two of its terminals, so a row on the voltage across a device is blind to it.
+     - Wrong measurement
+     - The device-voltage testbench reads every ``01v8`` flavour from the extracted core and holds both the voltage across and the voltage on each thin-oxide device to 1.8 V.
+     - Rows ``thin_oxide_across`` 1.558 V at ff_hot and ``thin_oxide_terminal`` 1.475 V at ff_hot, against 1.8 V. The planted thin-oxide M1 is caught by ``thin_oxide_terminal`` with 2.180 V at ss_cold to 2.555 V at ff_hot, while ``thin_oxide_across`` stayed met on the patched copy (1.556 V at ff_hot, while building, 2026-12-25), as the finding predicted.
+   * - V6
+     - The landed macro could not be placed by the stock flow: global routing stopped on ``vcm``, a 157 um metal2 pin inside the obstruction, neither supply was connected, and ``clk`` and ``pd`` lay off the metal3 tracks.
+     - Blocks integration
+     - Every signal pin is a short stub on a routing track of the stock flow at the macro's edge, at least two tracks from its neighbour, with a via behind it to the wire inside, and the supplies are the stripes of V1. The Verilog view ``cells/sampler.v`` gives the ports.
+     - Integration bench, every row 0 at both placements: supply pins left unconnected, overflow, route violations, unrouted pins and instances on analog nets, and the ports of the Verilog view match the extracted macro and the abstract (``integration_views``). The planted fault that labels ``vcm`` on the core's wire inside the obstruction is caught by ``integration_lower_route`` with 1 violation. A run of the patched copy while building (2026-12-25) had one violation at each place, and its route to ``vcm`` measured 96.5 ohm and 84.3 ohm against 4.83 ohm, with LVS still matched.
+   * - V7
+     - The pair's crosstalk row was called unmeasurable before the pair is drawn, but the shared nets are a measurable path.
+     - Minor
+     - The crosstalk testbench is built on the pair as it stands, with a finite floor.
+     - Belongs to the pair, not built yet. The row stays in ``signoff/pending``.
+
 Quadrature pair
 ---------------
 
@@ -270,6 +320,10 @@ R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extract
      - 1300 s wall time and 6843 s of CPU time, about 57 minutes on 2 cores by that CPU time (not run on 2 cores); nine configurations SIGNOFF PASS, ``signoff/sampler_core.toml`` SIGNOFF OPEN with its coupling row pending and ``signoff/sampler_iq.toml`` SIGNOFF OPEN with its crosstalk row pending; the sampler's rows took 632 s and its three faults 184 s, the pair's rows 186 s and its fault 100 s, which was caught with a skew of 13214 to 13870 ps at tt
    * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, 2026-12-25, at commit 47a8d68 (the final CI run), after the pair's measurements took their record options and mismatch report from the single ones
      - 1286 s wall time and 6717 s of CPU time, about 56 minutes on 2 cores by that CPU time (not run on 2 cores); the same verdicts and every figure the same as at commit 6cffc7f; the sampler's rows took 622 s and its three faults 180 s, the pair's rows 180 s and its fault 86 s
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the abstract redrawn for the stock flow, the integration and voltages benches, and every configuration of the single macro under ``--release``, 2026-12-25, at commit 1c9855d, with a job of two cores beside it for its first 17 minutes
+     - 1424 s wall time and 6672 s of CPU time; ten configurations SIGNOFF PASS, ``signoff/sampler_core.toml`` SIGNOFF OPEN under ``--release`` with its coupling row out of reach and ``signoff/sampler_iq.toml`` SIGNOFF OPEN with its crosstalk row pending
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, 2026-12-25, at commit f9d59ad (the final CI run), after the model and voltages benches took their deck includes from one procedure
+     - 1430 s wall time and 6789 s of CPU time, about 57 minutes on 2 cores by that CPU time (not run on 2 cores); the same verdicts and every figure the same as at commit 1c9855d; the sampler's rows took 571 s and its four faults 148 s, the macro's rows 46 s and its fault 166 s, the pair's rows 155 s and its fault 80 s
    * - ``make precision``, the sfdr deck at tt, 2026-12-25, commit 6cffc7f, with the halving of the deck's tolerances moved into ``scripts/halve_tolerances.py``, which the match bench's part uses too
      - SFDR 94.87 dB as committed and 94.96 dB with every tolerance and the largest step halved, a difference of 0.08 dB; 165 s wall time
    * - ``make precision``, the pair's match bench at tt, samples 1 and 2, as committed and with every tolerance and the largest step halved and the record doubled to 64 points, 2026-12-25, commit 224bacf

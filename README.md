@@ -23,93 +23,107 @@ The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - i
 
 ## Results
 
-Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit 47a8d68, called the final CI run below. It took 1286 s of wall time on 8 cores and 6717 s of CPU time, about 56 minutes on 2 cores by that CPU time (not run on 2 cores). Nine of the eleven configurations ended SIGNOFF PASS. `signoff/sampler_core.toml` ended SIGNOFF OPEN, because its own row `clock_coupling` is missed, and that row stands in `signoff/pending` with its best figure after three recorded attempts. `signoff/sampler_iq.toml`, the quadrature pair, ended SIGNOFF OPEN with only its crosstalk row open, which is judged on the drawn pair and stands in `signoff/pending` as not built. The single macro's figures are the same as in the run at commit 261a519, whose circuit this run shares, and every figure is the same as in the run at commit 6cffc7f, whose circuits and benches this run shares.
+Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit f9d59ad, called the final CI run below. It took 1430 s of wall time on 8 cores and 6789 s of CPU time, about 57 minutes on 2 cores by that CPU time (not run on 2 cores). CI runs every configuration of the single macro with `signoff run --release`, and ten of the eleven configurations ended SIGNOFF PASS, nine of them under `--release`. `signoff/sampler_core.toml` ended SIGNOFF OPEN under `--release`, because its own row `clock_coupling` is missed; the row has `out_of_reach` with its three recorded attempts (`signoff/records/`), which `signoff` lets stand at a release as a listed miss, and it stands in `signoff/pending` with its best figure. `signoff/sampler_iq.toml`, the quadrature pair, ran without `--release`, as it is not drawn yet, and ended SIGNOFF OPEN with only its crosstalk row open, which is judged on the drawn pair and stands in `signoff/pending` as not built.
 
-The View column says where each figure comes from. "Extracted core" means the drawn analog core `sampler_core`, extracted as one cell: the six leaf cells (clock generator, two boosters, input switches, bottom switches, hold switch and hold capacitors) and the wiring between them, with its coupling, from the capacitance extracted from the drawing. `cells/sampler_core.spice` carries no wire loads. In the final CI run every bench of `signoff/sampler.toml` that instantiates the core read the core's extracted netlist, as each run folder's `cells.spice` shows (read by searching every run folder of that run for the extraction's title line). "Routed logic" is the wake-up logic from the routed netlist that the flow's `write_cdl` writes, on the kit's cell netlists, which `signoff` reports as schematics of the kit's cells ("met on the schematic" in its table). "Extracted macro" is the whole drawn macro, the logic's cells included, extracted as one cell. The drawn cells' own rows come from their extracted layout alone. "Extracted leaves, estimated wiring" is the quadrature pair: its leaf cells from their extracted layout, and the wiring between them estimated in `cells/sampler_iq.spice` from the floorplan in the design notes.
+The View column says where each figure comes from. "Extracted core" means the drawn analog core `sampler_core`, extracted as one cell: the six leaf cells (clock generator, two boosters, input switches, bottom switches, hold switch and hold capacitors) and the wiring between them, with its coupling, from the capacitance extracted from the drawing. `cells/sampler_core.spice` carries no wire loads. In the final CI run every bench of `signoff/sampler.toml` that instantiates the core read the core's extracted netlist, as each run folder's `cells.spice` shows (47 run folders, read by searching every run folder of that run for the extraction's title line). "Routed logic" is the wake-up logic from the routed netlist that the flow's `write_cdl` writes, on the kit's cell netlists, which `signoff` reports as schematics of the kit's cells ("met on the schematic" in its table). "Extracted macro" is the whole drawn macro, the logic's cells included, extracted as one cell. "Abstract in the stock flow" is the macro's LEF placed and routed in the small top of `integration/` by the stock OpenROAD flow. The drawn cells' own rows come from their extracted layout alone. "Extracted leaves, estimated wiring" is the quadrature pair: its leaf cells from their extracted layout, and the wiring between them estimated in `cells/sampler_iq.spice` from the floorplan in the design notes.
 
 | Row | Figure | Limit | Worst | Corner | View |
 |---|---|---|---|---|---|
-| function_tt | gain, held output over input | 0.5 to 0.95 V/V | 0.6703 V/V | tt | extracted core |
-| function | gain, every corner | 0.5 to 0.95 V/V | 0.6699 V/V (0.6699 to 0.6708 over the corners) | ss_cold | extracted core |
-| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 87.23 dB | ss_cold | extracted core |
-| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 86.98 dB | ss_cold, sample 2 | extracted core |
-| settling | full-scale step, error at end of track | at most 0.4 mV | 2.1e-4 mV | ff_hot | extracted core |
-| noise | sampled noise, input-referred (estimate) | at most 120 uV | 87.5 uV | tt | extracted core |
-| wakeup | fourth sample after release, every release case | at most 0.4 mV | 1.6e-4 mV | ff_hot | extracted core and routed logic |
-| pd_current | supply current in power-down | at most 100 nA | 1.43 nA | ff_hot | extracted core and routed logic |
-| active_power | supply power at 2 MS/s | at most 30 uW | 6.02 uW | tt | extracted core |
-| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 94.87 dB | tt | extracted core |
-| model_agreement | model against transistors, SFDR difference, model noise off | at most 3 dB | 0.20 dB (94.87 dB against 95.08 dB) | tt | model and extracted core |
+| function_tt | gain, held output over input | 0.5 to 0.95 V/V | 0.6710 V/V | tt | extracted core |
+| function | gain, every corner | 0.5 to 0.95 V/V | 0.6705 V/V (0.6705 to 0.6716 over the corners) | ss_cold | extracted core |
+| sfdr | SFDR, 0.8 Vpp near 0.48 fs | at least 62 dB | 87.20 dB | ss_cold | extracted core |
+| sfdr_mismatch | SFDR, six fixed-seed mismatch samples a corner | at least 62 dB | 87.08 dB | ss_cold, sample 2 | extracted core |
+| settling | full-scale step, error at end of track | at most 0.4 mV | 3.3e-5 mV | tt | extracted core |
+| noise | sampled noise, input-referred (estimate) | at most 120 uV | 87.6 uV | tt | extracted core |
+| wakeup | fourth sample after release, every release case | at most 0.4 mV | 2.5e-4 mV | ff_hot | extracted core and routed logic |
+| pd_current | supply current in power-down | at most 100 nA | 1.24 nA | ff_hot | extracted core and routed logic |
+| active_power | supply power at 2 MS/s | at most 30 uW | 6.03 uW | tt | extracted core |
+| sfdr_stretch | SFDR at typical (stretch) | at least 70 dB | 95.07 dB | tt | extracted core |
+| model_agreement | model against transistors, SFDR difference, model noise off | at most 3 dB | 0.01 dB (95.07 dB against 95.08 dB) | tt | model and extracted core |
 | sndr_model | SNDR of a 4096-point record, model with noise (stretch, stated only) | none | 70.2 dB | tt | model |
 | logic_bench | self-checking bench of the wake-up logic, mismatches | 0 | 0 (186270 checks) | none | RTL in the model |
 | logic_reset | outputs unknown after reset | 0 | 0 | none | RTL and model |
-| logic_setup_slack | worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 45.29 ns | slow Liberty | routed logic |
+| logic_setup_slack | worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 45.30 ns | slow Liberty | routed logic |
 | logic_hold_slack | worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.237 ns | fast Liberty | routed logic |
 | logic_route | violations after detailed routing | 0 | 0 | none | routed logic |
 | boost_ratio | boosted rail over `vdd` (own row) | at least 1.8 | 1.895 | ff_hot | extracted core |
 | model_boost_factor | boost factor that the model takes from the booster bench (own row) | at least 1.8 | 1.900 | tt | extracted booster cell |
-| rail_drop | lowest `vb` below `vdd` (own row) | at most 0.3 V | 0.091 V | ss_cold | extracted core |
-| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.028 mV | ss_cold | extracted core |
-| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.090 V | ss_cold | extracted core |
-| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.148 V | ff_hot | extracted core |
+| rail_drop | lowest `vb` below `vdd` (own row) | at most 0.3 V | 0.092 V | ss_cold | extracted core |
+| rail_recovery | `vb` error at end of hold (own row) | at most 10 mV | 0.029 mV | ss_cold | extracted core |
+| pd_in_track | lowest `vb` below `vdd`, `pd` raised in track (own row) | at most 0.3 V | 0.091 V | ss_cold | extracted core |
+| clk_stopped_high | lowest `vb` below `vdd`, `clk` high 1 ms before `pd` (own row) | at most 0.3 V | 0.147 V | ff_hot | extracted core |
 | pd_gates_low | highest switch gate in power-down (own row) | at most 0.1 V | 2.1e-4 V | ss_cold | extracted core and routed logic |
-| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 1.6e-4 mV | ff_hot | extracted core and routed logic |
+| power_on_wakeup | fourth sample after release from a supply ramp (own row) | at most 0.4 mV | 1.4e-4 mV | ff_hot | extracted core and routed logic |
 | power_on_rail | lowest `vb` over a supply ramp (own row) | at least -0.1 V | -1.0e-13 V | ff_hot | extracted core and routed logic |
 | ready_not_early, ready_not_late | sample after release at which `ready` rises, every release case, short `pd` pulses included (own rows) | exactly 4 | 4 | every corner | extracted core and routed logic |
-| ready_before_hold | `ready` ahead of the fourth hold phase (own row) | at least 0 ns | 5.13 ns | ff_hot | extracted core and routed logic |
+| ready_before_hold | `ready` ahead of the fourth hold phase (own row) | at least 0 ns | 5.11 ns | ff_hot | extracted core and routed logic |
 | power_on_ready_not_early, power_on_ready_not_late | sample after release from a supply ramp at which `ready` rises (own rows) | exactly 4 | 4 | every corner | extracted core and routed logic |
-| bottom_plate_lead | bottom switches off before the input switches start to open (own row) | at least 1 ns | 6.42 ns | ff_hot | extracted core |
+| bottom_plate_lead | bottom switches off before the input switches start to open (own row) | at least 1 ns | 6.43 ns | ff_hot | extracted core |
 | sfdr_ripple | SFDR with a 10 mV peak ripple on `vdd` at 7/64 fs, supply sidebands counted (own row) | at least 62 dB | 78.37 dB | tt | extracted core |
-| sampler_core: gain | gain of the track bench, the core alone | 0.5 to 0.95 V/V | 0.6699 V/V | ss_cold | extracted core |
-| sampler_core: clock_coupling | largest coupling from a clock net to `outp` or `outn` | at most 0.1 fF | 0.534 fF, from `ge` to `outp`, missed | every corner | extracted core |
+| thin_oxide_across | largest voltage between two terminals of a thin-oxide device, four cases (own row) | at most 1.8 V | 1.558 V | ff_hot | extracted core, and routed logic in the supply ramp |
+| thin_oxide_terminal | highest terminal of a thin-oxide device above `vss`, four cases (own row) | at most 1.8 V | 1.475 V | ff_hot | extracted core, and routed logic in the supply ramp |
+| sampler_core: gain | gain of the track bench, the core alone | 0.5 to 0.95 V/V | 0.6705 V/V | ss_cold | extracted core |
+| sampler_core: clock_coupling | largest coupling from a clock net to `outp` or `outn` | at most 0.1 fF | 0.529 fF, from `ge` to `outp`, missed, out of reach | every corner | extracted core |
 | macro: ready_sample | sample after one release in mid-track at which `ready` rises, the macro alone | exactly 4 | 4 | every corner | extracted macro |
-| macro: area goal | bounding box of the macro | at most 0.04 mm² | 0.0383 mm² (169.000 um by 226.375 um) | none | drawn macro |
+| macro: area goal | bounding box of the macro | at most 0.04 mm² | 0.0390 mm² (172.500 um by 226.375 um) | none | drawn macro |
+| macro: integration_lower_supply, integration_upper_supply | supply pins of the macro left without a via by the stock grid, at each place | 0 | 0 | none | abstract in the stock flow |
+| macro: integration_lower_overflow, integration_upper_overflow | overflow of the global route | 0 | 0 | none | abstract in the stock flow |
+| macro: integration_lower_route, integration_upper_route | violations after detailed routing | 0 | 0 | none | abstract in the stock flow |
+| macro: integration_lower_pins, integration_upper_pins | signal pins of the macro that no route reaches | 0 | 0 | none | abstract in the stock flow |
+| macro: integration_lower_analog_instances, integration_upper_analog_instances | instances other than the macro on `inp`, `inn`, `vcm`, `outp` or `outn` | 0 | 0 | none | abstract in the stock flow |
+| macro: integration_views | ports of the Verilog view out of order with the extracted macro, or unlike the abstract's | 0 | 0 | none | Verilog view, extracted macro and abstract |
 | booster: boost_ratio | booster alone, loaded by both input switch gates | at least 1.8 | 1.893 | ff_hot | extracted layout |
 | input_switches: ron_p, ron_n | on-resistance, gate at 1.8 `vdd`, source at 0.5 V | at most 375 ohm | 133.0 ohm each | ss_cold | extracted layout |
 | bottom_switches: ron_p, ron_n | on-resistance, gate at 1.8 `vdd`, at 0.3 V | at most 1 kohm | 459.5 ohm and 459.1 ohm | ss_cold | extracted layout |
 | hold_switch: ron | on-resistance, gate at `vdd`, at 0.3 V | at most 5 kohm | 3057 ohm | ss_cold | extracted layout |
 | clock_generator: plate_lead | rise of `track_plate_b` after the fall of `early_drive` | at least 2 ns | 6.16 ns | ff_hot | extracted layout |
-| hold_capacitors: side_p, side_n | load on each output, four MIM units and wiring | at least 1 pF | 3.741 pF each (up to 4.709 pF) | ff_hot | extracted layout |
+| hold_capacitors: side_p, side_n | load on each output, four MIM units and wiring | at least 1 pF | 3.733 pF each (up to 4.701 pF) | ff_hot | extracted layout |
 | hold_capacitors: side_mismatch | difference of the two sides over their mean | at most 1% | 0% | every corner | extracted layout |
 | hold_capacitors: side_mismatch_random | the same with 30 fixed-seed mismatch samples | at most 1% | 0.030% | tt, sample 17 | extracted layout |
-| sampler_iq: sfdr_i, sfdr_q | SFDR of each channel of the pair, both driven, Q in quadrature | at least 62 dB | 85.36 dB and 85.41 dB | ss_cold | extracted leaves, estimated wiring |
+| sampler_iq: sfdr_i, sfdr_q | SFDR of each channel of the pair, both driven, Q in quadrature | at least 62 dB | 85.43 dB and 85.40 dB | ss_cold | extracted leaves, estimated wiring |
 | sampler_iq: boost_ratio | both boosted rails over `vdd`, each loaded by both channels | at least 1.8 | 1.832 | ff_hot | extracted leaves, estimated wiring |
 | sampler_iq: bottom_plate_lead | one `ge` and one `gt` serve both channels | at least 1 ns | 5.78 ns | ff_hot | extracted leaves, estimated wiring |
 | sampler_iq: gain_match | abs(G_I / G_Q - 1), six fixed-seed mismatch samples a corner | at most 0.1% | 0.0172% | tt, sample 6 | extracted leaves, estimated wiring |
-| sampler_iq: skew | skew between the channels' sampling instants, six samples a corner | at most 50 ps | 18.6 ps | tt, sample 4 | extracted leaves, estimated wiring |
+| sampler_iq: skew | skew between the channels' sampling instants, six samples a corner | at most 50 ps | 18.7 ps | tt, sample 4 | extracted leaves, estimated wiring |
 | sampler_iq: image_rejection | 10 log10(4 / (eps^2 + theta^2)) at 0.94 MHz, six samples a corner | at least 60 dB | 81.1 dB | tt, sample 6 | extracted leaves, estimated wiring |
 | sampler_iq: crosstalk | I input to Q output, Q inputs at 0.3 V | at most -80 dBc | not built, pending until the pair is drawn | none | none |
 | bottom_switches_iq: ron_p, ron_n | on-resistance of the pair's 40 um bottom switches, gate at 1.8 `vdd`, at 0.3 V | at most 250 ohm | 114.7 ohm each | ss_cold | extracted layout |
 
-The rows of the drawn cells, the core and the macro, and the rows marked as own rows, have the project's own limits. The core, the macro and every leaf cell had no DRC error and an LVS match in the same run, and the macro's abstract passed the LEF check. The six planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-37.28 ns at ss_cold, measured on the extracted core rebuilt from the patched clock generator) and by the clock generator's `plate_lead` (-32.78 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), `ready` one sample early by `logic_bench` (13962 mismatches), the exchanged outputs of the core by its LVS, and the bottom switches of the pair's channel Q on `gt` by the pair's row `skew` (13214 to 13870 ps at tt).
+The rows of the drawn cells, the core and the macro, and the rows marked as own rows, have the project's own limits. The core, the macro and every leaf cell had no DRC error and an LVS match in the same run, and the macro's abstract passed the LEF check. The eight planted faults were each caught in the same run: the exchanged phases by `bottom_plate_lead` (-37.26 ns at ss_cold, measured on the extracted core rebuilt from the patched clock generator) and by the clock generator's `plate_lead` (-32.78 ns at ss_cold), the booster n-well on `vdd` by LVS, the boost capacitor of one unit by `model_boost_factor` (1.737 at tt) and by the booster cell's `boost_ratio` (1.718 at ff_hot), `ready` one sample early by `logic_bench` (13962 mismatches), the exchanged outputs of the core by its LVS, the bottom switches of the pair's channel Q on `gt` by the pair's row `skew` (13213 to 13869 ps at tt), the thin-oxide M1 by `thin_oxide_terminal` (2.180 V at ss_cold to 2.555 V at ff_hot), and the `vcm` pin inside the obstruction by `integration_lower_route` (1 violation), with the macro's LVS and LEF check still passing.
 
-The coupling row of the core is missed on `ge`, the gate of the bottom switches, and no other clock net has any extracted capacitance to either output. Of the 0.534 fF, 0.357 fF a side is the fringe from the gate fingers of the bottom switches to their own drain contacts, which scales with the width of the switch, so a switch that met 0.1 fF would miss its on-resistance row (Design notes, "Early gate coupled to the held outputs"). The coupling is the clock feedthrough of the bottom switches, common to both outputs.
+The coupling row of the core is missed on `ge`, the gate of the bottom switches, and no other clock net has any extracted capacitance to either output. Of the 0.529 fF, 0.357 fF a side is the fringe from the gate fingers of the bottom switches to their own drain contacts, which scales with the width of the switch, so a switch that met 0.1 fF would miss its on-resistance row (Design notes, "Early gate coupled to the held outputs"). The coupling is the clock feedthrough of the bottom switches, common to both outputs.
 
-The supply power at tt rose from 5.46 uW in the final CI run at commit 2df15b6, with the wiring between the cells estimated, to 5.69 uW with the core drawn (commit d041156), mostly from the wiring of the track phases and of `gt`, which run about 150 um from the clock generator to the track booster and from the booster to the input switches. The core's extraction gives 58.1 fF on `track_drive`, 50.1 fF on `track_plate_b` and 48.8 fF on `gt`, the wiring inside the cells included. The SFDR at tt read 94.96 dB against 94.64 dB in that run. The early plate phase, now driven from `clk` through six 2 um pfets, and the early drive phase's inverter of four times the minimum width raised the power to 6.02 uW in the final CI run, against 30 uW. Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high, and the rows are met with far larger margins.
+The macro's abstract was redrawn for the stock flow in this run's commit (Design notes, "Macro could not be placed by the stock flow"): no metal5, two full-height metal4 stripes each for `vdd` and `vss`, and short edge pins on the flow's tracks, with a strip 3.5 um wide west of the core for the input pins. The hold array's buses moved from metal5 to metal3, and its wiring capacitance fell from 621.0 fF to 605.1 fF. Against the final CI run at commit 47a8d68 the gain rose from 0.6699 to 0.6705 V/V at worst, the SFDR at tt from 94.87 dB to 95.07 dB, the lowest SFDR from 87.23 dB to 87.20 dB, and the power at tt from 6.02 uW to 6.03 uW. Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high, and the rows are met with far larger margins.
+
+The device-voltage bench read at most 1.558 V between two terminals of a thin-oxide device (a pfet of the clock generator's third delay stage, with `pd` raised in track at ff_hot) and 1.475 V on one (a long nfet of the same stage, over the supply ramp at ff_hot). The largest gate voltage of a thick-oxide device was 2.549 V, on the early booster's M2 at ff_hot, and the lowest terminal in the core -0.266 V, an inner node of a delay stage at tt. The drain junction of the track booster's M1 is forward-biased by up to 0.849 V for about a nanosecond during the supply ramp at ss_cold (Design notes, "Junction bias in the delay stages and the booster wells").
 
 Drawn area of each cell, from the same run:
 
 | Cell | Area | Extracted wiring capacitance |
 |---|---|---|
-| sampler (the macro, 169.000 um by 226.375 um) | 38257 um² | 1960.9 fF |
-| sampler_core (169.0 um by 220.05 um) | 37188 um² | 1796.0 fF |
+| sampler (the macro, 172.500 um by 226.375 um) | 39050 um² | 1940.8 fF |
+| sampler_core (169.0 um by 220.05 um) | 37188 um² | 1777.9 fF |
 | booster (one of two) | 4977.2 um² | 377.1 fF |
 | input_switches | 193.6 um² | 45.9 fF |
-| hold_capacitors | 12306 um² | 621.0 fF |
+| hold_capacitors | 12306 um² | 605.1 fF |
 | bottom_switches | 71.9 um² | 11.9 fF |
 | bottom_switches_iq (the pair's) | 232.5 um² | 41.5 fF |
 | hold_switch | 33.1 um² | 5.7 fF |
 | clock_generator | 1311.7 um² (71.6 um by 18.3 um) | 251.0 fF |
 
-The wiring capacitance of the core and the macro includes that of the leaf cells inside them. The routed wake-up logic holds 13 cells (three dfrtn_1, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 13 tap cells on a die of 28.98 um by 29.92 um, the smallest that holds the stock power grid, placed in the south-west corner of the core (`make flow` of the same run). The datasheet gives the pin map.
+The wiring capacitance of the core and the macro includes that of the leaf cells inside them. The routed wake-up logic holds 13 cells (three dfrtn_1, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 13 tap cells on a die of 28.98 um by 29.92 um, with its own power grid that stops at metal4, placed in the south-west corner of the macro (`make flow` of the same run). The datasheet gives the pin map and the lines that an integrator adds to the stock flow.
+
+The integration bench of the same run placed and routed the macro's abstract at both places with every row at 0, with 18 and 16 grid vias on the `vdd` and `vss` stripes at the lower place and 16 and 18 at the upper one. The routed resistance of `inp` and `vcm` was 4.83 ohm, of `inn` 5.04 ohm, of `outp` 4.41 ohm and of `outn` 4.62 ohm at both places, so each `p` route is 0.21 ohm below its `n` route. Run alone (`integration/run.sh` after `make layout` on the same abstract, 2026-12-25), the bench took 44 s of wall time and 85 s of CPU time for both places.
 
 ### Outside CI
+
+The runs of this section were made before the abstract was redrawn for the stock flow, which moved the hold array's buses and the core's supply wiring, and none of them was run again on the redrawn macro. Their figures are those of the drawings that each names.
 
 `make crossings` runs every bench of every configuration once at the crossings of the corner ranges: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). Its first run, with three cells drawn, found a miscount of `ready` in the wakeup measurement at the fast crossings and a failed fit of the model at ff_hot_passive_high, both mended. It ran again on 2026-12-25 with every leaf cell drawn and the routed wake-up logic, at commit 687b96d (7 cores, 347 s), and every row was met at every crossing. With the core and the macro drawn, at commit 3b62936 (7 cores, 442 s), it met every row at every crossing except the core's own coupling row, which is missed there with the same 0.534 fF as in CI, so the target ended with a failure. Its last run, with the sampling edge from `clk` through one gate and the ripple row, at commit f68ca5b (7 cores, 697 s), had the same result: every row met except that coupling row. The lowest SFDR of that run was 88.19 dB (ss_cold_passive_low) and the lowest SFDR with supply ripple 77.18 dB (ff_hot_low). The figures are in the crossings record of the design review.
 
 `make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on 2026-12-25 at commit 261a519 (8 cores, 515 s with the layout). SFDR was 86.98 dB at its lowest (sample 2), 87.23 dB on average, with a standard deviation of 0.12 dB, against the limit of 62 dB. Its run with the core and the macro drawn as landed before the sampling edge was changed, at commit d041156, gave 86.43 dB at its lowest, with every leaf cell drawn and the wiring between them estimated, at commit 2df15b6, 86.21 dB, and its first run, with three cells drawn, 87.16 dB.
 
-The quadrature pair has four targets of its own, each run on 2026-12-25 on the pair of commit 224bacf, whose circuit is that of the final CI run. `make mismatch-iq` (30 fixed-seed samples a corner, 6 cores, 1439 s) gave a standard deviation of the skew of 12.31 ps at tt, 5.62 ps at ss_cold and 7.56 ps at ff_hot, against the aim of 12.5 ps, with 28.9 ps at worst, a gain match of 0.0172% at worst and an image rejection of 80.9 dB at its lowest. `make hold-unit-iq` gave a gain match of 0.0049% with one hold unit of channel I 0.13% larger. `make channels-iq` met the single macro's settling, noise, wake-up and power-down limits on both channels at every corner (2 cores, 501 s), and `make precision` moved the skew of two mismatch samples by at most 0.009 ps when the match testbench's tolerances were halved and its record doubled. The figures are in the design review.
+The quadrature pair has four targets of its own, each run on 2026-12-25 on the pair of commit 224bacf, whose circuit was that of the final CI run at 47a8d68, before the hold array's buses moved to metal3. `make mismatch-iq` (30 fixed-seed samples a corner, 6 cores, 1439 s) gave a standard deviation of the skew of 12.31 ps at tt, 5.62 ps at ss_cold and 7.56 ps at ff_hot, against the aim of 12.5 ps, with 28.9 ps at worst, a gain match of 0.0172% at worst and an image rejection of 80.9 dB at its lowest. `make hold-unit-iq` gave a gain match of 0.0049% with one hold unit of channel I 0.13% larger. `make channels-iq` met the single macro's settling, noise, wake-up and power-down limits on both channels at every corner (2 cores, 501 s), and `make precision` moved the skew of two mismatch samples by at most 0.009 ps when the match testbench's tolerances were halved and its record doubled. The figures are in the design review.
 
 The datasheet, `doc/datasheet.md`, gives the timing figures of the benches at every corner and the plots of the final CI run.
 
@@ -248,4 +262,4 @@ Eight planted faults check that the rows can fail. Each is a patch in `tests/fau
 
 The Python packages (numpy, scipy, pytest, and matplotlib for `doc/plots.py`) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, Netgen and KLayout, the wake-up logic needs Yosys and OpenROAD with the flow under `$FLOW_HOME`, and the model and the logic bench need Icarus Verilog. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
 
-The final CI run, on a clean clone with an empty HOME on 8 cores, took 1286 s of wall time and 6717 s of CPU time. Its CPU time spread over 2 cores is about 56 minutes, inside the two-hour limit for a machine with 2 cores; that estimate was not run on 2 cores. The `signoff run` of `signoff/sampler.toml` spent 622 s on its rows and 180 s on its three faults, and that of the quadrature pair 180 s on its rows and 86 s on its fault. One run of each pair testbench at tt, side by side on one core each, took 153.7 s (iq_sfdr) and 86.5 s (iq_match). The pair keeps its CI time small with the 32-point match record and with no mismatch samples on its sfdr testbench.
+The final CI run, on a clean clone with an empty HOME on 8 cores, took 1430 s of wall time and 6789 s of CPU time, the README's `make` on the clean checkout and the measurement tests included. Its CPU time spread over 2 cores is about 57 minutes, inside the two-hour limit for a machine with 2 cores; that estimate was not run on 2 cores. The `signoff run --release` of `signoff/sampler.toml` spent 571 s on its rows and 148 s on its four faults, that of `signoff/macro.toml` 46 s on its rows, the integration bench included, and 166 s on its fault, and that of the quadrature pair 155 s on its rows and 80 s on its fault. One run of each pair testbench at tt, side by side on one core each, took 153.7 s (iq_sfdr) and 86.5 s (iq_match) at commit 224bacf. The pair keeps its CI time small with the 32-point match record and with no mismatch samples on its sfdr testbench.
