@@ -15,8 +15,10 @@ proc microns {values} {
     return [lmap value $values {expr {$value / $per_um}}]
 }
 
-# labels of the edit cell on the given layer, each as {layer x1 y1 x2 y2} in
-# microns, the first of them in its own
+# labels of the edit cell with the given name and layer, each as
+# {layer x1 y1 x2 y2} in microns. A name can label several shapes (the logic's
+# supplies on metal1 and metal4, and each supply stripe of the core), so every
+# copy is read
 proc labels_of {name {layer ""}} {
     set found {}
     for {set index 0} {$index < 8} {incr index} {
