@@ -15,7 +15,9 @@ netlist=${SIGNOFF_NETLIST:-cells/sampler.spice}
 [ -n "${SIGNOFF_NETLIST:-}" ] || echo "integration: SIGNOFF_NETLIST is not set, ports compared with $netlist" >&2
 views=$(python3 -m integration.views --verilog cells/sampler.v --netlist "$netlist" --lef "$lef")
 
-work=build/integration
+# under signoff each run has its own folder, so that runs side by side never
+# share the flows' work folders
+work=$(realpath -m "${SIGNOFF_DIR:-build/integration}")
 placements=(lower upper)
 results=results/sky130hd/sampler_top/base
 logs=logs/sky130hd/sampler_top/base
@@ -23,7 +25,7 @@ logs=logs/sky130hd/sampler_top/base
 # one flow at each placement, to detailed routing, then the report of its database
 run_flow() {
     local placement=$1
-    local folder=$PWD/$work/$placement
+    local folder=$work/$placement
     rm -rf "$folder"
     mkdir -p "$folder"
     if ! make -C "$folder" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/integration/config.mk" \
@@ -32,16 +34,16 @@ run_flow() {
         # a global route that ends with overflow stops the flow, and its
         # overflow is still measured, so the placement goes on with that one figure
         if grep -q "^\[ERROR GRT-0116\]" "$folder/$logs/5_1_grt.log" 2> /dev/null; then
-            echo "integration: global routing at placement $placement ended with overflow, see $work/$placement/flow.log" >&2
+            echo "integration: global routing at placement $placement ended with overflow, see $folder/flow.log" >&2
             return 0
         fi
-        echo "integration: the flow at placement $placement failed, see $work/$placement/flow.log" >&2
+        echo "integration: the flow at placement $placement failed, see $folder/flow.log" >&2
         grep -h "^\[ERROR" "$folder/$logs"/*.log >&2 || true
         return 1
     fi
     if ! ROUTED_ODB="$folder/$results/5_route.odb" INTEGRATION_REPORT="$folder/integration.rpt" MACRO_MASTER=sampler \
             openroad -exit -no_init -no_splash integration/report.tcl > "$folder/report.log" 2>&1; then
-        echo "integration: the report at placement $placement failed, see $work/$placement/report.log" >&2
+        echo "integration: the report at placement $placement failed, see $folder/report.log" >&2
         return 1
     fi
 }

@@ -219,3 +219,7 @@ The wake-up logic's own grid, one `vdd` and one `vss` strap on metal4 20 um apar
 The device-voltage testbench (`signoff sim signoff/sampler.toml voltages` at each corner while building, 2026-12-25, at commit 508ab3c) found no source or drain junction forward-biased in normal operation. The fast edges of the clock generator couple through the gate capacitance of the long nfets of the delay stages, which pulls the stages' inner nodes to -0.23 to -0.27 V and lifts their outputs 0.11 to 0.18 V above `vdd` in every case and at every corner. The booster's gate nodes dip as well, the early booster's to -0.24 V at ff_hot and the track booster's to -0.25 V at ss_cold. That leaves at most 0.26 V across an n+ junction and 0.18 V across a p+ junction to its well, well short of conduction, so nothing was changed there.
 
 The one junction that conducts is the drain of the booster's charge switch M1, the `vdd` diffusion in the `vb` well, during the 2 us supply ramp of the power_on testbench. With `pd` high the plate driver's output rises with the supply (0.37 V at ss_cold), and `vb` follows it through the boost capacitor. When the driver resolves at a supply of about 0.89 V, the plate drops to ground and takes `vb` down to 0.03 V before M1 turns on, and the junction then holds `vb` within 0.86 V of `vdd` at ss_cold (0.77 V at tt, 0.62 V at ff_hot) for about a nanosecond. A run with the junction currents of M1's four fingers saved read 0.79 uA at the peak and 39 fC in all at ss_cold, 9.9 fC at tt and 5.1 fC at ff_hot. A few tens of femtocoulombs once per ramp need no change. Ramps faster than the testbench's 2 us were not simulated.
+
+## Integration testbench runs shared their work folders
+
+`make crossings` runs every testbench of `signoff/macro.toml` at the three crossings side by side, and the integration testbench, which simulates no corner, then ran three times at once (2026-12-25, at commit f9d59ad). Each run deleted and rebuilt the same flow folders in `build/integration`, so all three failed with a missing log and none of the integration rows was measured. `signoff run` runs such a testbench once, so CI was not affected. The testbench now runs its flows in its own run folder (`$SIGNOFF_DIR`) under signoff, and in `build/integration` only when it is run alone.
