@@ -11,7 +11,7 @@ ROOT = Path(__file__).parent.parent
 TECHLEF = CASES / "techlef.tlef"
 
 
-def place(work, name, report="report_clean.rpt", grt="grt_clean.log", route="route_clean.log"):
+def place(work, name, report="report_clean.rpt", grt="grt_clean.txt", route="route_clean.txt"):
     folder = work / name
     stages = folder / figures.STAGES
     stages.mkdir(parents=True)
@@ -29,33 +29,33 @@ def run_figures(work, capsys, *placements):
 # flow logs
 
 def test_overflow_known_answer():
-    assert figures.overflow(CASES / "grt_clean.log") == 0
-    assert figures.overflow(CASES / "grt_overflow.log") == 7
+    assert figures.overflow(CASES / "grt_clean.txt") == 0
+    assert figures.overflow(CASES / "grt_overflow.txt") == 7
 
 
 def test_violations_after_the_last_iteration():
-    assert figures.route_violations(CASES / "route_clean.log") == 0
-    assert figures.route_violations(CASES / "route_violation.log") == 3
+    assert figures.route_violations(CASES / "route_clean.txt") == 0
+    assert figures.route_violations(CASES / "route_violation.txt") == 3
 
 
 def test_log_cut_short():
     with pytest.raises(figures.FigureError, match="did not finish"):
-        figures.route_violations(CASES / "route_cut.log")
+        figures.route_violations(CASES / "route_cut.txt")
 
 
 def test_route_unfinished(tmp_path):
     # a stage that ends without completing detailed routing
     path = tmp_path / "route.log"
-    lines = (CASES / "route_clean.log").read_text().splitlines()
+    lines = (CASES / "route_clean.txt").read_text().splitlines()
     path.write_text("\n".join(line for line in lines if "DRT-0198" not in line) + "\n")
     with pytest.raises(figures.FigureError, match="did not complete"):
         figures.route_violations(path)
 
 
 @pytest.mark.parametrize("name, old, new", [
-    ("grt_clean.log", "Total            25130            69            0.27%             0 /  0 /  0",
+    ("grt_clean.txt", "Total            25130            69            0.27%             0 /  0 /  0",
      "Total            25130            69            0.27%             0 /  0 / x"),
-    ("route_clean.log", "Number of violations = 0.", "Number of violations = none."),
+    ("route_clean.txt", "Number of violations = 0.", "Number of violations = none."),
 ])
 def test_unparsed_line(tmp_path, name, old, new):
     path = tmp_path / name
@@ -135,7 +135,7 @@ FAULTS = [
 
 
 def test_faulty_placement(tmp_path, capsys):
-    folder = place(tmp_path, "lower", grt="grt_overflow.log", route="route_violation.log")
+    folder = place(tmp_path, "lower", grt="grt_overflow.txt", route="route_violation.txt")
     place(tmp_path, "upper")
     path = folder / figures.REPORT
     text = path.read_text()
@@ -155,7 +155,7 @@ def test_faulty_placement(tmp_path, capsys):
 
 def test_stopped_by_overflow(tmp_path, capsys):
     # the flow stops after global routing, so no route log or report exists
-    folder = place(tmp_path, "lower", grt="grt_congestion.log")
+    folder = place(tmp_path, "lower", grt="grt_congestion.txt")
     (folder / figures.STAGES / figures.ROUTE_LOG).unlink()
     (folder / figures.REPORT).unlink()
     place(tmp_path, "upper")
@@ -166,7 +166,7 @@ def test_stopped_by_overflow(tmp_path, capsys):
 
 
 def test_stopped_with_no_overflow(tmp_path, capsys):
-    folder = place(tmp_path, "lower", grt="grt_congestion.log")
+    folder = place(tmp_path, "lower", grt="grt_congestion.txt")
     path = folder / figures.STAGES / figures.GRT_LOG
     path.write_text(path.read_text().replace("1 /  0 /  1", "0 /  0 /  0"))
     message = refused(figures.main, ["--work", str(tmp_path), "--techlef", str(TECHLEF), "--placements", "lower"], capsys)
@@ -229,7 +229,7 @@ def test_view_matches_the_schematic():
     verilog = views.verilog_ports(ROOT / "cells" / "sampler.v", "sampler")
     netlist = views.netlist_ports(ROOT / "cells" / "sampler.spice", "sampler")
     assert [name for name, _ in verilog] == netlist
-    assert views.mismatches(verilog, netlist, views.lef_pins(CASES / "sampler_pins.lef", "sampler")) == 0
+    assert views.mismatches(verilog, netlist, views.lef_pins(CASES / "abstract_pins.txt", "sampler")) == 0
 
 
 def test_supplies_only_with_power_pins():
@@ -242,7 +242,7 @@ def test_supplies_only_with_power_pins():
 def test_view_mismatches():
     verilog = views.verilog_ports(ROOT / "cells" / "sampler.v", "sampler")
     netlist = views.netlist_ports(ROOT / "cells" / "sampler.spice", "sampler")
-    pins = views.lef_pins(CASES / "sampler_pins.lef", "sampler")
+    pins = views.lef_pins(CASES / "abstract_pins.txt", "sampler")
     swapped = [{"outp": "outn", "outn": "outp"}.get(name, name) for name in netlist]
     assert views.mismatches(verilog, swapped, pins) == 2
     assert views.mismatches(verilog, netlist, dict(pins, outp="input")) == 1
@@ -251,7 +251,7 @@ def test_view_mismatches():
 
 
 def test_view_refuses_missing_and_garbled(tmp_path, capsys):
-    lef = str(CASES / "sampler_pins.lef")
+    lef = str(CASES / "abstract_pins.txt")
     spice = str(ROOT / "cells" / "sampler.spice")
     assert "no such file" in refused(views.main, ["--verilog", str(tmp_path / "none.v"), "--netlist", spice,
                                                   "--lef", lef], capsys)
