@@ -338,6 +338,8 @@ Crossings
 
 ``make crossings`` runs every bench of every configuration once at the three crossings of the corner ranges that the CI corners leave out. ss_cold, slow and cold at 1.1 V, is a CI corner. Its first run, on 2026-12-25 with the booster, input switches and hold capacitors drawn, found two faults of the new benches and none of the circuit. The wakeup measurement counted ``ready`` one sample early at the fast crossings, and the model's fit of its sampling instant failed at ff_hot_passive_high. Both were mended (design notes "Ready counted one sample early at the fast corners" and "Model sampling instant ahead of its reference phase").
 
+The last run, at commit f9d59ad with the abstract redrawn for the stock flow and the voltages and integration testbenches (7 cores, 615 s wall time), met every row at every crossing except the core's coupling row, missed with the same 0.529 fF as in CI, and the integration rows of ``signoff/macro.toml``, which were not measured: the three runs of that testbench, one a crossing, ran side by side in one work folder and each failed on a log that another had deleted (Design notes, "Integration testbench runs shared their work folders"). The testbench now runs in its own run folder, and {{MACRO_CROSSINGS}} The lowest SFDR was 88.27 dB (ss_cold_passive_low), the lowest SFDR with supply ripple 77.20 dB (ff_hot_low), the largest model difference 1.15 dB (ff_hot_passive_high), and the device voltages at most 1.557 V across and 1.475 V on a thin-oxide device (ff_hot_passive_high). The table below is that of the run before it.
+
 The figures below are from the run of 2026-12-25 with the early plate phase from ``clk`` through one gate, the release latch that waits for the phases to unwind, and the supply-ripple row, at commit f68ca5b (7 cores, 697 s wall time). Every row was met at every crossing except the core's own coupling row, which is missed at every corner with the same 0.534 fF as in CI and stands on the pending list, so the target ended with a failure. No case was added as a row. The noise row is stated at tt only, and the model rows at tt only, so their figures here are for information. The logic and flow benches have no corner and gave the same figures as in CI. The run before it, with the core and the macro drawn as landed, at commit 3b62936, had the same result, and the one before that, with every leaf cell drawn and the wiring between them estimated, at commit 687b96d, met every row.
 
 .. list-table::
@@ -459,4 +461,4 @@ The figures below are from the run of 2026-12-25 with the early plate phase from
 Mismatch
 --------
 
-``make mismatch`` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold on 2026-12-25. With the booster, input switches and hold capacitors drawn (8 cores, 399 s) the SFDR was 87.16 dB at its lowest (sample 22), 87.55 dB on average, with a standard deviation of 0.24 dB. With every leaf cell drawn and the faster sfdr deck, at commit 2df15b6 (8 cores, 326 s), it was 86.21 dB at its lowest (sample 28), 87.39 dB on average, with a standard deviation of 0.57 dB. With the core and the macro drawn, at commit d041156 (8 cores, 431 s with the layout), it was 86.43 dB at its lowest (sample 8), 87.65 dB on average, with a standard deviation of 0.79 dB. With the early plate phase from ``clk`` through one gate, at commit 261a519 (8 cores, 515 s with the layout), it was 86.98 dB at its lowest (sample 2), 87.23 dB on average, with a standard deviation of 0.12 dB. The limit is 62 dB.
+``make mismatch`` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold on 2026-12-25. With the booster, input switches and hold capacitors drawn (8 cores, 399 s) the SFDR was 87.16 dB at its lowest (sample 22), 87.55 dB on average, with a standard deviation of 0.24 dB. With every leaf cell drawn and the faster sfdr deck, at commit 2df15b6 (8 cores, 326 s), it was 86.21 dB at its lowest (sample 28), 87.39 dB on average, with a standard deviation of 0.57 dB. With the core and the macro drawn, at commit d041156 (8 cores, 431 s with the layout), it was 86.43 dB at its lowest (sample 8), 87.65 dB on average, with a standard deviation of 0.79 dB. With the early plate phase from ``clk`` through one gate, at commit 261a519 (8 cores, 515 s with the layout), it was 86.98 dB at its lowest (sample 2), 87.23 dB on average, with a standard deviation of 0.12 dB. With the abstract redrawn for the stock flow, at commit f9d59ad (8 cores, 402 s), it was 87.06 dB at its lowest (sample 24), 87.24 dB on average, with a standard deviation of 0.13 dB. The limit is 62 dB.

@@ -117,11 +117,11 @@ The integration bench of the same run placed and routed the macro's abstract at 
 
 ### Outside CI
 
-The runs of this section were made before the abstract was redrawn for the stock flow, which moved the hold array's buses and the core's supply wiring, and none of them was run again on the redrawn macro. Their figures are those of the drawings that each names.
+`make crossings` and `make mismatch` were run again on the macro redrawn for the stock flow, at commit f9d59ad, whose circuits those of the final CI run share. The pair's targets were not run again after the hold array's buses moved to metal3, so their figures are those of the drawing that each names.
 
-`make crossings` runs every bench of every configuration once at the crossings of the corner ranges: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). Its first run, with three cells drawn, found a miscount of `ready` in the wakeup measurement at the fast crossings and a failed fit of the model at ff_hot_passive_high, both mended. It ran again on 2026-12-25 with every leaf cell drawn and the routed wake-up logic, at commit 687b96d (7 cores, 347 s), and every row was met at every crossing. With the core and the macro drawn, at commit 3b62936 (7 cores, 442 s), it met every row at every crossing except the core's own coupling row, which is missed there with the same 0.534 fF as in CI, so the target ended with a failure. Its last run, with the sampling edge from `clk` through one gate and the ripple row, at commit f68ca5b (7 cores, 697 s), had the same result: every row met except that coupling row. The lowest SFDR of that run was 88.19 dB (ss_cold_passive_low) and the lowest SFDR with supply ripple 77.18 dB (ff_hot_low). The figures are in the crossings record of the design review.
+`make crossings` runs every bench of every configuration once at the crossings of the corner ranges: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). Its first run, with three cells drawn, found a miscount of `ready` in the wakeup measurement at the fast crossings and a failed fit of the model at ff_hot_passive_high, both mended. It ran again on 2026-12-25 with every leaf cell drawn and the routed wake-up logic, at commit 687b96d (7 cores, 347 s), and every row was met at every crossing. With the core and the macro drawn, at commit 3b62936 (7 cores, 442 s), it met every row at every crossing except the core's own coupling row, which is missed there with the same 0.534 fF as in CI, so the target ended with a failure. Its last run, with the sampling edge from `clk` through one gate and the ripple row, at commit f68ca5b (7 cores, 697 s), had the same result: every row met except that coupling row. The lowest SFDR of that run was 88.19 dB (ss_cold_passive_low) and the lowest SFDR with supply ripple 77.18 dB (ff_hot_low). The figures are in the crossings record of the design review. On the redrawn macro, at commit f9d59ad (7 cores, 615 s), every row was met at every crossing except the core's coupling row (0.529 fF) and the integration rows of the macro, which were not measured because the three runs of that testbench shared one work folder, a fault of the testbench that is now mended (Design notes, "Integration testbench runs shared their work folders"). {{MACRO_CROSSINGS_README}} The lowest SFDR was 88.27 dB (ss_cold_passive_low) and the lowest SFDR with supply ripple 77.20 dB (ff_hot_low).
 
-`make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on 2026-12-25 at commit 261a519 (8 cores, 515 s with the layout). SFDR was 86.98 dB at its lowest (sample 2), 87.23 dB on average, with a standard deviation of 0.12 dB, against the limit of 62 dB. Its run with the core and the macro drawn as landed before the sampling edge was changed, at commit d041156, gave 86.43 dB at its lowest, with every leaf cell drawn and the wiring between them estimated, at commit 2df15b6, 86.21 dB, and its first run, with three cells drawn, 87.16 dB.
+`make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on 2026-12-25 at commit f9d59ad (8 cores, 402 s). SFDR was 87.06 dB at its lowest (sample 24), 87.24 dB on average, with a standard deviation of 0.13 dB, against the limit of 62 dB. Its run before the abstract was redrawn, at commit 261a519, gave 86.98 dB at its lowest, with the core and the macro drawn as landed, at commit d041156, 86.43 dB, with every leaf cell drawn and the wiring between them estimated, at commit 2df15b6, 86.21 dB, and its first run, with three cells drawn, 87.16 dB.
 
 The quadrature pair has four targets of its own, each run on 2026-12-25 on the pair of commit 224bacf, whose circuit was that of the final CI run at 47a8d68, before the hold array's buses moved to metal3. `make mismatch-iq` (30 fixed-seed samples a corner, 6 cores, 1439 s) gave a standard deviation of the skew of 12.31 ps at tt, 5.62 ps at ss_cold and 7.56 ps at ff_hot, against the aim of 12.5 ps, with 28.9 ps at worst, a gain match of 0.0172% at worst and an image rejection of 80.9 dB at its lowest. `make hold-unit-iq` gave a gain match of 0.0049% with one hold unit of channel I 0.13% larger. `make channels-iq` met the single macro's settling, noise, wake-up and power-down limits on both channels at every corner (2 cores, 501 s), and `make precision` moved the skew of two mismatch samples by at most 0.009 ps when the match testbench's tolerances were halved and its record doubled. The figures are in the design review.
 

@@ -140,7 +140,7 @@ Every node that can exceed 1.8 V is on g5v0d10v5 devices. The voltages testbench
 
 Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring. The extracted hold capacitance therefore reads about 4.7% high and each boost capacitor about 4.5% high, so the boost ratios read about 0.005 high and the gain about 0.7% high (Design notes, "MIM units extracted with their plates counted twice"). Every affected row is met with a far larger margin.
 
-Two runs outside CI support the table, both made on the drawing before the abstract was redrawn for the stock flow and not run again since. `make crossings` ran every testbench of every configuration on the extracted core, with the core and the macro drawn, at the three crossings of the corner ranges (ff at 1.1 V and 70 C, ss at 1.1 V and 0 C with low resistors and capacitors, ff at 1.3 V and 70 C with high resistors and capacitors) on 2026-12-25, at commit f68ca5b. Every row was met except the core's coupling row, which is missed with the same 0.534 fF at every corner (Design review, "Crossings"). The lowest SFDR with supply ripple there was 77.18 dB (ff at 1.1 V and 70 C). `make mismatch` ran the sfdr testbench with 30 fixed-seed mismatch samples at ss_cold on the extracted core of commit 261a519 on 2026-12-25, and the lowest SFDR was 86.98 dB, with a mean of 87.23 dB and a standard deviation of 0.12 dB.
+Two runs outside CI support the table, both on 2026-12-25 at commit f9d59ad, whose circuits the final CI run shares. `make crossings` ran every testbench of every configuration at the three crossings of the corner ranges (ff at 1.1 V and 70 C, ss at 1.1 V and 0 C with low resistors and capacitors, ff at 1.3 V and 70 C with high resistors and capacitors). Every row was met except the core's coupling row, which is missed with the same 0.529 fF at every corner, and the macro's integration rows, which that run did not measure (Design review, "Crossings"). The lowest SFDR there was 88.27 dB and the lowest SFDR with supply ripple 77.20 dB (ff at 1.1 V and 70 C). `make mismatch` ran the sfdr testbench with 30 fixed-seed mismatch samples at ss_cold, and the lowest SFDR was 87.06 dB, with a mean of 87.24 dB and a standard deviation of 0.13 dB.
 
 ## Timing characteristics
 
@@ -176,7 +176,7 @@ The block is placed and routed with the kit's stock OpenROAD flow for sky130hd (
 
 `model/sampler.sv` is a real-number SystemVerilog model of the whole macro, with the macro's ports (the analog ports as `real`) and the same `wake_control` RTL. It contains the release latch and the phase order of the clock generator, tracking of each input through the source resistance and the input switch's on-resistance into the hold capacitance, the sampling instant at the opening of the bottom switches with the charge injection as a gain and an offset, and the hold phase with the divider gain G and the droop of the held output. Seeded noise at the level of the sampled noise is added when the model's NOISE parameter is set.
 
-The parameters are not typed in. The model testbench measures them from the block testbenches on the same extracted core, at the corner of its own run: the boost factor from the boost testbench of the booster cell, the on-resistance at five input levels with the gate at the boosted level, the charge injection and phase delays from the track testbench, the hold capacitance and noise from the noise testbench, and the droop from a long hold. It then runs the transistor sfdr deck and the model, with noise off, on the same 64-point record at tt and gives the SFDR difference: 0.01 dB in the final CI run, with 95.07 dB from the transistors and 95.08 dB from the model, both set by the third harmonic (`model_agreement`). A 4096-point coherent record of the model alone, tone on bin 1967, with noise on, gives the long-record SNDR of 70.2 dB (`sndr_model`), which comes from the model only. At the corner crossings outside CI, on the drawing of commit f68ca5b, the SFDR difference was at most 1.44 dB.
+The parameters are not typed in. The model testbench measures them from the block testbenches on the same extracted core, at the corner of its own run: the boost factor from the boost testbench of the booster cell, the on-resistance at five input levels with the gate at the boosted level, the charge injection and phase delays from the track testbench, the hold capacitance and noise from the noise testbench, and the droop from a long hold. It then runs the transistor sfdr deck and the model, with noise off, on the same 64-point record at tt and gives the SFDR difference: 0.01 dB in the final CI run, with 95.07 dB from the transistors and 95.08 dB from the model, both set by the third harmonic (`model_agreement`). A 4096-point coherent record of the model alone, tone on bin 1967, with noise on, gives the long-record SNDR of 70.2 dB (`sndr_model`), which comes from the model only. At the corner crossings outside CI, at commit f9d59ad, the SFDR difference was at most 1.15 dB.
 
 ## Layout
 
