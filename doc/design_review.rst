@@ -172,7 +172,7 @@ The plan's review "Fourth review: the sampling edge and the quadrature pair" rea
 Fifth review
 ------------
 
-The plan's review "Fifth review: the abstract for integration, device voltages, and the pair drawn" read the new sections on the abstract, on device voltages and on the drawn pair (V1 to V5), and ran the landed macro of commit 83f6a69 under cases that no testbench covered (V6, V7). V1, V2, V5 and V6 are answered in the single macro. V3, V4 and V7 belong to the drawing of the quadrature pair and are not built yet. Figures in this table are from the final CI run of 2026-12-25 at commit f9d59ad, on a clean clone with an empty HOME, unless the entry names another run.
+The plan's review "Fifth review: the abstract for integration, device voltages, and the pair drawn" read the new sections on the abstract, on device voltages and on the drawn pair (V1 to V5), and ran the landed macro of commit 83f6a69 under cases that no testbench covered (V6, V7). V1, V2, V5 and V6 are answered in the single macro. V3, V4 and V7 belong to the drawing of the quadrature pair and are not built yet. Figures in this table are from the final CI run of 2026-12-25 at commit 5cc68d6, on a clean clone with an empty HOME, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -322,8 +322,10 @@ R7 and R8 were run on 2026-12-24 on the schematic, and both again on the extract
      - 1286 s wall time and 6717 s of CPU time, about 56 minutes on 2 cores by that CPU time (not run on 2 cores); the same verdicts and every figure the same as at commit 6cffc7f; the sampler's rows took 622 s and its three faults 180 s, the pair's rows 180 s and its fault 86 s
    * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the abstract redrawn for the stock flow, the integration and voltages benches, and every configuration of the single macro under ``--release``, 2026-12-25, at commit 1c9855d, with a job of two cores beside it for its first 17 minutes
      - 1424 s wall time and 6672 s of CPU time; ten configurations SIGNOFF PASS, ``signoff/sampler_core.toml`` SIGNOFF OPEN under ``--release`` with its coupling row out of reach and ``signoff/sampler_iq.toml`` SIGNOFF OPEN with its crosstalk row pending
-   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, 2026-12-25, at commit f9d59ad (the final CI run), after the model and voltages benches took their deck includes from one procedure
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, 2026-12-25, at commit f9d59ad, after the model and voltages benches took their deck includes from one procedure
      - 1430 s wall time and 6789 s of CPU time, about 57 minutes on 2 cores by that CPU time (not run on 2 cores); the same verdicts and every figure the same as at commit 1c9855d; the sampler's rows took 571 s and its four faults 148 s, the macro's rows 46 s and its fault 166 s, the pair's rows 155 s and its fault 80 s
+   * - whole ``.ci/run`` on a clean clone with an empty HOME, 8 cores, 2026-12-25, at commit 5cc68d6 (the final CI run), after the integration testbench moved its flows into its own run folder and its test cases became text files
+     - 1418 s wall time and 6684 s of CPU time, about 56 minutes on 2 cores by that CPU time (not run on 2 cores); the same verdicts and every figure the same as at commit f9d59ad; the sampler's rows took 566 s and its four faults 149 s, the macro's rows 44 s and its fault 166 s, the pair's rows 148 s and its fault 81 s
    * - ``make precision``, the sfdr deck at tt, 2026-12-25, commit 6cffc7f, with the halving of the deck's tolerances moved into ``scripts/halve_tolerances.py``, which the match bench's part uses too
      - SFDR 94.87 dB as committed and 94.96 dB with every tolerance and the largest step halved, a difference of 0.08 dB; 165 s wall time
    * - ``make precision``, the pair's match bench at tt, samples 1 and 2, as committed and with every tolerance and the largest step halved and the record doubled to 64 points, 2026-12-25, commit 224bacf
@@ -338,7 +340,7 @@ Crossings
 
 ``make crossings`` runs every bench of every configuration once at the three crossings of the corner ranges that the CI corners leave out. ss_cold, slow and cold at 1.1 V, is a CI corner. Its first run, on 2026-12-25 with the booster, input switches and hold capacitors drawn, found two faults of the new benches and none of the circuit. The wakeup measurement counted ``ready`` one sample early at the fast crossings, and the model's fit of its sampling instant failed at ff_hot_passive_high. Both were mended (design notes "Ready counted one sample early at the fast corners" and "Model sampling instant ahead of its reference phase").
 
-The last run, at commit f9d59ad with the abstract redrawn for the stock flow and the voltages and integration testbenches (7 cores, 615 s wall time), met every row at every crossing except the core's coupling row, missed with the same 0.529 fF as in CI, and the integration rows of ``signoff/macro.toml``, which were not measured: the three runs of that testbench, one a crossing, ran side by side in one work folder and each failed on a log that another had deleted (Design notes, "Integration testbench runs shared their work folders"). The testbench now runs in its own run folder, and {{MACRO_CROSSINGS}} The lowest SFDR was 88.27 dB (ss_cold_passive_low), the lowest SFDR with supply ripple 77.20 dB (ff_hot_low), the largest model difference 1.15 dB (ff_hot_passive_high), and the device voltages at most 1.557 V across and 1.475 V on a thin-oxide device (ff_hot_passive_high). The table below is that of the run before it.
+The last run, at commit f9d59ad with the abstract redrawn for the stock flow and the voltages and integration testbenches (7 cores, 615 s wall time), met every row at every crossing except the core's coupling row, missed with the same 0.529 fF as in CI, and the integration rows of ``signoff/macro.toml``, which were not measured: the three runs of that testbench, one a crossing, ran side by side in one work folder and each failed on a log that another had deleted (Design notes, "Integration testbench runs shared their work folders"). The testbench now runs in its own run folder, and a run of the testbenches of ``signoff/macro.toml`` alone at the crossings, at commit 5cc68d6 (7 cores, 48 s), read every integration row at 0 in each of the three runs. The lowest SFDR was 88.27 dB (ss_cold_passive_low), the lowest SFDR with supply ripple 77.20 dB (ff_hot_low), the largest model difference 1.15 dB (ff_hot_passive_high), and the device voltages at most 1.557 V across and 1.475 V on a thin-oxide device (ff_hot_passive_high). The table below is that of the run before it.
 
 The figures below are from the run of 2026-12-25 with the early plate phase from ``clk`` through one gate, the release latch that waits for the phases to unwind, and the supply-ripple row, at commit f68ca5b (7 cores, 697 s wall time). Every row was met at every crossing except the core's own coupling row, which is missed at every corner with the same 0.534 fF as in CI and stands on the pending list, so the target ended with a failure. No case was added as a row. The noise row is stated at tt only, and the model rows at tt only, so their figures here are for information. The logic and flow benches have no corner and gave the same figures as in CI. The run before it, with the core and the macro drawn as landed, at commit 3b62936, had the same result, and the one before that, with every leaf cell drawn and the wiring between them estimated, at commit 687b96d, met every row.
 

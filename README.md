@@ -23,7 +23,7 @@ The capacitor sampled from `inn` holds `outp`, so `outp - outn` follows `inp - i
 
 ## Results
 
-Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit f9d59ad, called the final CI run below. It took 1430 s of wall time on 8 cores and 6789 s of CPU time, about 57 minutes on 2 cores by that CPU time (not run on 2 cores). CI runs every configuration of the single macro with `signoff run --release`, and ten of the eleven configurations ended SIGNOFF PASS, nine of them under `--release`. `signoff/sampler_core.toml` ended SIGNOFF OPEN under `--release`, because its own row `clock_coupling` is missed; the row has `out_of_reach` with its three recorded attempts (`signoff/records/`), which `signoff` lets stand at a release as a listed miss, and it stands in `signoff/pending` with its best figure. `signoff/sampler_iq.toml`, the quadrature pair, ran without `--release`, as it is not drawn yet, and ended SIGNOFF OPEN with only its crosstalk row open, which is judged on the drawn pair and stands in `signoff/pending` as not built.
+Worst figure over the three corners (and the mismatch samples where the row has them), from the final `.ci/run` of 2026-12-25 on a clean clone with an empty HOME, at commit 5cc68d6, called the final CI run below. It took 1418 s of wall time on 8 cores and 6684 s of CPU time, about 56 minutes on 2 cores by that CPU time (not run on 2 cores). CI runs every configuration of the single macro with `signoff run --release`, and ten of the eleven configurations ended SIGNOFF PASS, nine of them under `--release`. `signoff/sampler_core.toml` ended SIGNOFF OPEN under `--release`, because its own row `clock_coupling` is missed; the row has `out_of_reach` with its three recorded attempts (`signoff/records/`), which `signoff` lets stand at a release as a listed miss, and it stands in `signoff/pending` with its best figure. `signoff/sampler_iq.toml`, the quadrature pair, ran without `--release`, as it is not drawn yet, and ended SIGNOFF OPEN with only its crosstalk row open, which is judged on the drawn pair and stands in `signoff/pending` as not built.
 
 The View column says where each figure comes from. "Extracted core" means the drawn analog core `sampler_core`, extracted as one cell: the six leaf cells (clock generator, two boosters, input switches, bottom switches, hold switch and hold capacitors) and the wiring between them, with its coupling, from the capacitance extracted from the drawing. `cells/sampler_core.spice` carries no wire loads. In the final CI run every bench of `signoff/sampler.toml` that instantiates the core read the core's extracted netlist, as each run folder's `cells.spice` shows (47 run folders, read by searching every run folder of that run for the extraction's title line). "Routed logic" is the wake-up logic from the routed netlist that the flow's `write_cdl` writes, on the kit's cell netlists, which `signoff` reports as schematics of the kit's cells ("met on the schematic" in its table). "Extracted macro" is the whole drawn macro, the logic's cells included, extracted as one cell. "Abstract in the stock flow" is the macro's LEF placed and routed in the small top of `integration/` by the stock OpenROAD flow. The drawn cells' own rows come from their extracted layout alone. "Extracted leaves, estimated wiring" is the quadrature pair: its leaf cells from their extracted layout, and the wiring between them estimated in `cells/sampler_iq.spice` from the floorplan in the design notes.
 
@@ -113,13 +113,13 @@ Drawn area of each cell, from the same run:
 
 The wiring capacitance of the core and the macro includes that of the leaf cells inside them. The routed wake-up logic holds 13 cells (three dfrtn_1, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 13 tap cells on a die of 28.98 um by 29.92 um, with its own power grid that stops at metal4, placed in the south-west corner of the macro (`make flow` of the same run). The datasheet gives the pin map and the lines that an integrator adds to the stock flow.
 
-The integration bench of the same run placed and routed the macro's abstract at both places with every row at 0, with 18 and 16 grid vias on the `vdd` and `vss` stripes at the lower place and 16 and 18 at the upper one. The routed resistance of `inp` and `vcm` was 4.83 ohm, of `inn` 5.04 ohm, of `outp` 4.41 ohm and of `outn` 4.62 ohm at both places, so each `p` route is 0.21 ohm below its `n` route. Run alone (`integration/run.sh` after `make layout` on the same abstract, 2026-12-25), the bench took 44 s of wall time and 85 s of CPU time for both places.
+The integration bench of the same run placed and routed the macro's abstract at both places with every row at 0, with 18 and 16 grid vias on the `vdd` and `vss` stripes at the lower place and 16 and 18 at the upper one. The routed resistance of `inp` and `vcm` was 4.83 ohm, of `inn` 5.04 ohm, of `outp` 4.41 ohm and of `outn` 4.62 ohm at both places, so each `p` route is 0.21 ohm below its `n` route. Run alone (`integration/run.sh` after `make layout` on the same abstract, 2026-12-25, at commit 7329119), the bench took 44 s of wall time and 85 s of CPU time for both places.
 
 ### Outside CI
 
-`make crossings` and `make mismatch` were run again on the macro redrawn for the stock flow, at commit f9d59ad, whose circuits those of the final CI run share. The pair's targets were not run again after the hold array's buses moved to metal3, so their figures are those of the drawing that each names.
+`make crossings` and `make mismatch` were run again on the macro redrawn for the stock flow, at commit f9d59ad, whose circuits those of the final CI run at 5cc68d6 share. The pair's targets were not run again after the hold array's buses moved to metal3, so their figures are those of the drawing that each names.
 
-`make crossings` runs every bench of every configuration once at the crossings of the corner ranges: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). Its first run, with three cells drawn, found a miscount of `ready` in the wakeup measurement at the fast crossings and a failed fit of the model at ff_hot_passive_high, both mended. It ran again on 2026-12-25 with every leaf cell drawn and the routed wake-up logic, at commit 687b96d (7 cores, 347 s), and every row was met at every crossing. With the core and the macro drawn, at commit 3b62936 (7 cores, 442 s), it met every row at every crossing except the core's own coupling row, which is missed there with the same 0.534 fF as in CI, so the target ended with a failure. Its last run, with the sampling edge from `clk` through one gate and the ripple row, at commit f68ca5b (7 cores, 697 s), had the same result: every row met except that coupling row. The lowest SFDR of that run was 88.19 dB (ss_cold_passive_low) and the lowest SFDR with supply ripple 77.18 dB (ff_hot_low). The figures are in the crossings record of the design review. On the redrawn macro, at commit f9d59ad (7 cores, 615 s), every row was met at every crossing except the core's coupling row (0.529 fF) and the integration rows of the macro, which were not measured because the three runs of that testbench shared one work folder, a fault of the testbench that is now mended (Design notes, "Integration testbench runs shared their work folders"). {{MACRO_CROSSINGS_README}} The lowest SFDR was 88.27 dB (ss_cold_passive_low) and the lowest SFDR with supply ripple 77.20 dB (ff_hot_low).
+`make crossings` runs every bench of every configuration once at the crossings of the corner ranges: fast and hot at 1.1 V (ff_hot_low), slow and cold with low resistance and capacitance (ss_cold_passive_low), and fast and hot with high resistance and capacitance (ff_hot_passive_high). Its first run, with three cells drawn, found a miscount of `ready` in the wakeup measurement at the fast crossings and a failed fit of the model at ff_hot_passive_high, both mended. It ran again on 2026-12-25 with every leaf cell drawn and the routed wake-up logic, at commit 687b96d (7 cores, 347 s), and every row was met at every crossing. With the core and the macro drawn, at commit 3b62936 (7 cores, 442 s), it met every row at every crossing except the core's own coupling row, which is missed there with the same 0.534 fF as in CI, so the target ended with a failure. Its last run, with the sampling edge from `clk` through one gate and the ripple row, at commit f68ca5b (7 cores, 697 s), had the same result: every row met except that coupling row. The lowest SFDR of that run was 88.19 dB (ss_cold_passive_low) and the lowest SFDR with supply ripple 77.18 dB (ff_hot_low). The figures are in the crossings record of the design review. On the redrawn macro, at commit f9d59ad (7 cores, 615 s), every row was met at every crossing except the core's coupling row (0.529 fF) and the integration rows of the macro, which were not measured because the three runs of that testbench shared one work folder, a fault of the testbench that is now mended (Design notes, "Integration testbench runs shared their work folders"). The testbenches of `signoff/macro.toml` were run again at the crossings at commit 5cc68d6 (7 cores, 48 s), and every integration row read 0 in each of the three runs side by side. The lowest SFDR was 88.27 dB (ss_cold_passive_low) and the lowest SFDR with supply ripple 77.20 dB (ff_hot_low).
 
 `make mismatch` ran the sfdr bench with 30 fixed-seed mismatch samples at ss_cold, the corner with the lowest SFDR, on 2026-12-25 at commit f9d59ad (8 cores, 402 s). SFDR was 87.06 dB at its lowest (sample 24), 87.24 dB on average, with a standard deviation of 0.13 dB, against the limit of 62 dB. Its run before the abstract was redrawn, at commit 261a519, gave 86.98 dB at its lowest, with the core and the macro drawn as landed, at commit d041156, 86.43 dB, with every leaf cell drawn and the wiring between them estimated, at commit 2df15b6, 86.21 dB, and its first run, with three cells drawn, 87.16 dB.
 
@@ -262,4 +262,4 @@ Eight planted faults check that the rows can fail. Each is a patch in `tests/fau
 
 The Python packages (numpy, scipy, pytest, and matplotlib for `doc/plots.py`) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, Netgen and KLayout, the wake-up logic needs Yosys and OpenROAD with the flow under `$FLOW_HOME`, and the model and the logic bench need Icarus Verilog. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
 
-The final CI run, on a clean clone with an empty HOME on 8 cores, took 1430 s of wall time and 6789 s of CPU time, the README's `make` on the clean checkout and the measurement tests included. Its CPU time spread over 2 cores is about 57 minutes, inside the two-hour limit for a machine with 2 cores; that estimate was not run on 2 cores. The `signoff run --release` of `signoff/sampler.toml` spent 571 s on its rows and 148 s on its four faults, that of `signoff/macro.toml` 46 s on its rows, the integration bench included, and 166 s on its fault, and that of the quadrature pair 155 s on its rows and 80 s on its fault. One run of each pair testbench at tt, side by side on one core each, took 153.7 s (iq_sfdr) and 86.5 s (iq_match) at commit 224bacf. The pair keeps its CI time small with the 32-point match record and with no mismatch samples on its sfdr testbench.
+The final CI run, on a clean clone with an empty HOME on 8 cores, took 1418 s of wall time and 6684 s of CPU time, the README's `make` on the clean checkout and the measurement tests included. Its CPU time spread over 2 cores is about 56 minutes, inside the two-hour limit for a machine with 2 cores; that estimate was not run on 2 cores. The `signoff run --release` of `signoff/sampler.toml` spent 566 s on its rows and 149 s on its four faults, that of `signoff/macro.toml` 44 s on its rows, the integration bench included, and 166 s on its fault, and that of the quadrature pair 148 s on its rows and 81 s on its fault. One run of each pair testbench at tt, side by side on one core each, took 153.7 s (iq_sfdr) and 86.5 s (iq_match) at commit 224bacf. The pair keeps its CI time small with the 32-point match record and with no mismatch samples on its sfdr testbench.

@@ -33,7 +33,7 @@ In hold each output settles to `vcm` plus or minus half of the held differential
 
 G = Ch / (Ch + Cdac + Cpar)
 
-where Ch is the hold capacitance of one side (four 1 pF cap_mim_m3_1 units), Cdac is the SAR DAC load of 2 pF a side and Cpar is the parasitic capacitance of the output node. G is 0.6705 to 0.6716 V/V over the three corners in the final CI run at commit f9d59ad (electrical characteristics, rows `function_tt` and `function`). The output is referred to `vcm`, so the SAR DAC needs no other reference for the common mode. When the bottom switches close at the start of the next track phase, both outputs return to `vcm`.
+where Ch is the hold capacitance of one side (four 1 pF cap_mim_m3_1 units), Cdac is the SAR DAC load of 2 pF a side and Cpar is the parasitic capacitance of the output node. G is 0.6705 to 0.6716 V/V over the three corners in the final CI run at commit 5cc68d6 (electrical characteristics, rows `function_tt` and `function`). The output is referred to `vcm`, so the SAR DAC needs no other reference for the common mode. When the bottom switches close at the start of the next track phase, both outputs return to `vcm`.
 
 ## Ports
 
@@ -73,7 +73,7 @@ The ports must be used as follows:
 
 ## Electrical characteristics
 
-The worst figure of each row over the three corners below, and over the mismatch samples where the row has them, is given in the table. Every value comes from the `signoff run` in the final `.ci/run` of 2026-12-25 on a clean clone at commit f9d59ad, with the analog core drawn as one cell, the macro drawn with the routed wake-up logic, and the model, which is written "CI f9d59ad" in the Run column. Ten of the eleven configurations ended SIGNOFF PASS in that run, every configuration of the single macro under `signoff run --release`. `signoff/sampler_core.toml` ended SIGNOFF OPEN under `--release` with its coupling row missed, out of reach after three recorded attempts and on the pending list, and `signoff/sampler_iq.toml` ended SIGNOFF OPEN, without `--release`, with only the quadrature pair's crosstalk row open.
+The worst figure of each row over the three corners below, and over the mismatch samples where the row has them, is given in the table. Every value comes from the `signoff run` in the final `.ci/run` of 2026-12-25 on a clean clone at commit 5cc68d6, with the analog core drawn as one cell, the macro drawn with the routed wake-up logic, and the model, which is written "CI 5cc68d6" in the Run column. Ten of the eleven configurations ended SIGNOFF PASS in that run, every configuration of the single macro under `signoff run --release`. `signoff/sampler_core.toml` ended SIGNOFF OPEN under `--release` with its coupling row missed, out of reach after three recorded attempts and on the pending list, and `signoff/sampler_iq.toml` ended SIGNOFF OPEN, without `--release`, with only the quadrature pair's crosstalk row open.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -85,54 +85,54 @@ The View column gives the netlist that was simulated. The extracted core is the 
 
 | Figure | Limit | Worst | Corner | View | Run |
 |---|---|---|---|---|---|
-| gain, held output over input, typical (`function_tt`) | 0.5 to 0.95 V/V | 0.6710 V/V | tt | extracted core | CI f9d59ad |
-| gain, held output over input (`function`) | 0.5 to 0.95 V/V | 0.6705 V/V | ss_cold | extracted core | CI f9d59ad |
-| SFDR, 0.8 Vpp differential tone near 0.48 fs (`sfdr`) | at least 62 dB | 87.20 dB | ss_cold | extracted core | CI f9d59ad |
-| SFDR, six fixed-seed mismatch samples a corner (`sfdr_mismatch`) | at least 62 dB | 87.08 dB | ss_cold, sample 2 | extracted core | CI f9d59ad |
-| full-scale step, error at the end of track, input-referred (`settling`) | at most 0.4 mV | 3.3e-5 mV | tt | extracted core | CI f9d59ad |
-| sampled noise, differential rms, input-referred, estimate (`noise`) | at most 120 uV, at tt | 87.6 uV | tt | extracted core | CI f9d59ad |
-| fourth sample after release against the steady state, input-referred, every release case (`wakeup`) | at most 0.4 mV | 2.5e-4 mV | ff_hot | extracted core and routed logic | CI f9d59ad |
-| supply current in power-down, `clk` running (`pd_current`) | at most 100 nA | 1.24 nA | ff_hot | extracted core and routed logic | CI f9d59ad |
-| supply power at 2 MS/s (`active_power`) | at most 30 uW, at tt | 6.03 uW | tt | extracted core | CI f9d59ad |
-| SFDR at typical, stretch (`sfdr_stretch`) | at least 70 dB | 95.07 dB | tt | extracted core | CI f9d59ad |
-| model against transistors, SFDR difference, model noise off (`model_agreement`) | at most 3 dB, at tt | 0.01 dB (95.07 dB against 95.08 dB) | tt | model and extracted core | CI f9d59ad |
-| long-record SNDR, 4096 points with noise, stretch (`sndr_model`) | stated only | 70.2 dB | tt | model | CI f9d59ad |
-| self-checking testbench of the wake-up logic, mismatches (`logic_bench`) | 0 | 0 in 186270 checks | none | model with the RTL | CI f9d59ad |
-| outputs unknown after reset, Icarus (`logic_reset`) | 0 | 0 | none | RTL and model | CI f9d59ad |
-| worst setup slack, 5% derate (`logic_setup_slack`) | at least 0 ns | 45.30 ns | slow Liberty | routed logic | CI f9d59ad |
-| worst hold slack, 5% derate (`logic_hold_slack`) | at least 0 ns | 0.237 ns | fast Liberty | routed logic | CI f9d59ad |
-| violations after detailed routing (`logic_route`) | 0 | 0 | none | routed logic | CI f9d59ad |
-| boosted rail over `vdd` at the end of track, both boosters (`boost_ratio`) | at least 1.8, own row | 1.895 | ff_hot | extracted core | CI f9d59ad |
-| lowest boosted rail below `vdd` (`rail_drop`) | at most 0.3 V, own row | 0.092 V | ss_cold | extracted core | CI f9d59ad |
-| boosted rail error at the end of hold (`rail_recovery`) | at most 10 mV, own row | 0.029 mV | ss_cold | extracted core | CI f9d59ad |
-| lowest boosted rail below `vdd`, `pd` raised in track (`pd_in_track`) | at most 0.3 V, own row | 0.091 V | ss_cold | extracted core | CI f9d59ad |
-| lowest boosted rail below `vdd`, `clk` high for 1 ms before `pd` (`clk_stopped_high`) | at most 0.3 V, own row | 0.147 V | ff_hot | extracted core | CI f9d59ad |
-| highest switch gate in power-down (`pd_gates_low`) | at most 0.1 V, own row | 2.1e-4 V | ss_cold | extracted core and routed logic | CI f9d59ad |
-| fourth sample after release from a supply ramp (`power_on_wakeup`) | at most 0.4 mV, own row | 1.4e-4 mV | ff_hot | extracted core and routed logic | CI f9d59ad |
-| lowest boosted rail over a supply ramp (`power_on_rail`) | at least -0.1 V, own row | -1.0e-13 V | ff_hot | extracted core and routed logic | CI f9d59ad |
-| bottom switches off before the input switches start to open (`bottom_plate_lead`) | at least 1 ns, own row | 6.43 ns | ff_hot | extracted core | CI f9d59ad |
-| SFDR with a 10 mV peak sine on `vdd` at 7/64 fs, its sidebands counted as spurs (`sfdr_ripple`) | at least 62 dB, own row | 78.37 dB | tt | extracted core | CI f9d59ad |
-| largest voltage between two terminals of a thin-oxide device, four cases (`thin_oxide_across`) | at most 1.8 V, own row | 1.558 V | ff_hot | extracted core, and routed logic in the supply ramp | CI f9d59ad |
-| highest terminal of a thin-oxide device above `vss`, four cases (`thin_oxide_terminal`) | at most 1.8 V, own row | 1.475 V | ff_hot | extracted core, and routed logic in the supply ramp | CI f9d59ad |
-| boost factor taken by the model from the booster bench (`model_boost_factor`) | at least 1.8, own row | 1.900 | tt | extracted booster cell | CI f9d59ad |
-| sample at which `ready` rises, every release case of the wakeup testbench, short `pd` pulses included (`ready_not_early`, `ready_not_late`) | exactly the fourth, own rows | 4 | every corner | extracted core and routed logic | CI f9d59ad |
-| `ready` ahead of the fourth hold phase (`ready_before_hold`) | at least 0 ns, own row | 5.11 ns | ff_hot | extracted core and routed logic | CI f9d59ad |
-| sample at which `ready` rises after a supply ramp (`power_on_ready_not_early`, `power_on_ready_not_late`) | exactly the fourth, own rows | 4 | every corner | extracted core and routed logic | CI f9d59ad |
-| core alone, gain of the track testbench (`gain`) | 0.5 to 0.95 V/V, own row | 0.6705 V/V | ss_cold | extracted core | CI f9d59ad, `signoff/sampler_core.toml` |
-| core alone, largest coupling from a clock net to `outp` or `outn` (`clock_coupling`) | at most 0.1 fF, own row | 0.529 fF, missed, out of reach, from `ge` to `outp` | every corner | extracted core | CI f9d59ad, `signoff/sampler_core.toml` |
-| macro alone, sample at which `ready` rises after one release in mid-track (`ready_sample`) | exactly the fourth, own row | 4 | every corner | extracted macro | CI f9d59ad, `signoff/macro.toml` |
-| macro in a small top through the stock flow at two places: supply pins without a via, global route overflow, violations after detailed routing, pins unrouted, instances on analog nets (`integration_*`) | 0 each, own rows | 0 | none | abstract in the stock flow | CI f9d59ad, `signoff/macro.toml` |
-| ports of the Verilog view against the extracted macro and the abstract (`integration_views`) | 0, own row | 0 | none | Verilog view, extracted macro and abstract | CI f9d59ad, `signoff/macro.toml` |
-| booster alone, boost ratio loaded by both input switch gates (`boost_ratio`) | at least 1.8, own row | 1.893 | ff_hot | extracted layout | CI f9d59ad, `signoff/booster.toml` |
-| input switch on `inp`, on-resistance, gate at 1.8 `vdd`, source at 0.5 V (`ron_p`) | at most 375 ohm, own row | 133.0 ohm | ss_cold | extracted layout | CI f9d59ad, `signoff/input_switches.toml` |
-| input switch on `inn`, on-resistance, gate at 1.8 `vdd`, source at 0.5 V (`ron_n`) | at most 375 ohm, own row | 133.0 ohm | ss_cold | extracted layout | CI f9d59ad, `signoff/input_switches.toml` |
-| bottom switches, on-resistance of each, gate at 1.8 `vdd`, at 0.3 V (`ron_p`, `ron_n`) | at most 1 kohm, own rows | 459.5 ohm | ss_cold | extracted layout | CI f9d59ad, `signoff/bottom_switches.toml` |
-| hold switch, on-resistance, gate at `vdd`, at 0.3 V (`ron`) | at most 5 kohm, own row | 3057 ohm | ss_cold | extracted layout | CI f9d59ad, `signoff/hold_switch.toml` |
-| clock generator, rise of `track_plate_b` after the fall of `early_drive` (`plate_lead`) | at least 2 ns, own row | 6.16 ns | ff_hot | extracted layout | CI f9d59ad, `signoff/clock_generator.toml` |
-| hold capacitance on `outp`, four units and wiring (`side_p`) | at least 1 pF, own row | 3.733 pF | ff_hot | extracted layout | CI f9d59ad, `signoff/hold_capacitors.toml` |
-| hold capacitance on `outn`, four units and wiring (`side_n`) | at least 1 pF, own row | 3.733 pF | ff_hot | extracted layout | CI f9d59ad, `signoff/hold_capacitors.toml` |
-| difference of the two sides over their mean (`side_mismatch`) | at most 1%, own row | 0% | every corner | extracted layout | CI f9d59ad, `signoff/hold_capacitors.toml` |
-| the same with 30 fixed-seed mismatch samples (`side_mismatch_random`) | at most 1%, own row | 0.030% | tt, sample 17 | extracted layout | CI f9d59ad, `signoff/hold_capacitors.toml` |
+| gain, held output over input, typical (`function_tt`) | 0.5 to 0.95 V/V | 0.6710 V/V | tt | extracted core | CI 5cc68d6 |
+| gain, held output over input (`function`) | 0.5 to 0.95 V/V | 0.6705 V/V | ss_cold | extracted core | CI 5cc68d6 |
+| SFDR, 0.8 Vpp differential tone near 0.48 fs (`sfdr`) | at least 62 dB | 87.20 dB | ss_cold | extracted core | CI 5cc68d6 |
+| SFDR, six fixed-seed mismatch samples a corner (`sfdr_mismatch`) | at least 62 dB | 87.08 dB | ss_cold, sample 2 | extracted core | CI 5cc68d6 |
+| full-scale step, error at the end of track, input-referred (`settling`) | at most 0.4 mV | 3.3e-5 mV | tt | extracted core | CI 5cc68d6 |
+| sampled noise, differential rms, input-referred, estimate (`noise`) | at most 120 uV, at tt | 87.6 uV | tt | extracted core | CI 5cc68d6 |
+| fourth sample after release against the steady state, input-referred, every release case (`wakeup`) | at most 0.4 mV | 2.5e-4 mV | ff_hot | extracted core and routed logic | CI 5cc68d6 |
+| supply current in power-down, `clk` running (`pd_current`) | at most 100 nA | 1.24 nA | ff_hot | extracted core and routed logic | CI 5cc68d6 |
+| supply power at 2 MS/s (`active_power`) | at most 30 uW, at tt | 6.03 uW | tt | extracted core | CI 5cc68d6 |
+| SFDR at typical, stretch (`sfdr_stretch`) | at least 70 dB | 95.07 dB | tt | extracted core | CI 5cc68d6 |
+| model against transistors, SFDR difference, model noise off (`model_agreement`) | at most 3 dB, at tt | 0.01 dB (95.07 dB against 95.08 dB) | tt | model and extracted core | CI 5cc68d6 |
+| long-record SNDR, 4096 points with noise, stretch (`sndr_model`) | stated only | 70.2 dB | tt | model | CI 5cc68d6 |
+| self-checking testbench of the wake-up logic, mismatches (`logic_bench`) | 0 | 0 in 186270 checks | none | model with the RTL | CI 5cc68d6 |
+| outputs unknown after reset, Icarus (`logic_reset`) | 0 | 0 | none | RTL and model | CI 5cc68d6 |
+| worst setup slack, 5% derate (`logic_setup_slack`) | at least 0 ns | 45.30 ns | slow Liberty | routed logic | CI 5cc68d6 |
+| worst hold slack, 5% derate (`logic_hold_slack`) | at least 0 ns | 0.237 ns | fast Liberty | routed logic | CI 5cc68d6 |
+| violations after detailed routing (`logic_route`) | 0 | 0 | none | routed logic | CI 5cc68d6 |
+| boosted rail over `vdd` at the end of track, both boosters (`boost_ratio`) | at least 1.8, own row | 1.895 | ff_hot | extracted core | CI 5cc68d6 |
+| lowest boosted rail below `vdd` (`rail_drop`) | at most 0.3 V, own row | 0.092 V | ss_cold | extracted core | CI 5cc68d6 |
+| boosted rail error at the end of hold (`rail_recovery`) | at most 10 mV, own row | 0.029 mV | ss_cold | extracted core | CI 5cc68d6 |
+| lowest boosted rail below `vdd`, `pd` raised in track (`pd_in_track`) | at most 0.3 V, own row | 0.091 V | ss_cold | extracted core | CI 5cc68d6 |
+| lowest boosted rail below `vdd`, `clk` high for 1 ms before `pd` (`clk_stopped_high`) | at most 0.3 V, own row | 0.147 V | ff_hot | extracted core | CI 5cc68d6 |
+| highest switch gate in power-down (`pd_gates_low`) | at most 0.1 V, own row | 2.1e-4 V | ss_cold | extracted core and routed logic | CI 5cc68d6 |
+| fourth sample after release from a supply ramp (`power_on_wakeup`) | at most 0.4 mV, own row | 1.4e-4 mV | ff_hot | extracted core and routed logic | CI 5cc68d6 |
+| lowest boosted rail over a supply ramp (`power_on_rail`) | at least -0.1 V, own row | -1.0e-13 V | ff_hot | extracted core and routed logic | CI 5cc68d6 |
+| bottom switches off before the input switches start to open (`bottom_plate_lead`) | at least 1 ns, own row | 6.43 ns | ff_hot | extracted core | CI 5cc68d6 |
+| SFDR with a 10 mV peak sine on `vdd` at 7/64 fs, its sidebands counted as spurs (`sfdr_ripple`) | at least 62 dB, own row | 78.37 dB | tt | extracted core | CI 5cc68d6 |
+| largest voltage between two terminals of a thin-oxide device, four cases (`thin_oxide_across`) | at most 1.8 V, own row | 1.558 V | ff_hot | extracted core, and routed logic in the supply ramp | CI 5cc68d6 |
+| highest terminal of a thin-oxide device above `vss`, four cases (`thin_oxide_terminal`) | at most 1.8 V, own row | 1.475 V | ff_hot | extracted core, and routed logic in the supply ramp | CI 5cc68d6 |
+| boost factor taken by the model from the booster bench (`model_boost_factor`) | at least 1.8, own row | 1.900 | tt | extracted booster cell | CI 5cc68d6 |
+| sample at which `ready` rises, every release case of the wakeup testbench, short `pd` pulses included (`ready_not_early`, `ready_not_late`) | exactly the fourth, own rows | 4 | every corner | extracted core and routed logic | CI 5cc68d6 |
+| `ready` ahead of the fourth hold phase (`ready_before_hold`) | at least 0 ns, own row | 5.11 ns | ff_hot | extracted core and routed logic | CI 5cc68d6 |
+| sample at which `ready` rises after a supply ramp (`power_on_ready_not_early`, `power_on_ready_not_late`) | exactly the fourth, own rows | 4 | every corner | extracted core and routed logic | CI 5cc68d6 |
+| core alone, gain of the track testbench (`gain`) | 0.5 to 0.95 V/V, own row | 0.6705 V/V | ss_cold | extracted core | CI 5cc68d6, `signoff/sampler_core.toml` |
+| core alone, largest coupling from a clock net to `outp` or `outn` (`clock_coupling`) | at most 0.1 fF, own row | 0.529 fF, missed, out of reach, from `ge` to `outp` | every corner | extracted core | CI 5cc68d6, `signoff/sampler_core.toml` |
+| macro alone, sample at which `ready` rises after one release in mid-track (`ready_sample`) | exactly the fourth, own row | 4 | every corner | extracted macro | CI 5cc68d6, `signoff/macro.toml` |
+| macro in a small top through the stock flow at two places: supply pins without a via, global route overflow, violations after detailed routing, pins unrouted, instances on analog nets (`integration_*`) | 0 each, own rows | 0 | none | abstract in the stock flow | CI 5cc68d6, `signoff/macro.toml` |
+| ports of the Verilog view against the extracted macro and the abstract (`integration_views`) | 0, own row | 0 | none | Verilog view, extracted macro and abstract | CI 5cc68d6, `signoff/macro.toml` |
+| booster alone, boost ratio loaded by both input switch gates (`boost_ratio`) | at least 1.8, own row | 1.893 | ff_hot | extracted layout | CI 5cc68d6, `signoff/booster.toml` |
+| input switch on `inp`, on-resistance, gate at 1.8 `vdd`, source at 0.5 V (`ron_p`) | at most 375 ohm, own row | 133.0 ohm | ss_cold | extracted layout | CI 5cc68d6, `signoff/input_switches.toml` |
+| input switch on `inn`, on-resistance, gate at 1.8 `vdd`, source at 0.5 V (`ron_n`) | at most 375 ohm, own row | 133.0 ohm | ss_cold | extracted layout | CI 5cc68d6, `signoff/input_switches.toml` |
+| bottom switches, on-resistance of each, gate at 1.8 `vdd`, at 0.3 V (`ron_p`, `ron_n`) | at most 1 kohm, own rows | 459.5 ohm | ss_cold | extracted layout | CI 5cc68d6, `signoff/bottom_switches.toml` |
+| hold switch, on-resistance, gate at `vdd`, at 0.3 V (`ron`) | at most 5 kohm, own row | 3057 ohm | ss_cold | extracted layout | CI 5cc68d6, `signoff/hold_switch.toml` |
+| clock generator, rise of `track_plate_b` after the fall of `early_drive` (`plate_lead`) | at least 2 ns, own row | 6.16 ns | ff_hot | extracted layout | CI 5cc68d6, `signoff/clock_generator.toml` |
+| hold capacitance on `outp`, four units and wiring (`side_p`) | at least 1 pF, own row | 3.733 pF | ff_hot | extracted layout | CI 5cc68d6, `signoff/hold_capacitors.toml` |
+| hold capacitance on `outn`, four units and wiring (`side_n`) | at least 1 pF, own row | 3.733 pF | ff_hot | extracted layout | CI 5cc68d6, `signoff/hold_capacitors.toml` |
+| difference of the two sides over their mean (`side_mismatch`) | at most 1%, own row | 0% | every corner | extracted layout | CI 5cc68d6, `signoff/hold_capacitors.toml` |
+| the same with 30 fixed-seed mismatch samples (`side_mismatch_random`) | at most 1%, own row | 0.030% | tt, sample 17 | extracted layout | CI 5cc68d6, `signoff/hold_capacitors.toml` |
 
 The sampled noise is an estimate from `.noise` in the hold state plus kT/C of the hold capacitance, because ngspice has no periodic noise analysis and its devices make no noise in a transient. The pd, wakeup and power_on testbenches simulate the wake-up logic from the kit's cell netlists of the routed cells, so the power-down current of 1.24 nA at ff_hot includes its leakage. The other testbenches leave the logic out, and its clock input and wire would add about 7 fF to the track drive phase. The kit's cell netlists carry no junction areas, so the drain junction leakage and capacitance of the logic are not simulated. In the same CI run each drawn cell, the core and the macro had no DRC error and an LVS match, the macro's abstract passed its check, and each of the eight planted faults was caught.
 
@@ -144,7 +144,7 @@ Two runs outside CI support the table, both on 2026-12-25 at commit f9d59ad, who
 
 ## Timing characteristics
 
-The timing figures have no rows and are given for the integration of the macro. The testbenches print them at every corner, and the values below are from the final CI run at commit f9d59ad on the extracted core, with the routed wake-up logic. `clk` and `pd` edges are taken at `vdd`/2 on the pin, after the 100 ohm of the testbench.
+The timing figures have no rows and are given for the integration of the macro. The testbenches print them at every corner, and the values below are from the final CI run at commit 5cc68d6 on the extracted core, with the routed wake-up logic. `clk` and `pd` edges are taken at `vdd`/2 on the pin, after the 100 ohm of the testbench.
 
 | Figure | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|
@@ -180,7 +180,7 @@ The parameters are not typed in. The model testbench measures them from the bloc
 
 ## Layout
 
-The macro is drawn in Magic from one Tcl script a cell in `layout/`, with the kit's device generators. The analog core `sampler_core` places the six leaf cells from their layouts and paints the wiring between them as straight wires, and the macro `sampler` places the core and the routed `wake_control` from the flow's GDS. `make layout` writes `build/layout/sampler.gds` and its abstract `build/layout/sampler.lef`. The figures of this section come from the `signoff run` of each configuration in the final CI run at commit f9d59ad.
+The macro is drawn in Magic from one Tcl script a cell in `layout/`, with the kit's device generators. The analog core `sampler_core` places the six leaf cells from their layouts and paints the wiring between them as straight wires, and the macro `sampler` places the core and the routed `wake_control` from the flow's GDS. `make layout` writes `build/layout/sampler.gds` and its abstract `build/layout/sampler.lef`. The figures of this section come from the `signoff run` of each configuration in the final CI run at commit 5cc68d6.
 
 | Parameter | Value |
 |---|---|
@@ -196,7 +196,7 @@ The hold-capacitor array sits in the middle of the core, turned so that `sp` and
 
 ![macro layout](layout_sampler.png)
 
-The whole macro, drawn from `build/layout/sampler.gds` as written by `make` in the final CI run at commit f9d59ad.
+The whole macro, drawn from `build/layout/sampler.gds` as written by `make` in the final CI run at commit 5cc68d6.
 
 | Cell | Contents | Area | Extracted wiring capacitance |
 |---|---|---|---|
@@ -258,7 +258,7 @@ add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^vss$} -ground
 
 The stock flow buffers every top-level port and may size or split any net in its repair steps, so a top that brings an analog pin of the macro to a pin of its own sets `DONT_BUFFER_PORTS = 1` and marks `inp`, `inn`, `vcm`, `outp` and `outn` dont-touch (`set_dont_touch`) before the floorplan. The macro is placed at a fixed place with `place_macro`, and the macro placer's stock halo of 40 um must be reduced on a small core (`MACRO_PLACE_HALO`). `integration/` holds such a top, with a flop for `pd` that is set by reset and a two-flop synchroniser for `ready`, its constraints and its flow configuration.
 
-The integration testbench of `signoff/macro.toml` runs that top through the stock flow to detailed routing, with the macro's origin at (31.28, 31.28) um and 13.6 um higher at (31.28, 44.88) um, half the pitch of the stock metal5 straps. The analog ports are placed on the die's edge in line with the macro's pins. In the final CI run at commit f9d59ad the stock grid joined both stripes of each supply to the top's metal5 straps at both places (16 to 18 vias a supply), and global routing left no overflow, detailed routing no violation and no macro pin unrouted, with no instance other than the macro on an analog net. The flow drives the macro's `clk` from the top's clock tree, like the clock of the top's flops. The falling edge of `clk` sets the sampling instant, so the jitter of that edge at the pin is aperture jitter, and an integrator should drive `clk` from a clean source.
+The integration testbench of `signoff/macro.toml` runs that top through the stock flow to detailed routing, with the macro's origin at (31.28, 31.28) um and 13.6 um higher at (31.28, 44.88) um, half the pitch of the stock metal5 straps. The analog ports are placed on the die's edge in line with the macro's pins. In the final CI run at commit 5cc68d6 the stock grid joined both stripes of each supply to the top's metal5 straps at both places (16 to 18 vias a supply), and global routing left no overflow, detailed routing no violation and no macro pin unrouted, with no instance other than the macro on an analog net. The flow drives the macro's `clk` from the top's clock tree, like the clock of the top's flops. The falling edge of `clk` sets the sampling instant, so the jitter of that edge at the pin is aperture jitter, and an integrator should drive `clk` from a clean source.
 
 | Route | Resistance | Difference, p less n |
 |---|---|---|
@@ -274,15 +274,15 @@ Each resistance is the routed length of every segment over its width times the s
 
 ![step response](step_response.png)
 
-A full-scale differential step at tt, from the step testbench of the final CI run at commit f9d59ad on the extracted core. The output returns to zero in each track phase and holds G times the input in each hold phase.
+A full-scale differential step at tt, from the step testbench of the final CI run at commit 5cc68d6 on the extracted core. The output returns to zero in each track phase and holds G times the input in each hold phase.
 
 ![booster cycle](booster_cycle.png)
 
-Both boosted rails and the switch gates over one clock cycle at tt, from the booster testbench of the final CI run at commit f9d59ad on the extracted core.
+Both boosted rails and the switch gates over one clock cycle at tt, from the booster testbench of the final CI run at commit 5cc68d6 on the extracted core.
 
 ![64-point spectra](spectrum_64.png)
 
-The 64-point records of the transistors and of the model, with its noise off, at tt, from the model testbench of the final CI run at commit f9d59ad. The tone is on bin 31, and the largest spur of both is the third harmonic, aliased to bin 29.
+The 64-point records of the transistors and of the model, with its noise off, at tt, from the model testbench of the final CI run at commit 5cc68d6. The tone is on bin 31, and the largest spur of both is the third harmonic, aliased to bin 29.
 
 ![4096-point spectrum](spectrum_4096.png)
 
@@ -302,19 +302,19 @@ The 4096-point record of the model with its noise on, at tt, from the same run. 
 | pd | digital input | power-down of both channels, active high, asynchronous |
 | ready | digital output | as for the single macro, one output for both channels |
 
-The operating conditions and the rules for `pd` and `clk` are those of the single macro. The table gives the pair's own rows, from `signoff run signoff/sampler_iq.toml` (written "CI f9d59ad" below, from the final CI run), with each output loaded by the 2 pF cap_mim_m3_1 stand-in. Gain match, skew and image rejection have six fixed-seed mismatch samples at each corner, and the nominal pair is matched exactly. The sfdr record and tone of the single macro drive both channels, channel Q in quadrature, and the match testbench drives one tone on bin 15 of a 32-point record (0.469 fs) on both channels in phase.
+The operating conditions and the rules for `pd` and `clk` are those of the single macro. The table gives the pair's own rows, from `signoff run signoff/sampler_iq.toml` (written "CI 5cc68d6" below, from the final CI run), with each output loaded by the 2 pF cap_mim_m3_1 stand-in. Gain match, skew and image rejection have six fixed-seed mismatch samples at each corner, and the nominal pair is matched exactly. The sfdr record and tone of the single macro drive both channels, channel Q in quadrature, and the match testbench drives one tone on bin 15 of a 32-point record (0.469 fs) on both channels in phase.
 
 | Figure | Limit | Worst | Corner | Run |
 |---|---|---|---|---|
-| SFDR of channel I (`sfdr_i`) | at least 62 dB | 85.43 dB | ss_cold | CI f9d59ad |
-| SFDR of channel Q (`sfdr_q`) | at least 62 dB | 85.40 dB | ss_cold | CI f9d59ad |
-| boosted rails over `vdd` at the end of track, each loaded by both channels (`boost_ratio`) | at least 1.8 | 1.832 | ff_hot | CI f9d59ad |
-| bottom switches off before the input switches start to open (`bottom_plate_lead`) | at least 1 ns | 5.78 ns | ff_hot | CI f9d59ad |
-| gain match, abs(G_I / G_Q - 1) (`gain_match`) | at most 0.1% | 0.0172% | tt, sample 6 | CI f9d59ad |
-| skew between the sampling instants (`skew`) | at most 50 ps | 18.7 ps | tt, sample 4 | CI f9d59ad |
-| image rejection, 10 log10(4 / (eps^2 + theta^2)) at 0.94 MHz (`image_rejection`) | at least 60 dB | 81.1 dB | tt, sample 6 | CI f9d59ad |
+| SFDR of channel I (`sfdr_i`) | at least 62 dB | 85.43 dB | ss_cold | CI 5cc68d6 |
+| SFDR of channel Q (`sfdr_q`) | at least 62 dB | 85.40 dB | ss_cold | CI 5cc68d6 |
+| boosted rails over `vdd` at the end of track, each loaded by both channels (`boost_ratio`) | at least 1.8 | 1.832 | ff_hot | CI 5cc68d6 |
+| bottom switches off before the input switches start to open (`bottom_plate_lead`) | at least 1 ns | 5.78 ns | ff_hot | CI 5cc68d6 |
+| gain match, abs(G_I / G_Q - 1) (`gain_match`) | at most 0.1% | 0.0172% | tt, sample 6 | CI 5cc68d6 |
+| skew between the sampling instants (`skew`) | at most 50 ps | 18.7 ps | tt, sample 4 | CI 5cc68d6 |
+| image rejection, 10 log10(4 / (eps^2 + theta^2)) at 0.94 MHz (`image_rejection`) | at least 60 dB | 81.1 dB | tt, sample 6 | CI 5cc68d6 |
 | crosstalk, I input to Q output (`crosstalk`) | at most -80 dBc | not built, judged on the drawn pair | | |
-| supply power at 2 MS/s, both channels | stated only | 7.94 uW | tt | CI f9d59ad |
+| supply power at 2 MS/s, both channels | stated only | 7.94 uW | tt | CI 5cc68d6 |
 
 `ge` and `gt` are each one net that serves both channels, so one bottom-plate lead holds for both. The pair's SFDR at ss_cold lies about 2 dB below the single macro's, and it is set by the third harmonic in both channels.
 
@@ -332,4 +332,4 @@ An integrator models the pair with two instances of the real-number model, one p
 
 ## Not signed off
 
-In the final CI run at commit f9d59ad ten of the eleven configurations ended SIGNOFF PASS, every one of the single macro under `--release`. `signoff/sampler_core.toml` ended SIGNOFF OPEN under `--release`, because its own row on the coupling from a clock net to the outputs is missed (0.529 fF against 0.1 fF, Layout). The row is out of reach after three recorded attempts, whose records `out_of_reach` names, so `signoff` lets it stand at a release as a listed miss, and it stands in `signoff/pending` with its best figure. The quadrature pair's configuration ran without `--release` and ended SIGNOFF OPEN with only its crosstalk row open, because the row is judged on the drawn pair. The row stands in `signoff/pending`, and so does the drawing of the pair as one cell with its macro. The noise figure is an estimate, and aperture jitter is not characterised. The timing of the logic below 1.28 V rests on transistor simulation only. The extraction is capacitance only, so the resistance of the wiring between the blocks is not simulated, and the routed resistance of the integration testbench covers the top's routes to the pins only.
+In the final CI run at commit 5cc68d6 ten of the eleven configurations ended SIGNOFF PASS, every one of the single macro under `--release`. `signoff/sampler_core.toml` ended SIGNOFF OPEN under `--release`, because its own row on the coupling from a clock net to the outputs is missed (0.529 fF against 0.1 fF, Layout). The row is out of reach after three recorded attempts, whose records `out_of_reach` names, so `signoff` lets it stand at a release as a listed miss, and it stands in `signoff/pending` with its best figure. The quadrature pair's configuration ran without `--release` and ended SIGNOFF OPEN with only its crosstalk row open, because the row is judged on the drawn pair. The row stands in `signoff/pending`, and so does the drawing of the pair as one cell with its macro. The noise figure is an estimate, and aperture jitter is not characterised. The timing of the logic below 1.28 V rests on transistor simulation only. The extraction is capacitance only, so the resistance of the wiring between the blocks is not simulated, and the routed resistance of the integration testbench covers the top's routes to the pins only.
