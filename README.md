@@ -93,7 +93,7 @@ The rows of the drawn cells, the core and the macro, and the rows marked as own 
 
 The coupling row of the core is missed on `ge`, the gate of the bottom switches, and no other clock net has any extracted capacitance to either output. Of the 0.529 fF, 0.357 fF a side is the fringe from the gate fingers of the bottom switches to their own drain contacts, which scales with the width of the switch, so a switch that met 0.1 fF would miss its on-resistance row (Design notes, "Early gate coupled to the held outputs"). The coupling is the clock feedthrough of the bottom switches, common to both outputs.
 
-The macro's abstract was redrawn for the stock flow in this run's commit (Design notes, "Macro could not be placed by the stock flow"): no metal5, two full-height metal4 stripes each for `vdd` and `vss`, and short edge pins on the flow's tracks, with a strip 3.5 um wide west of the core for the input pins. The hold array's buses moved from metal5 to metal3, and its wiring capacitance fell from 621.0 fF to 605.1 fF. Against the final CI run at commit 47a8d68 the gain rose from 0.6699 to 0.6705 V/V at worst, the SFDR at tt from 94.87 dB to 95.07 dB, the lowest SFDR from 87.23 dB to 87.20 dB, and the power at tt from 6.02 uW to 6.03 uW. Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high, and the rows are met with far larger margins.
+The macro's abstract was redrawn for the stock flow after the final CI run at commit 47a8d68 (Design notes, "Macro could not be placed by the stock flow"): no metal5, two full-height metal4 stripes each for `vdd` and `vss`, and short edge pins on the flow's tracks, with a strip 3.5 um wide west of the core for the input pins. The hold array's buses moved from metal5 to metal3, and its wiring capacitance fell from 621.0 fF to 605.1 fF. Against the final CI run at commit 47a8d68 the gain rose from 0.6699 to 0.6705 V/V at worst, the SFDR at tt from 94.87 dB to 95.07 dB, the lowest SFDR from 87.23 dB to 87.20 dB, and the power at tt from 6.02 uW to 6.03 uW. Magic's extraction with the kit's rules counts the capacitance between the plates of each MIM unit twice, once in the device and once as wiring, so the extracted hold capacitance is about 4.7% high and each boost capacitor about 4.5% high. From the charge balance this reads the boost ratio about 0.005 high and the gain about 0.7% high, and the rows are met with far larger margins.
 
 The device-voltage bench read at most 1.558 V between two terminals of a thin-oxide device (a pfet of the clock generator's third delay stage, with `pd` raised in track at ff_hot) and 1.475 V on one (a long nfet of the same stage, over the supply ramp at ff_hot). The largest gate voltage of a thick-oxide device was 2.549 V, on the early booster's M2 at ff_hot, and the lowest terminal in the core -0.266 V, an inner node of a delay stage at tt. The drain junction of the track booster's M1 is forward-biased by up to 0.849 V for about a nanosecond during the supply ramp at ss_cold (Design notes, "Junction bias in the delay stages and the booster wells").
 
