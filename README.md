@@ -137,7 +137,7 @@ The datasheet, `doc/datasheet.md`, gives the timing figures of the benches at ev
 | outp, outn | analog output | held differential output in hold, at `vcm` in track, for a SAR DAC of 2 pF a side |
 | clk | digital input | 2 MHz sample clock, high for track |
 | pd | digital input | power-down, active high, asynchronous |
-| ready | digital output | high from the end of the fourth track phase after release until `pd` is asserted, driven by the wake-up logic |
+| ready | digital output | high from the end of the fourth track phase after release until a power-down, driven by the wake-up logic |
 
 `pd` must be high while the supply ramps. The boost capacitors then charge with their plates at ground, and the first release starts from a defined state.
 
@@ -155,7 +155,7 @@ Each booster takes two nested phases from the clock generator. The drive phase s
 
 `clk` enters the input gate NOR(`clk`, `pd`), which sets the release latch and times `p2`, and two gates that the release latch holds off in power-down: the track request and the early plate phase, which sets the sampling instant. A release latch reset by `pd` gates the track request ahead of the delay chain, so power-down at any point of the cycle unwinds the phases in their nested order and leaves every switch open. The latch sets again in a low phase of `clk` once the track drive phase has unwound.
 
-The wake-up logic counts the falling edges of the track booster's drive phase, one for each sample, and is held in reset while the release latch is reset (the clock generator's output `stopped`). A short `pd` pulse in track therefore cannot end the reset before the fall of the drive phase that it forces. `pd` forces the drive phase low, so the logic sees no clock in power-down. A hold phase that follows release without a track phase ahead of it, as a runt `p2` pulse when `clk` rises soon after the release, is not counted.
+The wake-up logic counts the falling edges of the track booster's drive phase, one for each sample, and is held in reset while the release latch is reset (the clock generator's output `stopped`). A short `pd` pulse in track that resets the latch therefore cannot end the reset before the fall of the drive phase that it forces. `pd` forces the drive phase low, so the logic sees no clock in power-down. A hold phase that follows release without a track phase ahead of it, as a runt `p2` pulse when `clk` rises soon after the release, is not counted.
 
 ## Blocks
 
@@ -262,4 +262,4 @@ Eight planted faults check that the rows can fail. Each is a patch in `tests/fau
 
 The Python packages (numpy, scipy, pytest, and matplotlib for `doc/plots.py`) are installed from `requirements.txt` into `build/venv`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, Netgen and KLayout, the wake-up logic needs Yosys and OpenROAD with the flow under `$FLOW_HOME`, and the model and the logic bench need Icarus Verilog. `signoff sim` alone, without `make sim`, needs `build/venv/bin` on `PATH` for the measurements.
 
-The final CI run, on a clean clone with an empty HOME on 8 cores, took 1418 s of wall time and 6684 s of CPU time, the README's `make` on the clean checkout and the measurement tests included. Its CPU time spread over 2 cores is about 56 minutes, inside the two-hour limit for a machine with 2 cores; that estimate was not run on 2 cores. The `signoff run --release` of `signoff/sampler.toml` spent 566 s on its rows and 149 s on its four faults, that of `signoff/macro.toml` 44 s on its rows, the integration bench included, and 166 s on its fault, and that of the quadrature pair 148 s on its rows and 81 s on its fault. One run of each pair testbench at tt, side by side on one core each, took 153.7 s (iq_sfdr) and 86.5 s (iq_match) at commit 224bacf. The pair keeps its CI time small with the 32-point match record and with no mismatch samples on its sfdr testbench.
+The final CI run, on a clean clone with an empty HOME on 8 cores, took 1418 s of wall time and 6684 s of CPU time, the README's `make` on the clean checkout and the measurement tests included. Its CPU time spread over 2 cores is about 56 minutes, inside the two-hour limit for a machine with 2 cores; that estimate was not run on 2 cores. The `signoff run --release` of `signoff/sampler.toml` spent 566 s on its rows and 149 s on its four faults, that of `signoff/macro.toml` 44 s on its rows, the integration bench included, and 166 s on its fault, and that of the quadrature pair 148 s on its rows and 81 s on its fault. One run of each pair testbench at tt, side by side on one core each, took 153.7 s (iq_sfdr) and 86.5 s (iq_match) at commit 224bacf. The pair keeps its CI time small with the 32-point match record and with no mismatch samples on its sfdr testbench. CI ran again at commit b6e2c34, whose circuits and benches are those of commit 5cc68d6, on a clean clone with an empty HOME on 8 cores, with the same verdicts. It took 1826 s of wall time and 8401 s of CPU time, about 70 minutes on 2 cores by that CPU time (not run on 2 cores), and the datasheet takes the drawn macro's lead of `ready` from it.

@@ -45,7 +45,7 @@ where Ch is the hold capacitance of one side (four 1 pF cap_mim_m3_1 units), Cda
 | outp, outn | analog output | held differential output in hold, at `vcm` in track, for a SAR DAC of 2 pF a side |
 | clk | digital input | sample clock, high for track |
 | pd | digital input | power-down, active high, asynchronous |
-| ready | digital output | high from the end of the fourth track phase after release until `pd` is asserted, driven by the wake-up logic built from the kit's hd standard cells |
+| ready | digital output | high from the end of the fourth track phase after release until a power-down, driven by the wake-up logic built from the kit's hd standard cells |
 
 ## Operating conditions
 
@@ -67,7 +67,7 @@ The ports must be used as follows:
 - `pd` must be high while the supply ramps. The boost capacitors then charge with their plates at ground, and the first release starts from a defined state. A ramp with `clk` high and `pd` low can take a boosted rail below ground at the first falling edge.
 - `clk` may stay high with `pd` low for at most 1 ms. The boosted rails droop by leakage while the circuit tracks (83.5 V/s at ff_hot, from a booster testbench run on the schematic while building, 2026-12-24), and after about 2.8 ms the input switches would no longer be fully on. To stop the clock high for longer, `pd` must be raised first.
 - `pd` may be raised and released at any phase of `clk`. Raising it unwinds the internal phases in their nested order and opens every switch, with `clk` running or stopped at either level, and `clk` may then stay high or low for any time.
-- Release takes effect at the next low phase of `clk` once the internal phases have unwound, so the first track phase after release has its full length. A `pd` pulse of any width counts as a power-down, and `ready` then rises at the fourth sample after its end.
+- Release takes effect at the next low phase of `clk` once the internal phases have unwound, so the first track phase after release has its full length. A `pd` pulse counts as a power-down only if it is long enough to reset the release latch, and `ready` then rises at the fourth sample after its end. A pulse must be longer to do so in a hold phase than in track, and longer at the slow corner. A pulse too short to reset the latch leaves `ready` high and the held samples undisturbed, and its effect while `ready` is still low is not characterised. The wakeup testbench's pulses, 3 ns in mid-track and 15 ns from 5 ns before the falling `clk`, are power-downs at every corner. The latch of the real-number model switches at once, so in the model every pulse is a power-down.
 - The first hold phase after release holds no sample. In power-down every switch is open and the outputs float, and when `pd` is released while `clk` is low, `p2` rises within a few gate delays, before any track phase.
 - `ready` marks the fourth sample after release, which the `wakeup` row holds to the steady-state accuracy. Samples taken while `ready` is low are not characterised and should be discarded.
 
@@ -144,7 +144,7 @@ Two runs outside CI support the table, both on 2026-12-25 at commit f9d59ad, who
 
 ## Timing characteristics
 
-The timing figures have no rows and are given for the integration of the macro. The testbenches print them at every corner, and the values below are from the final CI run at commit 5cc68d6 on the extracted core, with the routed wake-up logic. `clk` and `pd` edges are taken at `vdd`/2 on the pin, after the 100 ohm of the testbench.
+The timing figures have no rows and are given for the integration of the macro. The testbenches print them at every corner, and the values below are from the final CI run at commit 5cc68d6 on the extracted core, with the routed wake-up logic, except the lead of `ready`, which is from the CI run at commit b6e2c34 on the drawn macro. `clk` and `pd` edges are taken at `vdd`/2 on the pin, after the 100 ohm of the testbench.
 
 | Figure | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|
@@ -153,8 +153,8 @@ The timing figures have no rows and are given for the integration of the macro. 
 | hold settling, falling `clk` to the differential output within 0.1 mV of its final value | 31.9 ns | 68.3 ns | 20.2 ns | step |
 | output common mode in hold against `vcm` | -23.5 mV | -17.6 mV | -27.1 mV | step |
 | power-down entry, rising `pd` to every switch gate (`gt`, `ge`, `p2`) below 0.1 V | 22.3 ns | 45.5 ns | 14.3 ns | pd |
-| `ready` after release, falling `clk` at the end of the fourth track phase to `ready` high | 20.8 ns | 42.5 ns | 13.3 ns | wakeup |
-| `ready` ahead of `p2` of the fourth sample | 7.5 ns | 11.1 ns | 5.1 ns | wakeup |
+| `ready` after release, falling `clk` at the end of the fourth track phase to `ready` high, without the logic's junction capacitance and the macro's wiring | 20.8 ns | 42.5 ns | 13.3 ns | wakeup |
+| `ready` ahead of `p2` of the fourth sample, drawn macro | 6.0 ns | 4.6 ns | 4.5 ns | ready of `signoff/macro.toml` |
 
 The falling edge of `clk` drops the early booster's plate through one gate, and `ge` falls from about 2 `vdd` to about `vdd` about a nanosecond later. The bottom switches then stop conducting at ss_cold and conduct only weakly at the other corners until M3 pulls `ge` to ground, which the table gives as the time at which they are fully off. Because the output lags the input by the tracking time constant, the held output equals the input as it was shortly before the falling `clk`: 1.4 ns before it at tt, 1.7 ns at ss_cold and 0.9 ns at ff_hot, from a testbench of differential ramps through each falling `clk` run on the extracted core while building (2026-12-25). The model testbench fits its own sampling instant to a ramp in the same way, 0.96 ns ahead of the falling `clk` at tt in the final CI run, because its tracking lag counts the input switches only.
 
@@ -166,11 +166,13 @@ The common mode of the outputs in hold lies below `vcm`, because the charge that
 
 Power-down entry is the worst of the three cases of the pd testbench. With `clk` running (`pd` raised in track) and with `clk` stopped high, the switch gates are boosted when `pd` rises, and the phases unwind through the delay chain in their nested order. With `clk` stopped low only `p2` is high when `pd` rises, and it falls within a few nanoseconds.
 
+The delay of `ready` is from the wakeup testbench on the extracted core, with the routed logic on the kit's cell netlists. Those netlists carry no junction areas, so the delay leaves out the drain junction capacitance of the logic and the macro's wiring between the core and the logic. On the drawn macro `ready` rises later and nearer to `p2`. The lead is read on the whole macro extracted as one cell, by the ready testbench of `signoff/macro.toml`, after one release in mid-track with 20 fF on `ready`. It has no row of its own. The row `ready_before_hold` holds the lead in the wakeup testbench to at least 0 ns.
+
 ## Wake-up logic
 
-`ready` is driven by `wake_control` (`rtl/wake_control.sv`), which contains three flip-flops with asynchronous reset: a two-bit saturating counter and the `ready` register. They are clocked on the falling edge of `track_drive`, the drive phase of the track booster, and are reset by `stopped`, which the clock generator drives high while its release latch is reset. Each falling edge of `track_drive` ends one track phase, so it marks exactly one sample. The latch is reset by `pd` and sets again only in a low phase of `clk` once `track_drive` has unwound, so the fall of `track_drive` that a short `pd` pulse forces in a track phase comes while the count is held reset. The short hold phase that can follow a release while `clk` is low comes before any track phase and is not counted. `pd` holds `track_drive` low, so the logic is not clocked in power-down and adds only its leakage there.
+`ready` is driven by `wake_control` (`rtl/wake_control.sv`), which contains three flip-flops with asynchronous reset: a two-bit saturating counter and the `ready` register. They are clocked on the falling edge of `track_drive`, the drive phase of the track booster, and are reset by `stopped`, which the clock generator drives high while its release latch is reset. Each falling edge of `track_drive` ends one track phase, so it marks exactly one sample. The latch is reset by `pd` and sets again only in a low phase of `clk` once `track_drive` has unwound, so when a short `pd` pulse resets the latch in a track phase, the fall of `track_drive` that it forces comes while the count is held reset. The short hold phase that can follow a release while `clk` is low comes before any track phase and is not counted. `pd` holds `track_drive` low, so the logic is not clocked in power-down and adds only its leakage there.
 
-The block is placed and routed with the kit's stock OpenROAD flow for sky130hd (`make flow`) at the slow and fast corners, with a 5% derate and a 500 ns clock on `track_drive` whose shortest track phase is 220 ns. The flow constrains `ready` to be valid 50 ns after the end of a track phase. The hd standard cells have Liberty from 1.28 V upward only, so the flow times the logic with `ss_n40C_1v28` and `ff_100C_1v65`, and its slack covers a supply of 1.28 V and above. The rest of the supply range is covered by transistor simulation. The flow's `write_cdl` writes the routed netlist with every placed cell, and the pd, wakeup and power_on testbenches simulate it on the kit's transistor netlists of the cells with the extracted core at every corner, ss_cold at 1.1 V included. In the final CI run the worst setup slack was 45.30 ns at the slow Liberty corner, the worst hold slack 0.237 ns at the fast one, and detailed routing left no violation. The routed block holds 13 cells (three dfrtn_1 flip-flops, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 13 tap cells on a die of 28.98 um by 29.92 um, with every pin on its west side and the signal routing on metal1 to metal3. Its power grid is its own (`flow/pdn.tcl`): the stock metal1 rails and one `vdd` strap near the west edge and one `vss` strap near the east edge on metal4, with no metal5, so that the macro meets each strap from the side of its own supply stripes. `ready` rises at the fourth sample in every release case at every corner, short `pd` pulses in and at the end of a track phase included, 42.5 ns after the falling `clk` at ss_cold and 11.1 ns before `p2` of that sample.
+The block is placed and routed with the kit's stock OpenROAD flow for sky130hd (`make flow`) at the slow and fast corners, with a 5% derate and a 500 ns clock on `track_drive` whose shortest track phase is 220 ns. The flow constrains `ready` to be valid 50 ns after the end of a track phase. The hd standard cells have Liberty from 1.28 V upward only, so the flow times the logic with `ss_n40C_1v28` and `ff_100C_1v65`, and its slack covers a supply of 1.28 V and above. The rest of the supply range is covered by transistor simulation. The flow's `write_cdl` writes the routed netlist with every placed cell, and the pd, wakeup and power_on testbenches simulate it on the kit's transistor netlists of the cells with the extracted core at every corner, ss_cold at 1.1 V included. In the final CI run the worst setup slack was 45.30 ns at the slow Liberty corner, the worst hold slack 0.237 ns at the fast one, and detailed routing left no violation. The routed block holds 13 cells (three dfrtn_1 flip-flops, two ha_1, mux2_4, xnor2_1, inv_1, three clkbuf_1 and two buf_2 port buffers) with 13 tap cells on a die of 28.98 um by 29.92 um, with every pin on its west side and the signal routing on metal1 to metal3. Its power grid is its own (`flow/pdn.tcl`): the stock metal1 rails and one `vdd` strap near the west edge and one `vss` strap near the east edge on metal4, with no metal5, so that the macro meets each strap from the side of its own supply stripes. `ready` rises at the fourth sample in every release case at every corner, the wakeup testbench's short `pd` pulses included. Its timing is given under Timing characteristics.
 
 ## Real-number model
 
