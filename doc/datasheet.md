@@ -67,7 +67,7 @@ The ports must be used as follows:
 - `pd` must be high while the supply ramps. The boost capacitors then charge with their plates at ground, and the first release starts from a defined state. A ramp with `clk` high and `pd` low can take a boosted rail below ground at the first falling edge.
 - `clk` may stay high with `pd` low for at most 1 ms. The boosted rails droop by leakage while the circuit tracks (83.5 V/s at ff_hot, from a booster testbench run on the schematic while building, 2026-12-24), and after about 2.8 ms the input switches would no longer be fully on. To stop the clock high for longer, `pd` must be raised first.
 - `pd` may be raised and released at any phase of `clk`. Raising it unwinds the internal phases in their nested order and opens every switch, with `clk` running or stopped at either level, and `clk` may then stay high or low for any time.
-- Release takes effect at the next low phase of `clk` once the internal phases have unwound, so the first track phase after release has its full length. A `pd` pulse counts as a power-down only if it is long enough to reset the release latch, and `ready` then rises at the fourth sample after its end. A pulse must be longer to do so in a hold phase than in track, and longer at the slow corner. A pulse too short to reset the latch leaves `ready` high and the held samples undisturbed, and its effect while `ready` is still low is not characterised. The wakeup testbench's pulses, 3 ns in mid-track and 15 ns from 5 ns before the falling `clk`, are power-downs at every corner. The latch of the real-number model switches at once, so in the model every pulse is a power-down.
+- Release takes effect at the next low phase of `clk` once the internal phases have unwound, so the first track phase after release has its full length. A `pd` pulse counts as a power-down only if it is long enough to reset the release latch, and `ready` then rises at the fourth sample after its end. A pulse must be longer to do so in a hold phase than in track, and longer at the slow corner. A pulse too short to reset the latch leaves `ready` high and the held samples undisturbed, and its effect while `ready` is still low is not characterised. The wakeup testbench's pulses, 3 ns in mid-track and 15 ns from 5 ns before the falling `clk`, were power-downs at every corner in the final CI run. The latch of the real-number model switches at once, so in the model every pulse is a power-down.
 - The first hold phase after release holds no sample. In power-down every switch is open and the outputs float, and when `pd` is released while `clk` is low, `p2` rises within a few gate delays, before any track phase.
 - `ready` marks the fourth sample after release, which the `wakeup` row holds to the steady-state accuracy. Samples taken while `ready` is low are not characterised and should be discarded.
 
